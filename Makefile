@@ -1,0 +1,29 @@
+# Netlists come from the xschem sources only; nothing under build/ is edited by hand.
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists test signoff wake clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and memory undo when runs start together
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $< >build/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/codawake.toml
+
+wake: netlists
+	signoff sim signoff/codawake.toml wake --corner tt
+
+clean:
+	rm -rf build

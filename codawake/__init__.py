@@ -1,0 +1,1 @@
+"""Codawake wake-up receiver: simulation helpers, measurements, calibration search and system model."""

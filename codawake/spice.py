@@ -1,0 +1,95 @@
+"""Running ngspice from the command benches, and reading what it wrote."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines that void a run, as ngspice prints them
+ERRORS = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unable to open input file|could not find a valid modelname|^\s*undefined parameter|too (few|many) parameters",
+    re.I | re.M,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_folder():
+    """The folder that signoff gives a command bench, or build/run when a bench is run by hand."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def includes():
+    """Model and netlist lines for a deck: signoff's header and the corner's cell netlists."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run the bench through signoff")
+    return f'.include "{header}"\n.include "{netlist}"\n'
+
+
+def corner():
+    """Name, supply and temperature of the corner under test."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def source(path):
+    """A project SPICE file with $ROOT resolved, as signoff reads decks."""
+    return Path(path).read_text().replace("$ROOT", str(ROOT))
+
+
+def run(deck, name, folder=None, timeout=3600):
+    """Run one deck in batch mode and return its log. Any ngspice error raises."""
+    folder = Path(folder or run_folder())
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck_path} ({reason}); see {log_path}")
+    return log
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names:
+        raise SimulationError(f"{path} has no header line")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise SimulationError(f"{path}: {len(names)} names but data of shape {data.shape}")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def values(log):
+    """Every 'name = number' line of a log."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found
