@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff wake clean
+.PHONY: all netlists test signoff wake check clean
 
 all: netlists
 
@@ -27,3 +27,9 @@ wake: netlists
 
 clean:
 	rm -rf build
+
+# CI's command: tests, the whole sign-off, and the open items
+check: netlists
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+	signoff run signoff/codawake.toml

@@ -5,7 +5,7 @@ rs src ant 50
 xboard ant rf_in 0 frontend
 xmix vdd 0 rf_in lo ifo ifref ib mixer
 vlo lo 0 {vdd*lo_high}
-iib vdd ib 1u
+xbias vdd 0 ib ib_if1 ib_if2 ib_if3 ib_if4 ib_det ib_slc ib_dco bias
 .param lo_high=1
 .include $ROOT/board/frontend.spice
 

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed twice before design work started, by readers who had no part in it. The first
+review (R1 to R13) worked concrete cases through the plan and ran trial circuits of its own. The second
+(S1 to S4) read the plan and the specification only. Every finding that held was fixed in the plan or in
+the design, and no limit of the specification was eased. The last column names the bench or test that
+now covers the case. Figures come from the runs named in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R1
+     - An AlN resonator (R_m 579 Ohm) as the inductor of a capacitive transformer gives at most 0.86 mS of
+       inductive susceptance against 0.81 mS of capacitive load, so S11 stays near -1 dB and the match
+       gives no gain.
+     - serious
+     - A coil L-section (Q 30) steps the 50 Ohm source up to the mixer gate, where a 3 kOhm poly bias
+       resistor sets the real part. A SAW-class resonator (R_m 20 Ohm, Q 2000, C_0 2 pF) sits in series as
+       the band filter. The front end was tuned in AC before the mixer was sized.
+     - ``s11`` at every corner, which also prints the EMF-to-gate gain with the LO gate high and low
+   * - R2
+     - A directly switched MOS unit moves a 70 fF ring node by 0.35 to 0.7 fF, a fine step of 1.4 to
+       4.5 MHz against the 1 MHz limit.
+     - serious
+     - The fine bank reaches one ring node through a series coupling capacitor with a fixed shunt on the
+       bank side.
+     - ``dco`` (step_mhz, fine_lsb_mhz) at every corner and in eight mismatch samples
+   * - R3
+     - The mixer's mean current halves when the LO starts, a 0.3 V step into the first IF stage. Without
+       help the chain needs 5 to 7 us to recover and the detector crosses the threshold on the way.
+     - serious
+     - Switches short each Cz and the input coupling's bias resistors while ``settle`` is high. The
+       receiver benches hold ``settle`` and ``div_en`` high for their first microsecond.
+     - ``wake`` (quiet, quiet_mismatch), which fails when ``wake`` is high as the quiet window opens
+   * - R4
+     - A starved ring spans about 0.65 times its typical frequency at ss_cold and 1.45 times at ff_hot,
+       so a 280 to 560 MHz range misses 408 MHz at ss_cold.
+     - serious
+     - Six coarse bits over about 250 to 700 MHz at tt, with a starving current that follows vdd/R.
+     - ``dco`` (f_low_mhz, f_high_mhz) at every corner and at the crossings
+   * - R5
+     - The FSM runs on the DCO, so its first trials come while the bias is still settling. A reading 5.5%
+       low during the MSB trial keeps a wrong bit and the receiver stays deaf.
+     - serious
+     - Wait two reference periods, count in a 12-bit saturating counter, recount the kept code and
+       restart once if it misses by more than 3 counts.
+     - ``tests/test_search.py`` (a curve that reads low during the first trials restarts once and then
+       reaches the right code)
+   * - R6
+     - A supply-independent starving current gives about -220 MHz/V and +1.3 MHz/K, so the IF leaves its
+       window after a few millivolts or under 1 K.
+     - serious
+     - The ring's starving current follows vdd/R. The host recalibrates by reset.
+     - ``drift`` (if_shift_mhz, with the supply and temperature pushing printed)
+   * - R7
+     - Scaled from a small ring, a 150-device receiver costs 42 to 100 s of CPU per simulated
+       microsecond, so a whole run takes 43 to 50 minutes on 8 cores.
+     - serious against the CI aim
+     - The settle switches shorten every receiver run, the wake run stops at its first edge in the burst,
+       and the measured rate and CI time are recorded.
+     - README (simulation rate and CI time)
+   * - R8
+     - A gated TSPC prescaler leaves its dynamic nodes floating, which drift to mid-rail at 85 C, draw
+       crowbar current and can clock the FSM late.
+     - minor
+     - ``div_en`` forces a static level in every stage, and the prescaler input is gated inside the DCO.
+     - ``dco`` (prescaler_off_ua at every corner)
+   * - R9
+     - ``wake`` is live during calibration, so the LO start and the last code change fire the slicer.
+     - minor
+     - ``wake_out`` is ``wake`` gated by ``cal_done`` in the calibration logic.
+     - the logic's bench (pending with the logic)
+   * - R10
+     - A 60 fF mixer LO gate with its taper needs about 80 uA of buffer current, not 50 uA.
+     - minor
+     - The LO switch M2 is W = 4 um, well under 30 fF.
+     - ``power``
+   * - R11
+     - A 50 ns code slot holds two whole ``div8`` periods only above 320 MHz.
+     - minor
+     - The DCO bench times the ring at ``lo`` over whole cycles and checks ``div8`` at both ends.
+     - ``dco`` (div8_ratio_low, div8_ratio_high)
+   * - R12
+     - A 10 dB weak-inversion stage saturates near +-0.21 V, so the detector moves only about 70 mV at
+       ss_cold against a 40 mV threshold and a 12 mV 3-sigma offset.
+     - minor
+     - The last IF stage is sized for +-0.3 V and the threshold stays at 20 to 30 mV.
+     - ``wake`` (wake_mismatch, quiet_mismatch)
+   * - R13
+     - With the LO gate held on, the IF filter capacitor shorts the RF, so one .noise run at the IF misses
+       the source, resonator and M1 noise converted from the RF.
+     - minor
+     - Two .noise runs, one at 403.5 MHz without the IF filter capacitor and one at the IF, with both
+       sidebands folded and M1's IF-band noise at half duty.
+     - the model's sensitivity (pending with the model)
+   * - S1
+     - With a 2 mV offset in the first stage and every Cz shorted, the IF output sits near 0.2 V and
+       ``wake`` is high. If ``cal_done`` rose as ``div_en`` fell, ``wake_out`` would wake the host with no
+       carrier, and a bench that only checks ``wake`` when its quiet window opens would not see it.
+     - serious
+     - The settle switches have their own input, ``settle``, which the logic releases one reference
+       period before ``div_en`` falls and ``cal_done`` rises. The wake bench releases ``settle`` at 1 us
+       and ``div_en`` at 2 us and counts every ``wake`` edge from ``cal_done`` on, a high level at
+       ``cal_done`` included.
+     - ``wake`` (quiet, quiet_mismatch)
+   * - S2
+     - The LO is calibrated with the prescaler running and used with it stopped. A 0.1 fF change of the
+       ring's load moves the IF by 0.5 MHz, and no row sees it.
+     - serious
+     - ``lo_pre`` comes from its own buffer that always runs, with the gate after it. The DCO bench
+       prints the LO shift between ``div_en`` high and low at the calibrated code.
+     - ``dco`` (lo_shift_mhz); calibration_if from the ``div_en`` low curve is pending with the model
+   * - S3
+     - A coarse step larger than the fine range leaves a hole near 401 MHz that the end-point rows and a
+       step between adjacent fine codes cannot see.
+     - serious
+     - ``dco_step`` is the largest gap between neighbouring reachable frequencies from 396 to 408 MHz,
+       taken across every coarse and fine code.
+     - ``dco`` (step_mhz) at every corner and in eight mismatch samples; ``tests/test_search.py`` (a hole
+       ends in a miss)
+   * - S4
+     - Two restarts take 42 reference periods, 1.28 ms against the 1 ms limit, and the outcome of a final
+       miss was undefined.
+     - serious
+     - One restart only (29 periods, 0.89 ms). After a final miss ``div_en`` falls, ``cal_done`` stays low
+       and ``cal_error`` rises, so ``wake_out`` stays gated and the host can see the failure.
+     - ``tests/test_search.py`` (restart and final miss); the logic's bench is pending with the logic
