@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=ibias}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l28 lab=vss}
 T {1.5 uA} 640 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C1 W=63 L=63}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C1 W=57 L=57}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l29 lab=env}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l30 lab=vss}
-T {C_f, 8 pF, falls at 0.19 V/us} 940 305 0 0 0.2 0.2 {}
+T {C_f, 6.5 pF, falls at 0.23 V/us} 940 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R1 L=900}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l31 lab=inp}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l32 lab=fp}

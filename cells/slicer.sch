@@ -50,34 +50,34 @@ C {devices/lab_pin.sym} 580 260 0 0 {name=l25 lab=ibias}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l27 lab=vss}
 T {takes I_th back out of envref} 640 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=M7 W=10 L=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=M7 W=16 L=5 nf=1 model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l28 lab=da}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l29 lab=env}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l30 lab=tail}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l31 lab=tail}
-T {low-Vt, 20 um2, headroom at ss_cold} 940 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M8 W=10 L=2 nf=1 model=pfet_01v8_lvt}
+T {low-Vt for headroom at ss_cold, 80 um2 for offset} 940 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M8 W=16 L=5 nf=1 model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l32 lab=x}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l33 lab=thr}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l34 lab=tail}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l35 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M9 W=2 L=4 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M9 W=1 L=20 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l36 lab=da}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l37 lab=da}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l39 lab=vss}
-T {mirror load} 340 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=M10 W=2 L=4 nf=1 model=nfet_01v8}
+T {mirror load, long so its mismatch counts little at the input} 340 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=M10 W=1 L=20 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l40 lab=x}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l41 lab=da}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M11 W=2 L=4 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M11 W=1 L=20 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 920 490 0 0 {name=l44 lab=o2}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l45 lab=x}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l47 lab=vss}
-T {gain stage, 0.5 uA} 940 565 0 0 0.2 0.2 {}
+T {gain stage, 0.5 uA, same density as M9} 940 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M12 W=2 L=2 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l48 lab=o2}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l49 lab=pbias}
