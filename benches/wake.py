@@ -8,7 +8,7 @@ SETTLE_OPENS = 1e-6  # settle switches open one step ahead of cal_done
 CAL_DONE = 2e-6  # div_en falls and wake_out is enabled
 BURST = (5e-6, 9e-6)
 STOP = 9.5e-6
-THRESHOLD = "xcore.xslicer.threshold"  # envref plus the slicing offset
+THRESHOLD = "xcore.xslicer.thr"  # envref plus the slicing offset
 
 result, _ = calibrate()
 vdd = spice.corner()["vdd"]
