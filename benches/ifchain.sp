@@ -15,7 +15,7 @@ ib5 vdd_det ib5 1u
 ib6 vdd_slice ib6 1u
 
 * MIXER STAND-IN
-* The burst runs from 3 us to 7 us with 100 ns amplitude ramps; vac carries the AC stimulus.
+* The burst runs from 3 us to 7 us with 100 ns amplitude ramps, and vac carries the AC stimulus.
 bemf emf 0 v = {vdd - 0.3} + 30m * sin(6.283185307 * 2.5meg * (time - 3u)) * min(max((time - 3u) / 100n, 0), 1) * min(max((7u - time) / 100n, 0), 1)
 vac emf2 emf dc 0 ac 1
 rsrc emf2 in 12k

@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {moderate inversion, so 3 uA x R limits at 0.3 V} 40 45 0 0 0.2 0.2 {}
+T {moderate inversion, so 3 uA x R limits near 0.35 V} 40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=4 L=2 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}

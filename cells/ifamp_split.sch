@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 620 260 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C1 W=76 L=76}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l27 lab=sp}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l28 lab=sn}
-T {Cz, 11.5 pF, high-pass near 0.2 MHz} 940 305 0 0 0.2 0.2 {}
+T {Cz, 11.5 pF, high-pass near 0.3 MHz} 940 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M6 W=2 L=0.15 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l29 lab=sp}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l30 lab=settle}

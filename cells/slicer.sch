@@ -43,7 +43,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 260 0 0 {name=R1 L=50}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l21 lab=thr}
 C {devices/lab_pin.sym} 300 290 0 0 {name=l22 lab=envref}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l23 lab=vss}
-T {R_th, 57 k, 28 mV threshold} 340 305 0 0 0.2 0.2 {}
+T {R_th, 57 k, 25 mV above envref} 340 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M6 W=1 L=2 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l24 lab=envref}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l25 lab=ibias}

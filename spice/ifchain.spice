@@ -1,4 +1,3 @@
-* IF chain: AC coupling, then split-tail and plain stages in turn
 .subckt ifchain vdd vss in inref ifp ifn settle ib1 ib2 ib3 ib4
 xcouple vdd vss in inref a1 b1 settle ifcouple
 xstage1 vdd vss a1 b1 a2 b2 settle ib1 ifamp_split
