@@ -61,7 +61,7 @@ def pulse(name, node, high_until):
 
 
 def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, settle_until=1e-6, div_en_until=1e-6,
-         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", max_step=25e-12):
+         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=(), max_step=spice.MAX_STEP):
     """The whole receiver behind the board model, driven from a 50 Ohm source, at a fixed DCO code."""
     lines = [f"* {title}", spice.includes().rstrip()]
     for path in ("spice/ifchain.spice", "spice/codawake.spice", "board/frontend.spice"):
@@ -90,7 +90,8 @@ def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, sett
     lines += ["xload_div8 lo_div8 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
               "xload_wake wake 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
 
-    lines += [".option reltol=1e-3", f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
+    lines += list(extra)
+    lines += [spice.TRANSIENT_OPTIONS, f".tran {max_step:.3e} {stop:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
               "save " + " ".join(saves), before, "run", after, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -15,15 +15,13 @@ vdd = spice.corner()["vdd"]
 folder = spice.run_folder()
 
 # The run pauses at the first wake edge inside the burst
-before = (f"let burst_start = {BURST[0]:.4e}\n"
-          "stop when v(wake_in_burst) > 0.5")
+before = "stop when v(wake_in_burst) > 0.5"
 after = f"wrdata wake.txt v(wake) v(xcore.env) v({THRESHOLD})"
+# A flag for the stop condition only; it drives nothing
+flag = (f"bflag wake_in_burst 0 v = (time > {BURST[0]:.4e}) * (v(wake) > {vdd / 2:.4f})", "rflag wake_in_burst 0 1meg")
 text = deck("wake bench", result.coarse, result.fine, STOP, rf_dbm=-50, burst=BURST,
             settle_until=SETTLE_OPENS, div_en_until=CAL_DONE,
-            saves=("v(wake)", "v(xcore.env)", f"v({THRESHOLD})", "v(wake_in_burst)"), before=before, after=after)
-text = text.replace(".option reltol", f"bflag wake_in_burst 0 v = (time > {BURST[0]:.4e}) * (v(wake) > {vdd / 2:.4f})\n"
-                    "rflag wake_in_burst 0 1meg\n"
-                    ".option reltol", 1)
+            saves=("v(wake)", "v(xcore.env)", f"v({THRESHOLD})", "v(wake_in_burst)"), before=before, after=after, extra=flag)
 spice.run(text, "wake", folder)
 wave = spice.read_table(folder / "wake.txt")
 t, wake, env, threshold = wave["time"], wave["v(wake)"], wave["v(xcore.env)"], wave[f"v({THRESHOLD})"]

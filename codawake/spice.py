@@ -17,6 +17,12 @@ ERRORS = re.compile(
 )
 
 
+# Every run that holds the ring uses these, so that sweeps and receiver runs see the same numerical LO.
+# Against a 2 ps trapezoidal reference the ring runs about 0.7% slow, and the receiver costs about 85 s of CPU per us.
+TRANSIENT_OPTIONS = ".option reltol=3e-3 method=gear trtol=20"
+MAX_STEP = 100e-12
+
+
 class SimulationError(RuntimeError):
     pass
 
