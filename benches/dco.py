@@ -60,16 +60,17 @@ def main():
     # PRESCALER: RATIO AT BOTH ENDS, LO PULLING BY DIV_EN, DISABLED CURRENT
     slow = 8 * DIV8_PERIODS / coarse_f[0] + 4e-9
     fast = 8 * DIV8_PERIODS / top + 4e-9
+    # The pulling pair comes first, so that only div_en changes between its slots.
     sweep = tuning.run_sweep(
-        [(0, 0), (63, 31), fine_code, fine_code],
-        div_en=[True, True, True, False],
-        window=[slow, fast, 20e-9, 20e-9],
+        [fine_code, fine_code, (0, 0), (63, 31)],
+        div_en=[True, False, True, True],
+        window=[20e-9, 20e-9, slow, fast],
         name="prescaler",
         folder=folder,
     )
-    ratios = [sweep.lo_per_div8(0), sweep.lo_per_div8(1)]
-    shift = sweep.lo_frequency(2) - sweep.lo_frequency(3)
-    off = sweep.prescaler_current(3)
+    shift = sweep.lo_frequency(0) - sweep.lo_frequency(1)
+    off = sweep.prescaler_current(1)
+    ratios = [sweep.lo_per_div8(2), sweep.lo_per_div8(3)]
 
     print(f"f_low_mhz = {f_low / 1e6:.3f}")
     print(f"f_high_mhz = {f_high / 1e6:.3f}")

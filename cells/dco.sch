@@ -329,14 +329,14 @@ C {devices/lab_pin.sym} 3080 1570 0 1 {name=l230 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 3080 1630 0 1 {name=l231 sig_type=std_logic lab=vss}
 T {wire-load estimate} 3120 1645 0 0 0.15 0.15 {}
 T {FINE BANK} -40 1890 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=5.18 L=5.18 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=4.7 L=4.7 MF=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l232 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l233 sig_type=std_logic lab=bank}
-T {57 fF, divides the bank by about 2} 40 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=3.55 L=3.55 MF=1}
+T {46 fF, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=3.9 L=3.9 MF=1}
 C {devices/lab_pin.sym} 220 1970 0 1 {name=l234 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 220 2030 0 1 {name=l235 sig_type=std_logic lab=vss}
-T {keeps the division within 12% over the code} 260 2045 0 0 0.15 0.15 {}
+T {keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 2000 0 0 {name=Rbank L=108 model=res_high_po_0p35}
 C {devices/lab_pin.sym} 440 1970 0 1 {name=l236 sig_type=std_logic lab=bankbias}
 C {devices/lab_pin.sym} 440 2030 0 1 {name=l237 sig_type=std_logic lab=bank}
