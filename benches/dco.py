@@ -9,7 +9,7 @@ from codawake import spice, tuning  # noqa: E402
 
 BAND = (396e6, 408e6)
 TARGET = 401e6
-COARSE_WINDOW = 18e-9
+COARSE_WINDOW = 32e-9
 FINE_WINDOW = 12e-9
 FINE_SETTLE = 4e-9
 DIV8_PERIODS = 3

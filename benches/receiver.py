@@ -19,18 +19,24 @@ class TuningTable:
     def __init__(self, div_en=True):
         self.frequencies, self.div_en, self.runs = {}, div_en, 0
 
-    def measure(self, codes):
+    def measure(self, codes, window=24e-9):
         missing = [code for code in codes if code not in self.frequencies]
         if missing:
             self.runs += 1
-            for code, value in zip(missing, tuning.measure(missing, div_en=self.div_en, name=f"tuning{self.runs}")):
+            found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, name=f"tuning{self.runs}",
+                                        numerics=spice.FAST)
+            for code, value in zip(missing, found):
                 self.frequencies[code] = value
         return [self.frequencies[code] for code in codes]
 
     def counter(self, coarse, fine, period):
         if (coarse, fine) not in self.frequencies:
-            # A coarse trial brings the whole coarse curve, a fine trial that coarse code's fine curve
-            self.measure([(code, 0) for code in range(64)] if fine == 0 else [(coarse, code) for code in range(32)])
+            # A coarse trial brings the whole coarse curve, a fine trial that coarse code's fine curve.
+            # Coarse slots are longer, because the lowest codes run near 150 MHz at ss_cold.
+            if fine == 0:
+                self.measure([(code, 0) for code in range(64)], window=32e-9)
+            else:
+                self.measure([(coarse, code) for code in range(32)])
         return search.count(self.frequencies[(coarse, fine)])
 
 
@@ -61,7 +67,7 @@ def pulse(name, node, high_until):
 
 
 def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, settle_until=1e-6, div_en_until=1e-6,
-         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=(), max_step=spice.MAX_STEP):
+         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=()):
     """The whole receiver behind the board model, driven from a 50 Ohm source, at a fixed DCO code."""
     lines = [f"* {title}", spice.includes().rstrip()]
     for path in ("spice/ifchain.spice", "spice/codawake.spice", "board/frontend.spice"):
@@ -91,7 +97,8 @@ def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, sett
               "xload_wake wake 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"]
 
     lines += list(extra)
-    lines += [spice.TRANSIENT_OPTIONS, f".tran {max_step:.3e} {stop:.4e}",
+    # Start the ring from a defined state rather than its metastable operating point
+    lines += [".ic v(xcore.xdco.r1)=0", spice.FAST[0], f".tran {spice.FAST[1]:.3e} {stop:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
               "save " + " ".join(saves), before, "run", after, ".endc", ".end"]
     return "\n".join(lines) + "\n"

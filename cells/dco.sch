@@ -22,7 +22,7 @@ C {devices/ipin.sym} -200 390 0 0 {name=p14 lab=div_en}
 C {devices/opin.sym} -200 420 0 0 {name=p15 lab=lo}
 C {devices/opin.sym} -200 450 0 0 {name=p16 lab=lo_pre}
 C {devices/ipin.sym} -200 480 0 0 {name=p17 lab=ibias}
-T {REFERENCE, A THRESHOLD OVER R} -40 290 0 0 0.4 0.4 {}
+T {REFERENCE, SUPPLY OVER R} -40 290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mib W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -39,49 +39,13 @@ C {devices/lab_pin.sym} 460 370 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l10 sig_type=std_logic lab=pmirror}
 C {devices/lab_pin.sym} 460 430 0 1 {name=l11 sig_type=std_logic lab=pmirror}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 400 0 0 {name=Pfeed W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 680 370 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 640 400 0 0 {name=l14 sig_type=std_logic lab=pmirror}
-C {devices/lab_pin.sym} 680 430 0 1 {name=l15 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 680 400 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {1 uA into Mvt} 700 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=Mvt W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 900 370 0 1 {name=l17 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 860 400 0 0 {name=l18 sig_type=std_logic lab=gref}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 400 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {Vgs at 1 uA sits on Rref} 920 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=Mfollow W=4 L=1 nf=1}
-C {devices/lab_pin.sym} 1120 370 0 1 {name=l21 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1080 400 0 0 {name=l22 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1120 430 0 1 {name=l23 sig_type=std_logic lab=gref}
-C {devices/lab_pin.sym} 1120 400 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1320 400 0 0 {name=Rref L=688 model=res_high_po_0p35}
-C {devices/lab_pin.sym} 1320 370 0 1 {name=l25 sig_type=std_logic lab=gref}
-C {devices/lab_pin.sym} 1320 430 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {0.64 V over 640 k, 1 uA} 1360 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 400 0 0 {name=Ccomp W=3 L=3 MF=1}
-C {devices/lab_pin.sym} 1540 370 0 1 {name=l28 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1540 430 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {loop compensation} 1580 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 400 0 0 {name=Pref W=4 L=1 nf=1}
-C {devices/lab_pin.sym} 1780 370 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1740 400 0 0 {name=l31 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1780 430 0 1 {name=l32 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1780 400 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 400 0 0 {name=Pcopy W=4 L=1 nf=1}
-C {devices/lab_pin.sym} 2000 370 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1960 400 0 0 {name=l35 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 2000 430 0 1 {name=l36 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 2000 400 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=Nref W=14 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=Nref W=28 L=1 nf=1}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l38 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l39 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l41 sig_type=std_logic lab=vss}
 T {COARSE DAC} -40 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=14 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=17 L=1 nf=1}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -253,15 +217,10 @@ C {devices/lab_pin.sym} 2660 1170 0 1 {name=l174 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2620 1200 0 0 {name=l175 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2660 1230 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2660 1200 0 1 {name=l177 sig_type=std_logic lab=vss}
-T {RING} -40 1490 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=Pstarve1 W=20 L=0.35 nf=1}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l178 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l179 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l180 sig_type=std_logic lab=ps1}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l181 sig_type=std_logic lab=vdd}
-T {24x Pdiode} 40 1645 0 0 0.15 0.15 {}
+T {RING, STARVED ON THE NMOS SIDE} -40 1490 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 1600 0 0 {name=Pswitch1 W=1.68 L=0.15 nf=1}
-C {devices/lab_pin.sym} 240 1570 0 1 {name=l182 sig_type=std_logic lab=ps1}
+T {unstarved pull-up, fast rising edge} 260 1645 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 240 1570 0 1 {name=l182 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 1600 0 0 {name=l183 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 240 1630 0 1 {name=l184 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 240 1600 0 1 {name=l185 sig_type=std_logic lab=vdd}
@@ -270,23 +229,18 @@ C {devices/lab_pin.sym} 460 1570 0 1 {name=l186 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l187 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 460 1630 0 1 {name=l188 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 460 1600 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1600 0 0 {name=Nstarve1 W=10 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1600 0 0 {name=Nstarve1 W=6.85 L=0.35 nf=1}
 C {devices/lab_pin.sym} 680 1570 0 1 {name=l190 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 1600 0 0 {name=l191 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 680 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 1600 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {24x Nsum} 700 1645 0 0 0.15 0.15 {}
+T {16x Nsum, times the falling edge} 700 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1600 0 0 {name=Cwire1 W=2.1 L=2.1 MF=1}
 C {devices/lab_pin.sym} 880 1570 0 1 {name=l194 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 880 1630 0 1 {name=l195 sig_type=std_logic lab=vss}
 T {wire-load estimate} 920 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1600 0 0 {name=Pstarve2 W=20 L=0.35 nf=1}
-C {devices/lab_pin.sym} 1120 1570 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 1600 0 0 {name=l197 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1120 1630 0 1 {name=l198 sig_type=std_logic lab=ps2}
-C {devices/lab_pin.sym} 1120 1600 0 1 {name=l199 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 1600 0 0 {name=Pswitch2 W=1.68 L=0.15 nf=1}
-C {devices/lab_pin.sym} 1340 1570 0 1 {name=l200 sig_type=std_logic lab=ps2}
+C {devices/lab_pin.sym} 1340 1570 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 1600 0 0 {name=l201 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 1340 1630 0 1 {name=l202 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1340 1600 0 1 {name=l203 sig_type=std_logic lab=vdd}
@@ -295,7 +249,7 @@ C {devices/lab_pin.sym} 1560 1570 0 1 {name=l204 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1520 1600 0 0 {name=l205 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 1560 1630 0 1 {name=l206 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1560 1600 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1600 0 0 {name=Nstarve2 W=10 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1600 0 0 {name=Nstarve2 W=6.85 L=0.35 nf=1}
 C {devices/lab_pin.sym} 1780 1570 0 1 {name=l208 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1740 1600 0 0 {name=l209 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1780 1630 0 1 {name=l210 sig_type=std_logic lab=vss}
@@ -304,13 +258,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1600 0 0 {name=Cwire2 W=2.1 L=2.1 MF=1}
 C {devices/lab_pin.sym} 1980 1570 0 1 {name=l212 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1980 1630 0 1 {name=l213 sig_type=std_logic lab=vss}
 T {wire-load estimate} 2020 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1600 0 0 {name=Pstarve3 W=20 L=0.35 nf=1}
-C {devices/lab_pin.sym} 2220 1570 0 1 {name=l214 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 1600 0 0 {name=l215 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2220 1630 0 1 {name=l216 sig_type=std_logic lab=ps3}
-C {devices/lab_pin.sym} 2220 1600 0 1 {name=l217 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 1600 0 0 {name=Pswitch3 W=1.68 L=0.15 nf=1}
-C {devices/lab_pin.sym} 2440 1570 0 1 {name=l218 sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 2440 1570 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 1600 0 0 {name=l219 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2440 1630 0 1 {name=l220 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 2440 1600 0 1 {name=l221 sig_type=std_logic lab=vdd}
@@ -319,7 +268,7 @@ C {devices/lab_pin.sym} 2660 1570 0 1 {name=l222 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 2620 1600 0 0 {name=l223 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 2660 1630 0 1 {name=l224 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 2660 1600 0 1 {name=l225 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 1600 0 0 {name=Nstarve3 W=10 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1600 0 0 {name=Nstarve3 W=6.85 L=0.35 nf=1}
 C {devices/lab_pin.sym} 2880 1570 0 1 {name=l226 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 2840 1600 0 0 {name=l227 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2880 1630 0 1 {name=l228 sig_type=std_logic lab=vss}
@@ -329,11 +278,11 @@ C {devices/lab_pin.sym} 3080 1570 0 1 {name=l230 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 3080 1630 0 1 {name=l231 sig_type=std_logic lab=vss}
 T {wire-load estimate} 3120 1645 0 0 0.15 0.15 {}
 T {FINE BANK} -40 1890 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=4.7 L=4.7 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.55 L=6.55 MF=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l232 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l233 sig_type=std_logic lab=bank}
-T {46 fF, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=3.9 L=3.9 MF=1}
+T {about 80 fF, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=4.49 L=4.49 MF=1}
 C {devices/lab_pin.sym} 220 1970 0 1 {name=l234 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 220 2030 0 1 {name=l235 sig_type=std_logic lab=vss}
 T {keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
@@ -358,12 +307,12 @@ C {devices/lab_pin.sym} 1120 1970 0 1 {name=l247 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 1080 2000 0 0 {name=l248 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 1120 2030 0 1 {name=l249 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 2000 0 1 {name=l250 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2000 0 0 {name=Nunit0 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2000 0 0 {name=Nunit0 W=0.67 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1340 1970 0 1 {name=l251 sig_type=std_logic lab=fine_c0}
 C {devices/lab_pin.sym} 1300 2000 0 0 {name=l252 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 1340 2030 0 1 {name=l253 sig_type=std_logic lab=fine_c0}
 C {devices/lab_pin.sym} 1340 2000 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {0.3 fF unit, gone when fine_c is high} 1360 2045 0 0 0.15 0.15 {}
+T {0.5 fF unit, gone when fine_c is high} 1360 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 2000 0 0 {name=Ifa0p W=0.84 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1560 1970 0 1 {name=l255 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 2000 0 0 {name=l256 sig_type=std_logic lab=fine0}
@@ -384,7 +333,7 @@ C {devices/lab_pin.sym} 2220 1970 0 1 {name=l267 sig_type=std_logic lab=fine_c0}
 C {devices/lab_pin.sym} 2180 2000 0 0 {name=l268 sig_type=std_logic lab=fine_b0}
 C {devices/lab_pin.sym} 2220 2030 0 1 {name=l269 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 2000 0 1 {name=l270 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 2000 0 0 {name=Nunit1 W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 2000 0 0 {name=Nunit1 W=1.34 L=0.15 nf=1}
 C {devices/lab_pin.sym} 2440 1970 0 1 {name=l271 sig_type=std_logic lab=fine_c1}
 C {devices/lab_pin.sym} 2400 2000 0 0 {name=l272 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 2440 2030 0 1 {name=l273 sig_type=std_logic lab=fine_c1}
@@ -409,7 +358,7 @@ C {devices/lab_pin.sym} 3320 1970 0 1 {name=l287 sig_type=std_logic lab=fine_c1}
 C {devices/lab_pin.sym} 3280 2000 0 0 {name=l288 sig_type=std_logic lab=fine_b1}
 C {devices/lab_pin.sym} 3320 2030 0 1 {name=l289 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3320 2000 0 1 {name=l290 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 2000 0 0 {name=Nunit2 W=1.68 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 2000 0 0 {name=Nunit2 W=2.69 L=0.15 nf=1}
 C {devices/lab_pin.sym} 3540 1970 0 1 {name=l291 sig_type=std_logic lab=fine_c2}
 C {devices/lab_pin.sym} 3500 2000 0 0 {name=l292 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 3540 2030 0 1 {name=l293 sig_type=std_logic lab=fine_c2}
@@ -424,17 +373,17 @@ C {devices/lab_pin.sym} 3980 1970 0 1 {name=l299 sig_type=std_logic lab=fine_b2}
 C {devices/lab_pin.sym} 3940 2000 0 0 {name=l300 sig_type=std_logic lab=fine2}
 C {devices/lab_pin.sym} 3980 2030 0 1 {name=l301 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3980 2000 0 1 {name=l302 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4180 2000 0 0 {name=Ifb2p W=1.68 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 4180 2000 0 0 {name=Ifb2p W=2.69 L=0.15 nf=1}
 C {devices/lab_pin.sym} 4200 1970 0 1 {name=l303 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4160 2000 0 0 {name=l304 sig_type=std_logic lab=fine_b2}
 C {devices/lab_pin.sym} 4200 2030 0 1 {name=l305 sig_type=std_logic lab=fine_c2}
 C {devices/lab_pin.sym} 4200 2000 0 1 {name=l306 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 2000 0 0 {name=Ifb2n W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 2000 0 0 {name=Ifb2n W=1.34 L=0.15 nf=1}
 C {devices/lab_pin.sym} 4420 1970 0 1 {name=l307 sig_type=std_logic lab=fine_c2}
 C {devices/lab_pin.sym} 4380 2000 0 0 {name=l308 sig_type=std_logic lab=fine_b2}
 C {devices/lab_pin.sym} 4420 2030 0 1 {name=l309 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 2000 0 1 {name=l310 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Nunit3 W=3.36 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Nunit3 W=5.38 L=0.15 nf=1}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l311 sig_type=std_logic lab=fine_c3}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l312 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l313 sig_type=std_logic lab=fine_c3}
@@ -449,17 +398,17 @@ C {devices/lab_pin.sym} 460 2370 0 1 {name=l319 sig_type=std_logic lab=fine_b3}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l320 sig_type=std_logic lab=fine3}
 C {devices/lab_pin.sym} 460 2430 0 1 {name=l321 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 2400 0 1 {name=l322 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 660 2400 0 0 {name=Ifb3p W=3.36 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 660 2400 0 0 {name=Ifb3p W=5.38 L=0.15 nf=1}
 C {devices/lab_pin.sym} 680 2370 0 1 {name=l323 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 2400 0 0 {name=l324 sig_type=std_logic lab=fine_b3}
 C {devices/lab_pin.sym} 680 2430 0 1 {name=l325 sig_type=std_logic lab=fine_c3}
 C {devices/lab_pin.sym} 680 2400 0 1 {name=l326 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2400 0 0 {name=Ifb3n W=1.68 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2400 0 0 {name=Ifb3n W=2.69 L=0.15 nf=1}
 C {devices/lab_pin.sym} 900 2370 0 1 {name=l327 sig_type=std_logic lab=fine_c3}
 C {devices/lab_pin.sym} 860 2400 0 0 {name=l328 sig_type=std_logic lab=fine_b3}
 C {devices/lab_pin.sym} 900 2430 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 2400 0 1 {name=l330 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2400 0 0 {name=Nunit4 W=6.72 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2400 0 0 {name=Nunit4 W=10.75 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1120 2370 0 1 {name=l331 sig_type=std_logic lab=fine_c4}
 C {devices/lab_pin.sym} 1080 2400 0 0 {name=l332 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 1120 2430 0 1 {name=l333 sig_type=std_logic lab=fine_c4}
@@ -474,12 +423,12 @@ C {devices/lab_pin.sym} 1560 2370 0 1 {name=l339 sig_type=std_logic lab=fine_b4}
 C {devices/lab_pin.sym} 1520 2400 0 0 {name=l340 sig_type=std_logic lab=fine4}
 C {devices/lab_pin.sym} 1560 2430 0 1 {name=l341 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1560 2400 0 1 {name=l342 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 2400 0 0 {name=Ifb4p W=6.72 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 2400 0 0 {name=Ifb4p W=10.75 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1780 2370 0 1 {name=l343 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1740 2400 0 0 {name=l344 sig_type=std_logic lab=fine_b4}
 C {devices/lab_pin.sym} 1780 2430 0 1 {name=l345 sig_type=std_logic lab=fine_c4}
 C {devices/lab_pin.sym} 1780 2400 0 1 {name=l346 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 2400 0 0 {name=Ifb4n W=3.36 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 2400 0 0 {name=Ifb4n W=5.38 L=0.15 nf=1}
 C {devices/lab_pin.sym} 2000 2370 0 1 {name=l347 sig_type=std_logic lab=fine_c4}
 C {devices/lab_pin.sym} 1960 2400 0 0 {name=l348 sig_type=std_logic lab=fine_b4}
 C {devices/lab_pin.sym} 2000 2430 0 1 {name=l349 sig_type=std_logic lab=vss}
@@ -570,3 +519,8 @@ C {devices/lab_pin.sym} 2000 3170 0 1 {name=l411 sig_type=std_logic lab=lo_pre}
 C {devices/lab_pin.sym} 1960 3200 0 0 {name=l412 sig_type=std_logic lab=pre3}
 C {devices/lab_pin.sym} 2000 3230 0 1 {name=l413 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 3200 0 1 {name=l414 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 400 0 0 {name=Rref L=640 model=res_high_po_0p35}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l6993 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l88151 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l51867 sig_type=std_logic lab=vss}
+T {supply over 700 k, 1.9 uA} 1360 445 0 0 0.15 0.15 {}

@@ -17,10 +17,12 @@ ERRORS = re.compile(
 )
 
 
-# Every run that holds the ring uses these, so that sweeps and receiver runs see the same numerical LO.
-# Against a 2 ps trapezoidal reference the ring runs about 0.7% slow, and the receiver costs about 85 s of CPU per us.
-TRANSIENT_OPTIONS = ".option reltol=3e-3 method=gear trtol=20"
-MAX_STEP = 100e-12
+# Integration settings for runs that hold the ring, as (option line, maximum step). Sweeps that judge the DCO's
+# own rows use ACCURATE, which stays within 0.05 MHz of a 10 ps trapezoidal reference. Receiver runs use FAST,
+# about four times cheaper, whose LO runs 0.7% slow and wanders by about 0.5 MHz; the search ahead of a receiver
+# run sweeps with FAST too, so that the code it picks puts the receiver's own LO where calibration would.
+ACCURATE = (".option reltol=1e-3 method=gear", 50e-12)
+FAST = (".option reltol=3e-3 method=gear trtol=20", 100e-12)
 
 
 class SimulationError(RuntimeError):

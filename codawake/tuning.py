@@ -14,7 +14,6 @@ SETTLE = 6e-9  # after each code change, before the first timed cycle
 WINDOW = 24e-9  # timed part of a slot: three cycles at 125 MHz
 STARTUP = 120e-9  # extra time before the first slot: the bias settles after the ring starts
 MIN_CYCLES = 3
-MAX_STEP = 40e-12
 
 
 class TuningError(RuntimeError):
@@ -146,7 +145,7 @@ def plan(codes, div_en=False, settle=SETTLE, window=WINDOW, startup=STARTUP):
     return slots
 
 
-def deck(slots, vdd, title="dco tuning sweep"):
+def deck(slots, vdd, title="dco tuning sweep", numerics=spice.ACCURATE, temp=None):
     """An ngspice deck that runs the dco and prescaler through the slots in one transient."""
     starts = [slot.start for slot in slots]
     codes = [slot.code for slot in slots]
@@ -157,9 +156,9 @@ def deck(slots, vdd, title="dco tuning sweep"):
     lines = [title, spice.includes().rstrip(), ""]
     lines += [
         "* SUPPLIES AND BIAS",
-        "vdd vdd 0 {vdd}",
-        "vpre vddpre 0 {vdd}",
-        "iib vdd ibias 1u",
+        f"vdd vdd 0 {vdd:g}",
+        f"vpre vddpre 0 {vdd:g}",
+        "xbias vdd 0 ib_mix ib_if1 ib_if2 ib_if3 ib_if4 ib_det ib_slc ibias bias",
         "",
         "* CODES FROM THE LOGIC",
     ]
@@ -184,7 +183,9 @@ def deck(slots, vdd, title="dco tuning sweep"):
         ".ic v(xdco.r1)=0",
         "* Code edges of neighbouring slots meet the time grid exactly; a finer minbreak keeps the step control out of trouble",
         ".option minbreak=1e-14",
-        f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+        numerics[0],
+        *([f".temp {temp:g}"] if temp is not None else []),
+        f".tran {numerics[1]:g} {stop:.6g}",
         ".save v(lo) v(div8) i(vpre)",
         ".control",
         "run",
@@ -197,12 +198,13 @@ def deck(slots, vdd, title="dco tuning sweep"):
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(codes, div_en=False, settle=SETTLE, window=WINDOW, name="tuning", folder=None, vdd=None):
+def run_sweep(codes, div_en=False, settle=SETTLE, window=WINDOW, name="tuning", folder=None, vdd=None,
+              numerics=spice.ACCURATE, temp=None):
     """Simulate the slots of one sweep and return them with the saved waveforms."""
     slots = plan(codes, div_en, settle, window)
     vdd = spice.corner()["vdd"] if vdd is None else float(vdd)
     folder = spice.run_folder() if folder is None else folder
-    text = deck(slots, vdd).replace("tuning.txt", f"{name}.txt")
+    text = deck(slots, vdd, numerics=numerics, temp=temp).replace("tuning.txt", f"{name}.txt")
     spice.run(text, name, folder)
     table = spice.read_table(f"{folder}/{name}.txt")
     return Sweep(slots, vdd, table)
