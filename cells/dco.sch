@@ -22,7 +22,7 @@ C {devices/ipin.sym} -200 390 0 0 {name=p14 lab=div_en}
 C {devices/opin.sym} -200 420 0 0 {name=p15 lab=lo}
 C {devices/opin.sym} -200 450 0 0 {name=p16 lab=lo_pre}
 C {devices/ipin.sym} -200 480 0 0 {name=p17 lab=ibias}
-T {REFERENCE, SUPPLY OVER R} -40 290 0 0 0.4 0.4 {}
+T {REFERENCE, PMOS THRESHOLD OVER R} -40 290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mib W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -519,8 +519,30 @@ C {devices/lab_pin.sym} 2000 3170 0 1 {name=l411 sig_type=std_logic lab=lo_pre}
 C {devices/lab_pin.sym} 1960 3200 0 0 {name=l412 sig_type=std_logic lab=pre3}
 C {devices/lab_pin.sym} 2000 3230 0 1 {name=l413 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 3200 0 1 {name=l414 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1320 400 0 0 {name=Rref L=640 model=res_high_po_0p35}
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l6993 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l88151 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l51867 sig_type=std_logic lab=vss}
-T {supply over 700 k, 1.9 uA} 1360 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 660 400 0 0 {name=Rref L=240 model=res_high_po_0p35}
+C {devices/lab_pin.sym} 660 370 0 0 {name=l88370 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 430 0 0 {name=l36123 sig_type=std_logic lab=vsense}
+C {devices/lab_pin.sym} 640 400 0 0 {name=l21569 sig_type=std_logic lab=vss}
+T {240 k carries Vsg of Psense, 2.3 uA} 700 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 400 0 0 {name=Psense W=1.68 L=0.15 nf=1}
+C {devices/lab_pin.sym} 900 370 0 0 {name=l29159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 400 0 0 {name=l60322 sig_type=std_logic lab=vsense}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l62708 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 900 400 0 0 {name=l98854 sig_type=std_logic lab=vdd}
+T {same device as the ring pull-ups} 920 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=Nsense W=2 L=2 nf=1}
+C {devices/lab_pin.sym} 1120 370 0 0 {name=l63913 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l61527 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1120 430 0 0 {name=l27954 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 400 0 0 {name=l70479 sig_type=std_logic lab=vss}
+T {1 uA into Psense} 1140 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 400 0 0 {name=Pfollow W=8 L=0.5 nf=1}
+C {devices/lab_pin.sym} 1560 370 0 0 {name=l84794 sig_type=std_logic lab=vsense}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l77341 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1560 430 0 0 {name=l19836 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 1560 400 0 0 {name=l15099 sig_type=std_logic lab=vsense}
+T {passes the resistor current to Nref, well tied to its source} 1580 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 400 0 0 {name=Ccomp W=3 L=3 MF=1 model=cap_mim_m3_1}
+C {devices/lab_pin.sym} 1760 370 0 0 {name=l58409 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1760 430 0 0 {name=l15861 sig_type=std_logic lab=vss}
+T {loop compensation} 1800 445 0 0 0.15 0.15 {}
