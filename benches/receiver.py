@@ -24,7 +24,7 @@ class TuningTable:
         if missing:
             self.runs += 1
             found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, name=f"tuning{self.runs}",
-                                        numerics=spice.FAST)
+                                        numerics=spice.RECEIVER)
             for code, value in zip(missing, found):
                 self.frequencies[code] = value
         return [self.frequencies[code] for code in codes]
@@ -98,7 +98,7 @@ def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, sett
 
     lines += list(extra)
     # Start the ring from a defined state rather than its metastable operating point
-    lines += [".ic v(xcore.xdco.r1)=0", spice.FAST[0], f".tran {spice.FAST[1]:.3e} {stop:.4e}",
+    lines += [".ic v(xcore.xdco.r1)=0", spice.RECEIVER[0], f".tran {spice.RECEIVER[1]:.3e} {stop:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
               "save " + " ".join(saves), before, "run", after, ".endc", ".end"]
     return "\n".join(lines) + "\n"

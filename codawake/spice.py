@@ -17,12 +17,14 @@ ERRORS = re.compile(
 )
 
 
-# Integration settings for runs that hold the ring, as (option line, maximum step). Sweeps that judge the DCO's
-# own rows use ACCURATE, which stays within 0.05 MHz of a 10 ps trapezoidal reference. Receiver runs use FAST,
-# about four times cheaper, whose LO runs 0.7% slow and wanders by about 0.5 MHz; the search ahead of a receiver
-# run sweeps with FAST too, so that the code it picks puts the receiver's own LO where calibration would.
+# Integration settings for runs that hold the ring, as (option line, maximum step).
+# ACCURATE judges the DCO's own rows and stays within 0.05 MHz of a 10 ps trapezoidal reference.
+# RECEIVER takes fixed 40 ps Gear steps (trtol=1e9 switches the error control off). Error-controlled steps make the
+# numerical LO wander by up to 1 MHz, and the LO that leaks to rf_in then rings the board's resonator and fills the
+# IF with false signal; fixed steps keep the LO steady at about a third of ACCURATE's cost. The search ahead of a
+# receiver run sweeps with RECEIVER too, so that its code puts the receiver's own LO where calibration would.
 ACCURATE = (".option reltol=1e-3 method=gear", 50e-12)
-FAST = (".option reltol=3e-3 method=gear trtol=20", 100e-12)
+RECEIVER = (".option reltol=1e-2 method=gear trtol=1e9", 40e-12)
 
 
 class SimulationError(RuntimeError):

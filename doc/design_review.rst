@@ -43,8 +43,11 @@ now covers the case. Figures come from the runs named in the README's table of r
      - A starved ring spans about 0.65 times its typical frequency at ss_cold and 1.45 times at ff_hot,
        so a 280 to 560 MHz range misses 408 MHz at ss_cold.
      - serious
-     - Six coarse bits over about 250 to 700 MHz at tt, with a starving current that follows vdd/R.
-     - ``dco`` (f_low_mhz, f_high_mhz) at every corner and at the crossings
+     - Six coarse bits over about 260 to 770 MHz at tt. The ring is starved on the NMOS side only, because a
+       ring starved on both sides stopped at ff_hot and had no headroom at ss_cold, and its starving current
+       is a PMOS threshold over R, which narrows the corner spread to 0.75 times tt at ss_cold and about 1.0
+       times at ff_hot.
+     - ``dco`` (f_low_mhz, f_high_mhz) at every corner; the crossings are still to be run
    * - R5
      - The FSM runs on the DCO, so its first trials come while the bias is still settling. A reading 5.5%
        low during the MSB trial keeps a wrong bit and the receiver stays deaf.
@@ -57,8 +60,11 @@ now covers the case. Figures come from the runs named in the README's table of r
      - A supply-independent starving current gives about -220 MHz/V and +1.3 MHz/K, so the IF leaves its
        window after a few millivolts or under 1 K.
      - serious
-     - The ring's starving current follows vdd/R. The host recalibrates by reset.
-     - ``drift`` (if_shift_mhz, with the supply and temperature pushing printed)
+     - Still open. A vdd/R current gave 455 MHz/V, because with unstarved pull-ups the starved edge only
+       falls to the next stage's trip point, a PMOS threshold below vdd. A PMOS threshold over R brought it to
+       244 MHz/V and -0.30 MHz/K, still far from the 25 MHz/V and 0.15 MHz/K budgets. The host recalibrates
+       by reset.
+     - ``drift`` (if_shift_mhz, with the supply and temperature pushing printed); listed in the open items
    * - R7
      - Scaled from a small ring, a 150-device receiver costs 42 to 100 s of CPU per simulated
        microsecond, so a whole run takes 43 to 50 minutes on 8 cores.

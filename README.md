@@ -15,7 +15,15 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells with estimated wire loads), simulated in ngspice with the SKY130 models through `signoff`. None is from an extracted layout yet. RUN_NOTE
+
+FIGURES_TABLE
+
+Rows that the transistors do not meet yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Simulation cost
+
+The whole receiver holds about 250 devices. With the receiver's integration settings (Gear, fixed 40 ps steps) it costs RATE s of CPU per simulated microsecond on one thread (RATE_RUN). Error-controlled steps were tried first: they are cheaper, but the LO they give wanders by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator and fills the IF with false signal that wakes the slicer. CI (`bash .ci/run` on 8 cores) took CI_TIME.
 
 ## Tools
 
