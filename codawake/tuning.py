@@ -85,23 +85,21 @@ class Sweep:
             raise TuningError(f"the sweep saved no {name}")
         return self.table["time"], self.table[name]
 
-    def lo_frequency(self, index, cycles=MIN_CYCLES):
-        """LO frequency in Hz over the whole cycles of one slot's window."""
-        t, v = self._trace("v(lo)")
+    def _frequency(self, name, index, cycles):
+        t, v = self._trace(name)
         start, stop = self.slots[index].window
         try:
             return measure.frequency(t, v, self.vdd / 2, start, stop, cycles)
         except measure.MeasurementError as error:
-            raise TuningError(f"slot {index} (code {self.slots[index].code}): {error}") from None
+            raise TuningError(f"slot {index} (code {self.slots[index].code}), {name}: {error}") from None
+
+    def lo_frequency(self, index, cycles=MIN_CYCLES):
+        """LO frequency in Hz over the whole cycles of one slot's window."""
+        return self._frequency("v(lo)", index, cycles)
 
     def div8_frequency(self, index, cycles=2):
         """div8 frequency in Hz over the whole div8 cycles of one slot's window."""
-        t, v = self._trace("v(div8)")
-        start, stop = self.slots[index].window
-        try:
-            return measure.frequency(t, v, self.vdd / 2, start, stop, cycles)
-        except measure.MeasurementError as error:
-            raise TuningError(f"slot {index} (code {self.slots[index].code}), div8: {error}") from None
+        return self._frequency("v(div8)", index, cycles)
 
     def lo_per_div8(self, index):
         """LO rising edges counted inside each whole div8 period of one slot's window."""
