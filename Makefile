@@ -23,7 +23,7 @@ signoff: netlists
 	signoff run signoff/codawake.toml
 
 wake: netlists
-	signoff sim signoff/codawake.toml wake --corner tt
+	signoff sim signoff/codawake.toml wake --corner tt --samples 0
 
 clean:
 	rm -rf build

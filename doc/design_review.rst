@@ -122,7 +122,8 @@ now covers the case. Figures come from the runs named in the README's table of r
      - serious
      - ``lo_pre`` comes from its own buffer that always runs, with the gate after it. The DCO bench
        prints the LO shift between ``div_en`` high and low at the calibrated code.
-     - ``dco`` (lo_shift_mhz); calibration_if from the ``div_en`` low curve is pending with the model
+     - ``dco`` (lo_shift_mhz, 0.0 MHz at tt and 0.05 MHz at ss_cold); calibration_if from the ``div_en``
+       low curve is pending with the model
    * - S3
      - A coarse step larger than the fine range leaves a hole near 401 MHz that the end-point rows and a
        step between adjacent fine codes cannot see.

@@ -15,15 +15,31 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-Every figure below is from the schematic (leaf cells with estimated wire loads), simulated in ngspice with the SKY130 models through `signoff`. None is from an extracted layout yet. RUN_NOTE
+Every figure below is from the schematic (leaf cells with estimated wire loads), simulated in ngspice with the SKY130 models through `signoff`. None is from an extracted layout yet. The figures come from the `bash .ci/run` of commit c8a00b0 in a clean clone on 2026-12-20 (8 cores), read from its run folders. That run ended in SIGNOFF FAIL: the dco bench at ff_hot ran past its 20-minute limit on the loaded machine, and the open rows for conversion gain, quiet and wake in mismatch were listed only after it. The limit is now 60 minutes and the rows are listed, and CI has not been run again since. The DCO's ff_hot figures come from `signoff sim signoff/codawake.toml dco --corner ff_hot --samples 0` on the same circuit (commit a3c37bd).
 
-FIGURES_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Status |
+|---|---|---|---|---|---|---|
+| Supply power at 1.8 V, 27 C (uW) | at most 450 | 327 | 400 | 300 | | met |
+| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 45.3 | 47.4 | 44.9 | | open: the receiver runs damp the board's resonator by about 13 dB |
+| S11 at 403.5 MHz (dB) | at most -8 | -10.4 | -11.0 | -9.7 | | met |
+| DCO lowest frequency (MHz) | at most 396 | 256.9 | 193.7 | 244.9 | 142 to 381 | met |
+| DCO highest frequency (MHz) | at least 408 | 773.6 | 509.0 | 784.6 | 603 to 903 | met |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.66 | 0.36 | 0.69 | 0.52 to 0.77 | met |
+| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | none in samples 2, 3 and 4 | met at the corners, open in mismatch |
+| Wake edges with no input, from cal_done | 0 | 0 | 2 | 0 | 0 | open at ss_cold |
+| Quiet margin, threshold minus envelope (mV) | | 23.2 | 15.9 | 32.3 | 2.5 to 25.5 | printed |
+| Bias settling after the supply ramp (us) | at most 50 | 1.6 | 1.9 | 1.4 | | met |
+| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | met |
+| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | 0.358 to 0.369 | met |
+| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 3.2 | 12.0 | 6.2 | | unmet, printed |
+
+The sensitivity, the calibration rows, the model's agreement and the logic rows wait for the model and the calibration logic.
 
 Rows that the transistors do not meet yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Simulation cost
 
-The whole receiver holds about 250 devices. With the receiver's integration settings (Gear, fixed 40 ps steps) it costs RATE s of CPU per simulated microsecond on one thread (RATE_RUN). Error-controlled steps were tried first: they are cheaper, but the LO they give wanders by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator and fills the IF with false signal that wakes the slicer. CI (`bash .ci/run` on 8 cores) took CI_TIME.
+The whole receiver holds about 250 devices. With the receiver's integration settings (Gear, fixed 40 ps steps) it costs about 140 s of CPU per simulated microsecond on one thread (the power bench at tt in this session: 568 s for 4 us). Error-controlled steps were tried first: they are cheaper, but the LO they give wanders by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator and fills the IF with false signal that wakes the slicer. The CI run above took about 78 minutes on 8 cores, 75 of them in the sign-off's specification check.
 
 ## Tools
 

@@ -42,3 +42,4 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Simulation rate of 540 s per microsecond.** The first receiver runs used trapezoidal integration at reltol = 1e-3 with a 25 ps step, and a third of their time points were rejected. Most of the extra steps come from the board's high-Q resonator, which the LO leaking through the mixer keeps ringing.
 - **False wake from numerical LO wander.** With error-controlled Gear at reltol = 3e-3 and trtol = 20 the receiver ran at 85 s per microsecond, but its LO wandered by up to 1 MHz from step to step. The LO that leaks to `rf_in` (through M1's gate-drain overlap, as the tail node swings at the LO) then rang the resonator, and the IF output carried 120 to 160 mV rms with no input, which fired the slicer in the quiet window. The same run with a resistor in place of the board carried 0.4 mV rms, and with reltol = 1e-3 it carried 12 to 17 mV rms. Receiver runs now take fixed 40 ps Gear steps (trtol = 1e9), which gives 12 to 23 mV rms at about 130 s per microsecond, and the search ahead of each receiver run sweeps the DCO with the same settings.
 - **IF off target in the gain bench.** With different settings for the search and the receiver run, the receiver's LO sat 0.7% away from the swept one, which put the IF 0.2 to 0.6 MHz off. Both now use the same settings, the bench aims at 1.7, 2.5 and 3.3 MHz, and it prints the IF it measured.
+- **Conversion gain 10 dB low in transient.** The gain bench read 45 to 51 dB where the AC front end, the mixer and the chain add up to about 58 dB. Fixed 40 ps Gear steps damp the board's resonator: the board alone, driven at 403.5 MHz, gives 0.65 mV at the gate in such a run against 2.88 mV in AC and in a 5 ps trapezoidal run. Trapezoidal steps of 40 ps give 2.05 mV (the resonance moves), and Gear needs 10 ps steps to come within 0.4 dB. Not fixed yet. The row stays open, and the wake bench sees about 13 dB less signal at the gate than the board would deliver.
