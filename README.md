@@ -30,7 +30,7 @@ Every figure below is from the schematic (leaf cells with estimated wire loads),
 | Quiet margin, threshold minus envelope (mV) | | 23.2 | 15.9 | 32.3 | 2.5 to 25.5 | printed |
 | Bias settling after the supply ramp (us) | at most 50 | 1.6 | 1.9 | 1.4 | | met |
 | Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | met |
-| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | 0.358 to 0.369 | met |
+| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | 0.358 to 0.369 (signoff sim loop --samples 8) | met |
 | IF drift over a 10 C step (MHz), stretch | at most 1.5 | 3.2 | 12.0 | 6.2 | | unmet, printed |
 
 The sensitivity, the calibration rows, the model's agreement and the logic rows wait for the model and the calibration logic.
