@@ -23,6 +23,7 @@ ERRORS = re.compile(
 # numerical LO wander by up to 1 MHz, and the LO that leaks to rf_in then rings the board's resonator and fills the
 # IF with false signal; fixed steps keep the LO steady at about a third of ACCURATE's cost. The search ahead of a
 # receiver run sweeps with RECEIVER too, so that its code puts the receiver's own LO where calibration would.
+# Note that RECEIVER's steps damp the board's resonator by about 13 dB at the gate, an open item of the gain rows.
 ACCURATE = (".option reltol=1e-3 method=gear", 50e-12)
 RECEIVER = (".option reltol=1e-2 method=gear trtol=1e9", 40e-12)
 
