@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff wake check clean
+.PHONY: all netlists test signoff wake check clean crossings
 
 all: netlists
 
@@ -23,7 +23,9 @@ signoff: netlists
 	signoff run signoff/codawake.toml
 
 wake: netlists
-	signoff sim signoff/codawake.toml wake --corner tt --samples 0
+	@echo "Calibration search, then the whole receiver quiet and under a -50 dBm burst, at tt."
+	@echo "About 10 minutes on one core; runs in build/signoff/codawake.sim.wake/spec/wake/tt"
+	signoff sim signoff/codawake.toml wake --corner tt --samples 0 -j 1
 
 clean:
 	rm -rf build
@@ -33,3 +35,9 @@ check: netlists
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	signoff run signoff/codawake.toml
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md)
+CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
+JOBS ?= 4
+crossings: netlists
+	signoff sim crossings/crossings.toml startup loop s11 ifchain dco --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings

@@ -1,53 +1,63 @@
-"""gain: conversion gain from source EMF to the differential IF output near both ends and the middle of the IF band."""
-
-from concurrent.futures import ThreadPoolExecutor
+"""gain: conversion gain from source EMF to the differential IF output at both ends and the middle of the IF band."""
 
 import numpy as np
 
-from receiver import TuningTable, deck, measure, search, spice
+from receiver import RF_HZ, TuningTable, band_codes, calibrate, deck, measure, print_board_loss, spice
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
-CARRIER = 403.5e6
-# Aimed inside the band edges, because the receiver's own LO lands within about 0.3 MHz of the sweep's
-IFS = {"low": 1.7e6, "mid": 2.5e6, "high": 3.3e6}
-RELEASE = 1e-6
-FIT_START = 2.5e-6
-STOP = 5.5e-6
+BAND = (1.5e6, 3.5e6)
+MIDDLE = 2.5e6
+NEIGHBOURS = 6  # fine codes on each side of the calibrated one; 2 MHz is about 4 LSBs
+SEGMENT = 2.0e-6  # one code: settle pulse, recovery, fit
+SETTLE_PULSE = 0.25e-6
+FIT = (0.8e-6, 2.0e-6)  # inside a segment
+LEAD = 1.2e-6  # added to the first segment, while the board's resonator builds up (time constant 0.43 us)
 
-folder = spice.run_folder()
+result, _ = calibrate()
+print_board_loss()
 vdd = spice.corner()["vdd"]
-table = TuningTable()
-result = search.calibrate(table.counter)
-if not result.done:
-    raise SystemExit("the search missed its target")
+folder = spice.run_folder()
 
-# Codes nearest each IF, from the fine curves of the calibrated coarse code and its neighbours
-coarse_codes = [code for code in (result.coarse - 1, result.coarse, result.coarse + 1) if 0 <= code < 64]
-table.measure([(coarse, fine) for coarse in coarse_codes for fine in range(32)])
+# CODES AT THE BAND EDGES AND THE MIDDLE, FROM THE LISTENING DCO (DIV_EN LOW)
+coarse, fine = result.coarse, result.fine
+candidates = [(coarse, code) for code in range(max(0, fine - NEIGHBOURS), min(31, fine + NEIGHBOURS) + 1)]
+if fine + NEIGHBOURS > 31 and coarse < 63:
+    candidates += [(coarse + 1, code) for code in range(8)]
+if fine - NEIGHBOURS < 0 and coarse > 0:
+    candidates += [(coarse - 1, code) for code in range(24, 32)]
+listening = TuningTable(div_en=False, name="listening")
+listening.measure(candidates)
+intermediate = {code: RF_HZ - lo for code, lo in listening.frequencies.items()}
+
+
+chosen = band_codes(intermediate, BAND, MIDDLE)
+
+# ONE TRANSIENT, ONE SEGMENT A CODE
+# Each code starts with a short settle pulse; the first segment is longer, while the board's resonator builds up.
+starts, ends, time = {}, {}, 0.0
+for label in chosen:
+    starts[label] = time
+    time += SEGMENT + (LEAD if time == 0.0 else 0.0)
+    ends[label] = time
+codes = [(starts[label], chosen[label]) for label in chosen]
+settle = [change for label in chosen for change in ((starts[label], 1), (starts[label] + SETTLE_PULSE, 0))]
+
+text = deck("gain bench", codes, time, settle, [(0, 1), (SETTLE_PULSE, 0)], rf_dbm=RF_DBM,
+            saves=("v(ifp)", "v(ifn)", "v(xcore.lo)"), after="wrdata gain.txt v(ifp) v(ifn) v(xcore.lo)")
+spice.run(text, "gain", folder)
+wave = spice.read_table(folder / "gain.txt")
+t, lo, output = wave["time"], wave["v(xcore.lo)"], wave["v(ifp)"] - wave["v(ifn)"]
 emf = measure.dbm_to_emf(RF_DBM)
 
-
-def run(label):
-    wanted = CARRIER - IFS[label]
-    code = min(table.frequencies, key=lambda key: abs(table.frequencies[key] - wanted))
-    # The carrier moves with the LO by the residual, as the narrow resonator needs
-    rf_hz = CARRIER + table.frequencies[code] - wanted
-    name = f"gain_{label}"
-    text = deck(f"gain bench, IF near {IFS[label] / 1e6} MHz", *code, STOP, rf_dbm=RF_DBM, rf_hz=rf_hz,
-                settle_until=RELEASE, div_en_until=RELEASE, saves=("v(ifp)", "v(ifn)", "v(xcore.lo)"),
-                after=f"wrdata {name}.txt v(ifp) v(ifn) v(xcore.lo)")
-    spice.run(text, name, folder)
-    wave = spice.read_table(folder / f"{name}.txt")
-    t = wave["time"]
-    lo = measure.frequency(t, wave["v(xcore.lo)"], vdd / 2, start=FIT_START)
-    amplitude, _ = measure.phasor(t, wave["v(ifp)"] - wave["v(ifn)"], rf_hz - lo, start=FIT_START)
-    return 20 * np.log10(amplitude / emf), rf_hz - lo
-
-
-# The three runs are independent, so they share the bench's time
-with ThreadPoolExecutor(len(IFS)) as pool:
-    outcomes = dict(zip(IFS, pool.map(run, IFS)))
-for label, (gain, if_hz) in outcomes.items():
-    print(f"gain_db_{label} = {gain:.3f}")
-    print(f"if_mhz_{label} = {if_hz / 1e6:.4f}")
-print(f"gain_db = {min(gain for gain, _ in outcomes.values()):.3f}")
+gains = {}
+for label in chosen:
+    window = (ends[label] - FIT[1] + FIT[0], ends[label])
+    f_lo = measure.frequency(t, lo, vdd / 2, *window)
+    amplitude, _ = measure.phasor(t, output, RF_HZ - f_lo, *window)
+    gains[label] = 20 * np.log10(amplitude / emf)
+    print(f"gain_db_{label} = {gains[label]:.3f}")
+    print(f"if_mhz_{label} = {(RF_HZ - f_lo) / 1e6:.4f}")
+    print(f"* {label}: code {chosen[label]}, IF from the listening sweep {intermediate[chosen[label]] / 1e6:.4f} MHz")
+print(f"gain_db = {min(gains.values()):.3f}")
+print(f"simulated_us = {t[-1] * 1e6:.4f}")
+print(f"cpu_s = {spice.cpu_seconds():.1f}")

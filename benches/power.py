@@ -2,22 +2,26 @@
 
 import numpy as np
 
-from receiver import calibrate, deck, spice
+from receiver import calibrate, deck, print_board_loss, release, spice
 
-RELEASE = 1e-6
-WINDOW = (2e-6, 4e-6)
+WINDOW = (0.1e-6, 0.9e-6)  # after cal_done
 
-result, _ = calibrate()
+result, table = calibrate()
+print_board_loss()
 vdd = spice.corner()["vdd"]
 folder = spice.run_folder()
 
-text = deck("power bench", result.coarse, result.fine, WINDOW[1], settle_until=RELEASE, div_en_until=RELEASE,
+cal_done, settle, div_en = release(result, table)
+start, stop = cal_done + WINDOW[0], cal_done + WINDOW[1]
+text = deck("power bench", [(0, (result.coarse, result.fine))], stop, settle, div_en,
             saves=("i(vdd)",), after="wrdata power.txt i(vdd)")
 spice.run(text, "power", folder)
 wave = spice.read_table(folder / "power.txt")
 t, current = wave["time"], -wave[[name for name in wave if name != "time"][0]]
 
-inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
+inside = (t >= start) & (t <= stop)
 average = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 print(f"supply_ua = {average * 1e6:.3f}")
 print(f"supply_uw = {average * vdd * 1e6:.3f}")
+print(f"simulated_us = {t[-1] * 1e6:.4f}")
+print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -1,5 +1,6 @@
 """Shared parts of the receiver benches: the search on the transistor DCO, then the whole receiver."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -11,32 +12,95 @@ ROOT = spice.ROOT
 CODE_PINS = [f"coarse{bit}" for bit in reversed(range(6))] + [f"fine{bit}" for bit in reversed(range(5))]
 EDGE = 100e-12  # digital edges from the logic
 DRIVE_OHMS = 1000  # output resistance of a logic driver
+RF_HZ = 403.5e6  # the carrier stays here in every run; the LO moves instead
+
+# CALIBRATION PHASES, AS THE LOGIC RUNS THEM
+SETTLE_FALLS = 0.5e-6  # settle and div_en are high from the start, as calibration leaves them
+CAL_CYCLES = 64  # lo_div8 cycles from the fall of settle to the fall of div_en and the rise of cal_done
+
+# BOARD LOAD FOR THE LOSS CHECK
+# The mixer's gate seen from rf_in: its 3 kOhm bias resistor and about 30 fF of gate and wiring.
+GATE_OHMS = 3e3
+GATE_FARADS = 30e-15
+BOARD_SETTLE = 2e-6  # the loaded resonator's time constant is about 0.43 us
+BOARD_FIT = 1e-6
+
+
+def prewarp(step=None, frequency=RF_HZ):
+    """Factor on every board L and C that undoes the trapezoidal rule's detuning at one frequency."""
+    step = spice.RECEIVER[1] if step is None else step
+    half = math.pi * frequency * step
+    return half / math.tan(half)
+
+
+def cal_done_time(lo_hz, settle_falls=SETTLE_FALLS):
+    """Time at which div_en falls and cal_done rises, CAL_CYCLES lo_div8 cycles after settle falls."""
+    return settle_falls + CAL_CYCLES * search.PRESCALE / lo_hz
+
+
+def board_loss_db(rf_hz=RF_HZ, name="board", factor=None):
+    """The board alone, loaded as the mixer's gate, in the receiver's fixed steps against AC, in dB."""
+    step = spice.RECEIVER[1]
+    factor = prewarp(step) if factor is None else factor
+    stop = BOARD_SETTLE + BOARD_FIT
+    # Two copies: the true board in AC as the reference, the prewarped one in the fixed-step transient
+    text = "\n".join([
+        "* board alone at the receiver's integration settings",
+        f'.include "{ROOT / "board/frontend.spice"}"',
+        "vreference drive 0 dc 0 ac 1",
+        "rreference drive ant_ac 50",
+        "xreference ant_ac gate_ac 0 frontend prewarp=1",
+        f"rgate_ac gate_ac 0 {GATE_OHMS:g}",
+        f"cgate_ac gate_ac 0 {GATE_FARADS:g}",
+        f"bsource src 0 v = sin(2 * 3.14159265358979 * {rf_hz:.6e} * time)",
+        "rsource src ant 50",
+        f"xboard ant rf_in 0 frontend prewarp={factor:.9f}",
+        f"rgate rf_in 0 {GATE_OHMS:g}",
+        f"cgate rf_in 0 {GATE_FARADS:g}",
+        spice.RECEIVER[0],
+        ".control",
+        f"ac lin 1 {rf_hz:.6e} {rf_hz:.6e}",
+        "let ac_gate = mag(v(gate_ac))",
+        'echo "ac_gate = $&ac_gate"',
+        f"tran {step:.4e} {stop:.4e}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt v(rf_in)",
+        ".endc", ".end",
+    ])
+    folder = spice.run_folder()
+    log = spice.run(text, name, folder)
+    reference = spice.values(log).get("ac_gate")
+    if not reference:
+        raise spice.SimulationError(f"the board's AC run printed no gate voltage; see {folder / name}.log")
+    wave = spice.read_table(folder / f"{name}.txt")
+    amplitude, _ = measure.phasor(wave["time"], wave["v(rf_in)"], rf_hz, start=BOARD_SETTLE)
+    return 20 * math.log10(reference / amplitude)
+
+
+def print_board_loss(rf_hz=RF_HZ):
+    print(f"board_loss_db = {board_loss_db(rf_hz):.4f}")
 
 
 class TuningTable:
-    """Frequencies of the transistor DCO, measured in sweeps as the search asks for them."""
+    """Frequencies of the transistor DCO, measured in short sweeps as the search asks for them."""
 
-    def __init__(self, div_en=True):
-        self.frequencies, self.div_en, self.runs = {}, div_en, 0
+    def __init__(self, div_en=True, name="trial"):
+        self.frequencies, self.div_en, self.name, self.runs = {}, div_en, name, 0
 
     def measure(self, codes, window=24e-9):
         missing = [code for code in codes if code not in self.frequencies]
         if missing:
             self.runs += 1
-            found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, name=f"tuning{self.runs}",
+            found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, name=f"{self.name}{self.runs}",
                                         numerics=spice.RECEIVER)
             for code, value in zip(missing, found):
                 self.frequencies[code] = value
         return [self.frequencies[code] for code in codes]
 
     def counter(self, coarse, fine, period):
-        if (coarse, fine) not in self.frequencies:
-            # A coarse trial brings the whole coarse curve, a fine trial that coarse code's fine curve.
-            # Coarse slots are longer, because the lowest codes run near 150 MHz at ss_cold.
-            if fine == 0:
-                self.measure([(code, 0) for code in range(64)], window=32e-9)
-            else:
-                self.measure([(coarse, code) for code in range(32)])
+        # One short run for each trial, as the logic counts it. Coarse trials get a longer window, because
+        # the lowest codes run near 150 MHz at ss_cold.
+        self.measure([(coarse, fine)], window=32e-9 if fine == 0 else 24e-9)
         return search.count(self.frequencies[(coarse, fine)])
 
 
@@ -49,32 +113,57 @@ def calibrate():
     print(f"cal_fine = {result.fine}")
     print(f"cal_count = {result.count}")
     print(f"cal_lo_mhz = {lo / 1e6:.4f}")
+    print(f"cal_trial_runs = {table.runs}")
     if not result.done:
         raise SystemExit(f"the search missed its target: code ({result.coarse}, {result.fine}) counts {result.count}")
     return result, table
+
+
+def band_codes(intermediate, band, middle):
+    """Codes whose IF lies at or just beyond each band edge, and nearest the middle, from {code: IF in Hz}.
+
+    Where no code reaches beyond an edge, the one nearest that edge is taken.
+    """
+    if not intermediate:
+        raise ValueError("no codes to choose from")
+    low, high = band
+    below = lambda code: low - intermediate[code]  # noqa: E731
+    above = lambda code: intermediate[code] - high  # noqa: E731
+    chosen = {}
+    for label, beyond in (("low", below), ("high", above)):
+        outside = [code for code in intermediate if beyond(code) >= 0]
+        chosen[label] = min(outside, key=beyond) if outside else max(intermediate, key=beyond)
+    chosen["mid"] = min(intermediate, key=lambda code: abs(intermediate[code] - middle))
+    return {label: chosen[label] for label in ("low", "mid", "high")}
 
 
 def bits(coarse, fine):
     return [(coarse >> bit) & 1 for bit in reversed(range(6))] + [(fine >> bit) & 1 for bit in reversed(range(5))]
 
 
-def pulse(name, node, high_until):
-    """A logic line that is high from the start and falls at high_until, through the driver's resistance."""
-    if high_until is None:
-        return f"v{name} {name}_drive 0 0\nr{name} {name}_drive {node} {DRIVE_OHMS}"
-    return (f"v{name} {name}_drive 0 pwl(0 {{vdd}} {high_until:.4e} {{vdd}} {high_until + EDGE:.4e} 0)\n"
-            f"r{name} {name}_drive {node} {DRIVE_OHMS}")
+def logic_line(name, node, changes):
+    """A logic output driven through its resistance, from [(time, 0 or 1), ...] with the first change at 0."""
+    if not changes or changes[0][0] != 0:
+        raise ValueError(f"{name}: the first level must be given at time 0")
+    points = [f"0 {{vdd * {changes[0][1]}}}"]
+    for (time, level), (_, previous) in zip(changes[1:], changes):
+        if level != previous:
+            points += [f"{time:.4e} {{vdd * {previous}}}", f"{time + EDGE:.4e} {{vdd * {level}}}"]
+    return f"v{name} {name}_drive 0 pwl({' '.join(points)})\nr{name} {name}_drive {node} {DRIVE_OHMS}"
 
 
-def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, settle_until=1e-6, div_en_until=1e-6,
+def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=None,
          saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=()):
-    """The whole receiver behind the board model, driven from a 50 Ohm source, at a fixed DCO code."""
+    """The whole receiver behind the prewarped board, from a 50 Ohm source.
+
+    codes is [(time, (coarse, fine)), ...] and settle and div_en are [(time, level), ...], each starting at 0.
+    """
     lines = [f"* {title}", spice.includes().rstrip()]
     for path in ("spice/ifchain.spice", "spice/codawake.spice", "board/frontend.spice"):
         lines.append(f'.include "{ROOT / path}"')
     lines += ["vdd vdd 0 {vdd}",
               "xcore vdd 0 rf_in wake " + " ".join(CODE_PINS) + " div_en settle lo_div8 ifp ifn codawake",
-              "xboard ant rf_in 0 frontend",
+              f"xboard ant rf_in 0 frontend prewarp={prewarp():.9f}",
               "rsource src ant 50"]
 
     # RF source: a carrier with a trapezoid envelope, 100 ns edges
@@ -88,9 +177,10 @@ def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, sett
               f"bsource src 0 v = {emf:.6e} * v(envelope) * sin(2 * 3.14159265358979 * {rf_hz:.6e} * time)"]
 
     # Code, settle and div_en from the logic
-    for pin, level in zip(CODE_PINS, bits(coarse, fine)):
-        lines += [f"v{pin} {pin}_drive 0 {{vdd * {level}}}", f"r{pin} {pin}_drive {pin} {DRIVE_OHMS}"]
-    lines += [pulse("settle", "settle", settle_until), pulse("div_en", "div_en", div_en_until)]
+    schedule = [(time, bits(*code)) for time, code in codes]
+    for index, pin in enumerate(CODE_PINS):
+        lines.append(logic_line(pin, pin, [(time, levels[index]) for time, levels in schedule]))
+    lines += [logic_line("settle", "settle", settle), logic_line("div_en", "div_en", div_en)]
 
     # Loads: a logic clock pin on lo_div8 and a logic input on wake
     lines += ["xload_div8 lo_div8 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
@@ -102,3 +192,9 @@ def deck(title, coarse, fine, stop, rf_dbm=None, rf_hz=403.5e6, burst=None, sett
               ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
               "save " + " ".join(saves), before, "run", after, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def release(result, table):
+    """cal_done's time and the settle and div_en lines that the logic gives at the calibrated code."""
+    cal_done = cal_done_time(table.frequencies[(result.coarse, result.fine)])
+    return cal_done, [(0, 1), (SETTLE_FALLS, 0)], [(0, 1), (cal_done, 0)]

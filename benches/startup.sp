@@ -43,10 +43,12 @@ echo "supply_ua = $&isup"
 * RAMP
 tran $&tmax $&tstop 0 $&tmax
 
-* SETTLING WITHIN 2%
+* SETTLING WITHIN 2% OF THE OPERATING POINT
+* A core that never comes within 2% stays outside to the last point and reads the whole window.
+let iop = $iop
 let iout = i(vsense)
 let ifinal = iout[length(iout)-1]
-let outside = abs(iout - ifinal) gt 0.02*abs(ifinal)
+let outside = abs(iout - iop) gt 0.02*abs(iop)
 let tlast = vecmax(outside*time)
 let settle = tlast - ramp
 if settle < 0
@@ -56,7 +58,6 @@ let settle = 1e6*settle
 echo "settle_us = $&settle"
 
 * LEVEL AGAINST THE OPERATING POINT
-let iop = $iop
 let error = 100*abs(ifinal - iop)/abs(iop)
 echo "iref_error_pct = $&error"
 .endc

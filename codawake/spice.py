@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -19,13 +20,13 @@ ERRORS = re.compile(
 
 # Integration settings for runs that hold the ring, as (option line, maximum step).
 # ACCURATE judges the DCO's own rows and stays within 0.05 MHz of a 10 ps trapezoidal reference.
-# RECEIVER takes fixed 40 ps Gear steps (trtol=1e9 switches the error control off). Error-controlled steps make the
-# numerical LO wander by up to 1 MHz, and the LO that leaks to rf_in then rings the board's resonator and fills the
-# IF with false signal; fixed steps keep the LO steady at about a third of ACCURATE's cost. The search ahead of a
-# receiver run sweeps with RECEIVER too, so that its code puts the receiver's own LO where calibration would.
-# Note that RECEIVER's steps damp the board's resonator by about 13 dB at the gate, an open item of the gain rows.
+# RECEIVER takes fixed 40 ps trapezoidal steps (trtol=1e9 switches the error control off). Error-controlled steps
+# make the numerical LO wander by up to 1 MHz, and the LO that leaks to rf_in then rings the board's resonator and
+# fills the IF with false signal. Gear would damp that resonator by 13 dB at 40 ps; the trapezoidal rule only
+# detunes it, and the receiver benches prewarp the board's L and C for this step. The search ahead of a receiver
+# run uses RECEIVER too, so that its code puts the receiver's own LO where calibration would.
 ACCURATE = (".option reltol=1e-3 method=gear", 50e-12)
-RECEIVER = (".option reltol=1e-2 method=gear trtol=1e9", 40e-12)
+RECEIVER = (".option reltol=1e-2 method=trap trtol=1e9", 40e-12)
 
 
 class SimulationError(RuntimeError):
@@ -75,6 +76,12 @@ def run(deck, name, folder=None, timeout=3600):
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {deck_path} ({reason}); see {log_path}")
     return log
+
+
+def cpu_seconds():
+    """User and system CPU seconds of every simulation this process has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_table(path):

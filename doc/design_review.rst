@@ -111,10 +111,10 @@ now covers the case. Figures come from the runs named in the README's table of r
        ``wake`` is high. If ``cal_done`` rose as ``div_en`` fell, ``wake_out`` would wake the host with no
        carrier, and a bench that only checks ``wake`` when its quiet window opens would not see it.
      - serious
-     - The settle switches have their own input, ``settle``, which the logic releases one reference
-       period before ``div_en`` falls and ``cal_done`` rises. The wake bench releases ``settle`` at 1 us
-       and ``div_en`` at 2 us and counts every ``wake`` edge from ``cal_done`` on, a high level at
-       ``cal_done`` included.
+     - The settle switches have their own input, ``settle``, which the logic releases 64 ``lo_div8``
+       cycles (1.28 us at 401 MHz) before ``div_en`` falls and ``cal_done`` rises. The wake bench releases
+       ``settle`` at 0.5 us and ``div_en`` the same 64 cycles later, and counts every ``wake`` edge from
+       ``cal_done`` on, a high level at ``cal_done`` included.
      - ``wake`` (quiet, quiet_mismatch)
    * - S2
      - The LO is calibrated with the prescaler running and used with it stopped. A 0.1 fF change of the
@@ -139,3 +139,74 @@ now covers the case. Figures come from the runs named in the README's table of r
      - One restart only (29 periods, 0.89 ms). After a final miss ``div_en`` falls, ``cal_done`` stays low
        and ``cal_error`` rises, so ``wake_out`` stays gated and the host can see the failure.
      - ``tests/test_search.py`` (restart and final miss); the logic's bench is pending with the logic
+
+Review after the first landing
+------------------------------
+
+The landed receiver was read again with its netlists, decks, run folders and a clean-clone CI run, and with
+board-only transient runs at the receiver's integration settings. The findings below were fixed in the
+design or the benches; the figures come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - V1
+     - Receiver runs on fixed 40 ps Gear steps damp and detune the board's resonator (loaded Q about 550):
+       the board alone gives 0.65 mV at the gate against 2.91 mV in AC, so the gain row read 45 dB and three
+       mismatch samples never woke.
+     - serious
+     - Fixed 40 ps trapezoidal steps, which only detune, with every L and C of the board scaled by
+       (wh/2)/tan(wh/2) at 403.5 MHz for the bench's own step (0.99914). The board file keeps its true values.
+     - ``board_loss_db``, printed by ``power``, ``gain`` and ``wake`` (0.007 dB at tt);
+       ``tests/test_receiver.py`` (prewarped board within 0.01 dB of AC, 2.7 dB lost without it)
+   * - V2
+     - The gain bench moved the RF by the LO's residual (up to +0.18 MHz), where the resonator's slope
+       costs 0.9 dB, and aimed at 1.7 and 3.3 MHz while the row holds from 1.5 to 3.5 MHz.
+     - serious
+     - The RF stays at 403.5 MHz in every bench. The gain bench takes the codes whose IF lies at or just
+       beyond 1.5 and 3.5 MHz and the one nearest 2.5 MHz from a sweep of the listening DCO, steps them in
+       one transient with a settle pulse at each step, and prints each IF measured in the run.
+     - ``gain`` (gain_db with if_mhz_low, if_mhz_mid, if_mhz_high); ``tests/test_receiver.py`` (code choice)
+   * - V3
+     - At ss_cold ``wake`` was still high 1 us after the settle switches opened, when the bench raised
+       ``cal_done``, and fell two edges later. The logic was to wait a whole reference period, which no
+       receiver run can afford.
+     - serious
+     - The logic and the wake bench use the same interval of 64 ``lo_div8`` cycles (1.28 us at 401 MHz)
+       from the fall of ``settle`` to the fall of ``div_en``, and the chain recovers within it.
+     - ``quiet``, ``quiet_mismatch``
+   * - V4
+     - The start-up bench measured settling against the final current, so a bias that never starts read
+       0 us and met ``bias_startup``.
+     - minor
+     - Settling is measured against the operating point's current, and a core that never comes within 2%
+       reads the whole 100 us window.
+     - ``bias_startup`` and ``bias_level``, each failed by the planted start-up fault
+   * - V5
+     - The first CI took 78 minutes on 8 cores, and a 2-core machine would not finish within 120 minutes.
+     - serious against the CI aim
+     - Prewarped 40 ps steps instead of shorter ones, one gain transient per corner, wake runs of about
+       3.4 us, the search simulating only the trials it asks for, the dco bench sweeping the codes its rows
+       use. Every command bench prints its CPU seconds.
+     - the CPU table and CI time in the README
+   * - V6
+     - A configuration of kind analog for the drawn DCO must include a locked limits file of its own name.
+     - serious
+     - The locked ``signoff/dco.limits.toml`` (three corners, one row ``dco_step_drawn``) is included by
+       ``signoff/dco.toml``.
+     - ``signoff run signoff/dco.toml`` in CI
+   * - V9
+     - A -20 dBm burst saturated the chain, and after it the split-tail capacitors, charged unevenly, slewed
+       back at about I_tail/Cz (0.13 V/us) while the two split stages rang, so ``wake`` never fell in 5 us
+       with no input. A 0 bit after a 1 bit at 100 kb/s would read as 1.
+     - serious
+     - The chain must leave saturation within 2 us of a burst's end at any input up to -20 dBm.
+     - the ``ifchain`` bench's ``recovery_us`` at three corners (run by ``signoff sim``, since no locked row
+       uses that bench)
+

@@ -1,0 +1,98 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("receiver", ROOT / "benches" / "receiver.py")
+receiver = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(receiver)
+
+
+def levels(line, vdd=1.8):
+    """(times, values) of a logic line's PWL with {vdd * x} levels."""
+    text = line.split("pwl(")[1].split(")")[0]
+    text = re.sub(r"\{vdd \* ([01])\}", lambda match: str(vdd * int(match.group(1))), text)
+    numbers = [float(word) for word in text.split()]
+    return numbers[0::2], numbers[1::2]
+
+
+# PREWARPING
+def test_prewarp_matches_the_known_factors():
+    assert receiver.prewarp(40e-12) == pytest.approx(0.999143, abs=2e-6)
+    assert receiver.prewarp(50e-12) == pytest.approx(0.998661, abs=2e-6)
+
+
+def test_prewarp_shrinks_with_the_step_and_vanishes_for_tiny_steps():
+    assert receiver.prewarp(1e-15) == pytest.approx(1.0, abs=1e-9)
+    assert receiver.prewarp(50e-12) < receiver.prewarp(40e-12) < 1.0
+
+
+# CALIBRATION PHASES
+def test_cal_done_follows_64_prescaled_cycles_after_settle():
+    assert receiver.cal_done_time(401e6) == pytest.approx(0.5e-6 + 64 * 8 / 401e6, abs=1e-12)
+    assert receiver.cal_done_time(401e6) - receiver.SETTLE_FALLS == pytest.approx(1.2768e-6, abs=1e-9)
+
+
+def test_slower_lo_gives_a_later_cal_done():
+    assert receiver.cal_done_time(300e6) > receiver.cal_done_time(500e6)
+
+
+def test_logic_line_falls_at_its_time_and_not_before():
+    times, values = levels(receiver.logic_line("settle", "settle", [(0, 1), (0.5e-6, 0)]))
+    assert np.interp(0.49e-6, times, values) == pytest.approx(1.8)
+    assert np.interp(0.5e-6 + receiver.EDGE, times, values) == pytest.approx(0.0)
+    assert np.interp(0.5e-6 + receiver.EDGE / 2, times, values) == pytest.approx(0.9)
+
+
+def test_logic_line_rises_for_a_rising_change():
+    times, values = levels(receiver.logic_line("settle", "settle", [(0, 0), (1e-6, 1), (2e-6, 0)]))
+    assert np.interp(0.5e-6, times, values) == pytest.approx(0.0)
+    assert np.interp(1.5e-6, times, values) == pytest.approx(1.8)
+    assert np.interp(2.5e-6, times, values) == pytest.approx(0.0)
+
+
+def test_logic_line_without_a_start_level_raises():
+    with pytest.raises(ValueError):
+        receiver.logic_line("settle", "settle", [(1e-6, 1)])
+    with pytest.raises(ValueError):
+        receiver.logic_line("settle", "settle", [])
+
+
+# CODES FOR THE GAIN ROW
+CURVE = {(9, 0): 1.30e6, (9, 1): 1.45e6, (9, 2): 1.60e6, (9, 3): 2.40e6, (9, 4): 2.55e6, (9, 5): 3.45e6,
+         (9, 6): 3.60e6, (9, 7): 3.90e6}
+
+
+def test_band_codes_take_the_nearest_code_beyond_each_edge_and_the_middle():
+    chosen = receiver.band_codes(CURVE, (1.5e6, 3.5e6), 2.5e6)
+    assert chosen == {"low": (9, 1), "mid": (9, 4), "high": (9, 6)}
+
+
+def test_band_codes_do_not_depend_on_the_order_of_the_curve():
+    backwards = dict(reversed(list(CURVE.items())))
+    assert receiver.band_codes(backwards, (1.5e6, 3.5e6), 2.5e6) == {"low": (9, 1), "mid": (9, 4), "high": (9, 6)}
+
+
+def test_band_codes_fall_back_to_the_code_nearest_an_edge_that_none_reaches():
+    inside = {(1, 0): 1.8e6, (1, 1): 2.5e6, (1, 2): 3.1e6}
+    assert receiver.band_codes(inside, (1.5e6, 3.5e6), 2.5e6) == {"low": (1, 0), "mid": (1, 1), "high": (1, 2)}
+
+
+def test_band_codes_need_a_curve():
+    with pytest.raises(ValueError):
+        receiver.band_codes({}, (1.5e6, 3.5e6), 2.5e6)
+
+
+# BOARD LOSS AT THE RECEIVER'S STEP
+# These run ngspice on the board alone, a few seconds each.
+def test_prewarped_board_matches_ac(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert abs(receiver.board_loss_db()) < 0.01
+
+
+def test_board_without_prewarp_loses_what_the_trapezoidal_rule_detunes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert receiver.board_loss_db(factor=1.0) == pytest.approx(2.7, abs=0.3)

@@ -78,7 +78,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `wake` | digital out | Comparator output, high while a carrier is detected |
 | `coarse5` to `coarse0`, `fine4` to `fine0` | digital in | DCO code from the calibration logic, MSB first |
 | `div_en` | digital in | Runs the prescaler during calibration |
-| `settle` | digital in | Closes the IF chain's settle switches; released one reference period before `div_en` falls |
+| `settle` | digital in | Closes the IF chain's settle switches; released 64 `lo_div8` cycles (1.28 us at 401 MHz) before `div_en` falls |
 | `lo_div8` | digital out | LO divided by eight, the calibration logic's clock |
 | `ifp`, `ifn` | analog, probed | Differential IF output, where conversion gain is measured |
 

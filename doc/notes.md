@@ -13,6 +13,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **False settling reading.** Trapezoidal ringing in the load diode's charge current gave a 1.5% wobble that read as 11 us of settling after a 1 us ramp. The startup bench integrates with Gear.
 - **Loop gain read high by single injection.** Above 10 MHz, voltage injection alone gave |T| of about 0.11 from the divider of gate capacitances on both sides of the break. The loop bench uses Middlebrook's double injection, which leaves the low-frequency 0.365 unchanged.
 - **Model bin with negative Pclm.** A pfet of 0.42/20 falls into a bin that is fatal at ss without ng_nomodcheck. The start-up pull-up is 0.42/16.
+- **A dead core read as settled.** The start-up bench measured settling against the current at the end of the ramp run, so a core that never started read 0 us and met `bias_startup`. It now measures against the operating point's current at full supply, and a core that never comes within 2% stays outside to the last point and reads the whole 100 us window. The planted start-up fault now fails `bias_startup` as well as `bias_level`.
 - **Output mismatch.** The first sizing (N 4/2, P 2/4) gave 4.5% sigma on each output. N 8/4 and P 4/8 give 2.4%.
 
 ## IF chain, detector and slicer
@@ -42,4 +43,6 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Simulation rate of 540 s per microsecond.** The first receiver runs used trapezoidal integration at reltol = 1e-3 with a 25 ps step, and a third of their time points were rejected. Most of the extra steps come from the board's high-Q resonator, which the LO leaking through the mixer keeps ringing.
 - **False wake from numerical LO wander.** With error-controlled Gear at reltol = 3e-3 and trtol = 20 the receiver ran at 85 s per microsecond, but its LO wandered by up to 1 MHz from step to step. The LO that leaks to `rf_in` (through M1's gate-drain overlap, as the tail node swings at the LO) then rang the resonator, and the IF output carried 120 to 160 mV rms with no input, which fired the slicer in the quiet window. The same run with a resistor in place of the board carried 0.4 mV rms, and with reltol = 1e-3 it carried 12 to 17 mV rms. Receiver runs now take fixed 40 ps Gear steps (trtol = 1e9), which gives 12 to 23 mV rms at about 130 s per microsecond, and the search ahead of each receiver run sweeps the DCO with the same settings.
 - **IF off target in the gain bench.** With different settings for the search and the receiver run, the receiver's LO sat 0.7% away from the swept one, which put the IF 0.2 to 0.6 MHz off. Both now use the same settings, the bench aims at 1.7, 2.5 and 3.3 MHz, and it prints the IF it measured.
-- **Conversion gain 10 dB low in transient.** The gain bench read 45 to 51 dB where the AC front end, the mixer and the chain add up to about 58 dB. Fixed 40 ps Gear steps damp the board's resonator: the board alone, driven at 403.5 MHz, gives 0.65 mV at the gate in such a run against 2.88 mV in AC and in a 5 ps trapezoidal run. Trapezoidal steps of 40 ps give 2.05 mV (the resonance moves), and Gear needs 10 ps steps to come within 0.4 dB. Not fixed yet. The row stays open, and the wake bench sees about 13 dB less signal at the gate than the board would deliver.
+- **Conversion gain 10 dB low in transient.** The gain bench read 45 to 51 dB where the AC front end, the mixer and the chain add up to about 58 dB. Fixed 40 ps Gear steps damp the board's resonator: the board alone, driven at 403.5 MHz, gives 0.65 mV at the gate in such a run against 2.88 mV in AC and in a 5 ps trapezoidal run. Gear needs 10 ps steps to come within 0.4 dB, which CI cannot afford. The trapezoidal rule loses no energy and only detunes every reactance by tan(wh/2)/(wh/2), so the receiver runs now take fixed 40 ps trapezoidal steps and the bench scales every L and C of the board by the inverse of that factor at 403.5 MHz (0.99914). The board alone then reads within 0.01 dB of AC, which every receiver bench checks and prints as `board_loss_db`.
+- **Gain measured off the carrier and inside the band.** The gain bench moved the RF with the LO's residual, up to 0.18 MHz above 403.5 MHz, where the resonator's slope toward its parallel resonance costs 0.9 dB, and it aimed at 1.7 and 3.3 MHz. The RF now stays at 403.5 MHz, and the bench steps the codes whose IF lies at or just beyond 1.5 and 3.5 MHz, and the one nearest 2.5 MHz, in one transient, from a sweep of the listening DCO (prescaler stopped).
+- **Whole curves swept for a search of 12 trials.** The search ahead of each receiver run swept all 64 coarse codes and a whole fine curve, 3.6 us of DCO simulation at about 60 s of CPU per microsecond. It now simulates each trial that the search asks for in its own short run, about 0.15 us each.
