@@ -7,7 +7,8 @@ from receiver import RF_HZ, TuningTable, band_codes, calibrate, deck, measure, p
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
 BAND = (1.5e6, 3.5e6)
 MIDDLE = 2.5e6
-NEIGHBOURS = 6  # fine codes on each side of the calibrated one; 2 MHz is about 4 LSBs
+MARGIN = 0.15e6
+NEIGHBOURS = 8  # fine codes on each side of the calibrated one; 2 MHz is about 4 LSBs
 SEGMENT = 2.0e-6  # one code: settle pulse, recovery, fit
 SETTLE_PULSE = 0.25e-6
 FIT = (0.8e-6, 2.0e-6)  # inside a segment
@@ -19,18 +20,23 @@ vdd = spice.corner()["vdd"]
 folder = spice.run_folder()
 
 # CODES AT THE BAND EDGES AND THE MIDDLE, FROM THE LISTENING DCO (DIV_EN LOW)
-coarse, fine = result.coarse, result.fine
-candidates = [(coarse, code) for code in range(max(0, fine - NEIGHBOURS), min(31, fine + NEIGHBOURS) + 1)]
-if fine + NEIGHBOURS > 31 and coarse < 63:
-    candidates += [(coarse + 1, code) for code in range(8)]
-if fine - NEIGHBOURS < 0 and coarse > 0:
-    candidates += [(coarse - 1, code) for code in range(24, 32)]
+# Short slots read the LO up to 0.2 MHz away from a settled ring, so the codes are taken MARGIN beyond each
+# edge. A neighbouring coarse code is swept only where an edge lies beyond the calibrated one's reach.
 listening = TuningTable(div_en=False, name="listening")
-listening.measure(candidates)
-intermediate = {code: RF_HZ - lo for code, lo in listening.frequencies.items()}
 
 
-chosen = band_codes(intermediate, BAND, MIDDLE)
+def sweep(coarse, fines):
+    listening.measure([(coarse, fine) for fine in fines], window=16e-9, settle=40e-9)
+    return {code: RF_HZ - lo for code, lo in listening.frequencies.items()}
+
+
+reach = range(max(0, result.fine - NEIGHBOURS), min(31, result.fine + NEIGHBOURS) + 1)
+intermediate = sweep(result.coarse, reach)
+if max(intermediate.values()) < BAND[1] + MARGIN and result.coarse > 0:
+    intermediate = sweep(result.coarse - 1, range(32))
+if min(intermediate.values()) > BAND[0] - MARGIN and result.coarse < 63:
+    intermediate = sweep(result.coarse + 1, range(32))
+chosen = band_codes(intermediate, (BAND[0] - MARGIN, BAND[1] + MARGIN), MIDDLE)
 
 # ONE TRANSIENT, ONE SEGMENT A CODE
 # Each code starts with a short settle pulse; the first segment is longer, while the board's resonator builds up.

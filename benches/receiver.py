@@ -87,12 +87,12 @@ class TuningTable:
     def __init__(self, div_en=True, name="trial"):
         self.frequencies, self.div_en, self.name, self.runs = {}, div_en, name, 0
 
-    def measure(self, codes, window=24e-9):
+    def measure(self, codes, window=24e-9, settle=tuning.SETTLE):
         missing = [code for code in codes if code not in self.frequencies]
         if missing:
             self.runs += 1
-            found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, name=f"{self.name}{self.runs}",
-                                        numerics=spice.RECEIVER)
+            found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, settle=settle,
+                                        name=f"{self.name}{self.runs}", numerics=spice.RECEIVER)
             for code, value in zip(missing, found):
                 self.frequencies[code] = value
         return [self.frequencies[code] for code in codes]
