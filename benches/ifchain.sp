@@ -1,6 +1,20 @@
 IF chain, envelope detector and slicer from a mixer-like source
 .include "$ROOT/spice/ifchain.spice"
 
+* TIMING
+* Settle is released at 1 us, and the logic raises cal_done 64 cycles of lo_div8 (1.28 us) later.
+* A -50 dBm burst runs from 5 to 9 us, and two -20 dBm bursts run from 13 to 17 us and from 22 to 26 us, the
+* second with the mixer's mean shift. Every burst has 100 ns ramps.
+.csparam release=1u cal_done=2.28u
+.csparam weak_on=5u weak_off=9u strong_on=13u strong_off=17u shift_on=22u shift_off=26u window=5u
+.param release=1u weak_on=5u weak_off=9u strong_on=13u strong_off=17u shift_on=22u shift_off=26u
+
+* MIXER OUTPUT AT -20 DBM
+* A short run of the mixer cell at tt with 200 mV at the gate (-20 dBm and 10 dB from EMF to gate) gave 0.65 V
+* peak at 2.5 MHz and pulled its mean output down by 0.44 V, because M1 rectifies the carrier. The LO leaves
+* 11 mV (tt) to 17 mV (ss_cold) at 401 MHz on the mixer output, which the replica side does not carry.
+.param strong=0.65 shift=-0.44 ripple=17m
+
 * SUPPLIES
 * Each block has its own zero-volt source so that its current can be read.
 vdd vdd 0 {vdd}
@@ -15,18 +29,24 @@ ib5 vdd_det ib5 1u
 ib6 vdd_slice ib6 1u
 
 * MIXER STAND-IN
-* The burst runs from 3 us to 7 us with 100 ns amplitude ramps, and vac carries the AC stimulus.
-bemf emf 0 v = {vdd - 0.3} + 30m * sin(6.283185307 * 2.5meg * (time - 3u)) * min(max((time - 3u) / 100n, 0), 1) * min(max((7u - time) / 100n, 0), 1)
+* The mean output rises by 0.3 V at 0.1 us, as the mixer's does when the LO starts during calibration.
+* vac carries the AC stimulus, and iripple puts the LO ripple across the mixer's own 1.3 pF.
+bweak weak_ramp 0 v = min(max((time - weak_on) / 100n, 0), 1) * min(max((weak_off - time) / 100n, 0), 1)
+bstrong strong_ramp 0 v = min(max((time - strong_on) / 100n, 0), 1) * min(max((strong_off - time) / 100n, 0), 1)
+bshift shift_ramp 0 v = min(max((time - shift_on) / 100n, 0), 1) * min(max((shift_off - time) / 100n, 0), 1)
+bmean mean 0 v = {vdd - 0.6} + 0.3 * min(max((time - 100n) / 10n, 0), 1) + shift * v(shift_ramp)
+bif emf mean v = (30m * v(weak_ramp) + strong * (v(strong_ramp) + v(shift_ramp))) * sin(6.283185307 * 2.5meg * time)
 vac emf2 emf dc 0 ac 1
 rsrc emf2 in 12k
 csrc in 0 1.3p
+iripple 0 in sin(0 {ripple * 6.283185307 * 401meg * 1.3p} 401meg)
 vref emfref 0 {vdd-0.3}
 rref emfref inref 12k
 cref inref 0 1.3p
 
 * SETTLE
-* Held low for the AC operating point, high for the first microsecond of the transient.
-vsettle settle_drive 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+* Held low for the AC operating point, high until the release in the transient.
+vsettle settle_drive 0 dc 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0)
 rsettle settle_drive settle 2k
 
 * DEVICE UNDER TEST
@@ -56,12 +76,18 @@ let f_lp_mhz = flp / 1e6
 echo "f_hp_mhz = $&f_hp_mhz"
 echo "f_lp_mhz = $&f_lp_mhz"
 
-* SETTLE RELEASE AND BURST
-tran 4n 8.6u 0 10n
+* TRANSIENT
+* The 0.125 ns ceiling resolves the LO ripple, 20 points a cycle.
+let t_stop = shift_off + window
+tran 0.125n $&t_stop 0 0.125n
 let vhalf = mean(v(vdd)) / 2
-meas tran ichain avg i(vchain) from=2u to=3u
-meas tran idet avg i(vdet) from=2u to=3u
-meas tran islice avg i(vslice) from=2u to=3u
+let high = v(wake) gt vhalf
+let points = length(time)
+let flips = abs(high[1,points-1] - high[0,points-2])
+
+meas tran ichain avg i(vchain) from=3u to=5u
+meas tran idet avg i(vdet) from=3u to=5u
+meas tran islice avg i(vslice) from=3u to=5u
 let i_chain_ua = ichain * 1e6
 let i_envdet_ua = idet * 1e6
 let i_slicer_ua = islice * 1e6
@@ -69,32 +95,59 @@ echo "i_chain_ua = $&i_chain_ua"
 echo "i_envdet_ua = $&i_envdet_ua"
 echo "i_slicer_ua = $&i_slicer_ua"
 
-* edges of wake before the burst, counted over every time step
-let high = v(wake) gt vhalf
-let early = time lt 3u
-let points = length(time)
-let flips = abs(high[1,points-1] - high[0,points-2]) * early[1,points-1]
-let quiet_edges = mean(flips) * (points - 1)
+* SETTLE RELEASE
+* From cal_done to the burst, wake must be low and still. Being high at cal_done counts as an edge.
+let quiet = (time ge cal_done) * (time lt weak_on)
+let quiet_edges = mean(flips * quiet[1,points-1]) * (points - 1) + vecmax(high * (time ge cal_done) * (time lt cal_done + 1n))
 echo "quiet_edges = $&quiet_edges"
 let margin = v(xslice.thr) - v(env)
-meas tran qmargin min margin from=1u to=3u
-let quiet_margin_mv = qmargin * 1e3
+let quiet_margin_mv = 1e3 * vecmin(margin * quiet + 10 * (1 - quiet))
 echo "quiet_margin_mv = $&quiet_margin_mv"
+let after_release = (time gt release) * (time lt weak_on)
+let settle_fall_us = 1e6 * (vecmax(time * high * after_release) - release)
+let settle_fall_us = abs(settle_fall_us * (settle_fall_us gt 0))
+echo "settle_fall_us = $&settle_fall_us"
 
-meas tran trise when v(wake)=vhalf rise=1 from=3u
-let wake_delay_us = (trise - 3u) * 1e6
+* BURST AT -50 DBM
+meas tran trise when v(wake)=vhalf rise=1 from=$&weak_on
+let wake_delay_us = (trise - weak_on) * 1e6
 echo "wake_delay_us = $&wake_delay_us"
-
-meas tran envquiet avg v(env) from=2.5u to=3u
-meas tran envburst avg v(env) from=6u to=7u
+let t_quiet = weak_on - 0.5u
+let t_burst = weak_off - 1u
+meas tran envquiet avg v(env) from=$&t_quiet to=$&weak_on
+meas tran envburst avg v(env) from=$&t_burst to=$&weak_off
 let env_step = envburst - envquiet
 let env_step_mv = env_step * 1e3
 echo "env_step_mv = $&env_step_mv"
 let upper = envquiet + 0.8 * env_step
 let lower = envquiet + 0.3 * env_step
-meas tran tupper when v(env)=upper fall=1 from=7u
-meas tran tlower when v(env)=lower fall=1 from=7u
+meas tran tupper when v(env)=upper fall=1 from=$&weak_off
+meas tran tlower when v(env)=lower fall=1 from=$&weak_off
 let env_fall_v_per_us = 0.5 * env_step / (tlower - tupper) / 1e6
 echo "env_fall_v_per_us = $&env_fall_v_per_us"
+
+* BURSTS AT -20 DBM
+* Each window runs half a bit at 100 kb/s past the burst's end, to where a following 0 bit is sampled, so a
+* slicer that falls within 2 us is then seen low and still for 3 us. Still high at the window's end reads
+* as the whole window. The chain has left saturation once its output stays within 50 mV of its level before
+* the burst, where its envelope is under the slicing offset.
+let t_before = strong_on - 1u
+let vout = v(ifp) - v(ifn)
+meas tran vbefore avg vout from=$&t_before to=$&strong_on
+let vdiff = abs(vout - vbefore)
+let strong_after = (time gt strong_off) * (time lt strong_off + window)
+let recovery_us = 1e6 * (vecmax(time * high * strong_after) - strong_off)
+let recovery_us = abs(recovery_us * (recovery_us gt 0))
+echo "recovery_us = $&recovery_us"
+let if_settle_us = 1e6 * (vecmax(time * (vdiff gt 0.05) * strong_after) - strong_off)
+let if_settle_us = abs(if_settle_us * (if_settle_us gt 0))
+echo "if_settle_us = $&if_settle_us"
+let shift_after = time gt shift_off
+let recovery_shift_us = 1e6 * (vecmax(time * high * shift_after) - shift_off)
+let recovery_shift_us = abs(recovery_shift_us * (recovery_shift_us gt 0))
+echo "recovery_shift_us = $&recovery_shift_us"
+let if_settle_shift_us = 1e6 * (vecmax(time * (vdiff gt 0.05) * shift_after) - shift_off)
+let if_settle_shift_us = abs(if_settle_shift_us * (if_settle_shift_us gt 0))
+echo "if_settle_shift_us = $&if_settle_shift_us"
 .endc
 .end

@@ -14,31 +14,42 @@ C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=settle}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=36 L=36}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
-T {2.6 pF with R1, 0.25 MHz high-pass} 40 45 0 0 0.2 0.2 {}
+T {2.6 pF with R1, 60 kHz high-pass, slow so that the first pair sees little of its charge after a burst} 40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 W=36 L=36}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=inref}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=outn}
 T {same network on the quiet side} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 L=220}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1 L=880}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l6 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l7 lab=vss}
-T {245 k to vdd, the first pair's gate level} 640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=R2 L=220}
+T {980 k to vdd, the first pair's gate level} 640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=R2 L=880}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M1 W=1 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l11 lab=outp}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l12 lab=settle_b}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l13 lab=wp}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l14 lab=wp}
 T {shorts R1 while settle is high} 40 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M2 W=1 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l16 lab=settle_b}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l17 lab=wn}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l18 lab=wn}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l31 lab=wp}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l32 lab=settle_b}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l34 lab=wp}
+T {in series with M1, both wells on wp, so no junction conducts while outp swings 0.6 V past vdd} 40 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M6 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {devices/lab_pin.sym} 320 810 0 0 {name=l35 lab=wn}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l36 lab=settle_b}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l38 lab=wn}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M3 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=settle_b}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l20 lab=settle}
