@@ -52,19 +52,13 @@ C {devices/lab_pin.sym} 620 260 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C1 W=60 L=60}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l27 lab=sp}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l28 lab=sn}
-T {Cz, 7.2 pF, high-pass near 0.45 MHz} 940 305 0 0 0.2 0.2 {}
+T {Cz, 7.2 pF, small enough to forget a burst within 2 us, and the cascade still passes above 0.64 MHz} 940 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M6 W=2 L=0.15 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l29 lab=inp}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l30 lab=settle_b}
-C {devices/lab_pin.sym} 20 490 0 0 {name=l31 lab=wm}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l32 lab=wm}
-T {shorts the inputs while settle is high, so that Cz settles to the pair's own offset} 40 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=M7 W=2 L=0.15 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l33 lab=inn}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l34 lab=settle_b}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l35 lab=wm}
-C {devices/lab_pin.sym} 320 520 0 0 {name=l36 lab=wm}
-T {wells on wm, so no junction conducts while inp swings past vdd} 340 565 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l31 lab=outn}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l32 lab=vdd}
+T {shorts the outputs while settle is high, while Cz settles to the pair's input offset} 40 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=M8 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 620 490 0 0 {name=l37 lab=settle_b}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l38 lab=settle}

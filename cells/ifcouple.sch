@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 320 230 0 0 {name=l17 lab=wn}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l18 lab=wn}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5 W=1 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l31 lab=wp}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l32 lab=settle_b}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l34 lab=wp}
-T {in series with M1, both wells on wp, so no junction conducts while outp swings 0.6 V past vdd} 40 825 0 0 0.2 0.2 {}
+T {in series with M1, both wells on wp} 40 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M6 W=1 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 320 810 0 0 {name=l35 lab=wn}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l36 lab=settle_b}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l36 lab=gn}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l38 lab=wn}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M3 W=0.42 L=0.15 nf=1 model=nfet_01v8}
@@ -69,3 +69,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 520 0 0 {name=C4 W=1.6 L=1.6}
 C {devices/lab_pin.sym} 300 490 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 300 550 0 0 {name=l30 lab=vss}
 T {wire-load estimate} 340 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=M7 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {devices/lab_pin.sym} 620 810 0 0 {name=l39 lab=gp}
+C {devices/lab_pin.sym} 580 780 0 0 {name=l40 lab=settle}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l41 lab=wp}
+C {devices/lab_pin.sym} 620 780 0 0 {name=l42 lab=wp}
+T {ties M5's gate to its well while settle is low, so that the switch stays off when a -20 dBm burst lifts outp 1 V past vdd} 640 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=M8 W=0.42 L=0.15 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 920 750 0 0 {name=l43 lab=gp}
+C {devices/lab_pin.sym} 880 780 0 0 {name=l44 lab=settle}
+C {devices/lab_pin.sym} 920 810 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 920 780 0 0 {name=l46 lab=vss}
+T {turns M5 on while settle is high} 940 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=M9 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l47 lab=gn}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l48 lab=settle}
+C {devices/lab_pin.sym} 620 1010 0 0 {name=l49 lab=wn}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l50 lab=wn}
+T {same for M6} 640 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=M10 W=0.42 L=0.15 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 920 1010 0 0 {name=l51 lab=gn}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l52 lab=settle}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 920 1040 0 0 {name=l54 lab=vss}
