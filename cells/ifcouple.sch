@@ -28,24 +28,24 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=R2 L=880}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M1 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M1 W=4 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l11 lab=outp}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l12 lab=settle_b}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l13 lab=wp}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l14 lab=wp}
-T {shorts R1 while settle is high} 40 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M2 W=1 L=0.15 nf=1 model=pfet_01v8}
+T {shorts R1 while settle is high, wide so that little of the LO start reaches the first pair} 40 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M2 W=4 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l16 lab=settle_b}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l17 lab=wn}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l18 lab=wn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5 W=4 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l31 lab=wp}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l34 lab=wp}
 T {in series with M1, both wells on wp} 40 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M6 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M6 W=4 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 320 810 0 0 {name=l35 lab=wn}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l36 lab=gn}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l37 lab=vdd}
