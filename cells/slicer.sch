@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 920 490 0 0 {name=l44 lab=o2}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l45 lab=x}
 C {devices/lab_pin.sym} 920 550 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 920 520 0 0 {name=l47 lab=vss}
-T {gain stage, 0.5 uA, same density as M9} 940 565 0 0 0.2 0.2 {}
+T {gain stage, 0.5 uA} 940 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M12 W=2 L=2 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l48 lab=o2}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l49 lab=pbias}
