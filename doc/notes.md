@@ -28,6 +28,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **The mixer's mean shift defeats any high-pass.** A short run of the mixer cell with 200 mV at the gate (-20 dBm) gave 0.65 V peak at the IF and pulled the mean of `ifo` down by 0.44 V (0.32 V at ss_cold, 0.35 V at ff_hot), while `ifref` stays put. The chain sees this as a differential step at both edges of the burst, and no high-pass at or below 0.8 MHz removes a 0.44 V step to well under 1 mV within 2 us. With the shift the slicer falls 2.9 us (ff_hot) to more than 5 us (ss_cold) after the burst. Not fixed in the chain. Driving the replica M3's gate from `rf` instead of `vb` moved the difference by +0.12 V instead of -0.44 V in the same run, so a partly driven replica can cancel the shift in the mixer.
 - **Wake still high after the settle release at ss_cold.** The Cz switches sat at the tail level, 0.64 to 0.82 V at ss_cold, where both of their devices have little gate drive, so they shorted Cz through about 50 kOhm (judging by the 0.5 us decay of the charge on Cz). The 0.3 V step at the mixer output when the LO starts left charge on Cz that took about a microsecond to leave, and with Cz shorted the chain ran at full DC gain and saturated. After the release `wake` stayed high for another 1.06 us in the chain bench, whose stand-in now steps its mean at 0.1 us as the mixer does. The LO ripple at 401 MHz (17 mV at ss_cold from the mixer alone) made no difference. Each split stage now shorts its own outputs while `settle` is high, with a pfet between two nodes near vdd, so Cz stays free and settles behind the short to its pair's input offset, and the release leaves only switch charge. Shorting the split stages' inputs was tried first, but those pfets conducted on -20 dBm peaks, which charged the coupling by -0.18 V at ff_hot instead of -0.08 V. `wake` no longer rises after the release at any corner, in eight mismatch samples, or at ss_cold with 100 mV of ripple.
 - **LO start left 2 mV on Cz1 at ss_cold.** With W = 1 coupling switches part of the 0.3 V step at the mixer output reached the first pair and had not decayed by the release, which cut the quiet margin at ss_cold from 21 to 15 mV. The switches are now W = 4.
+- **Detector fall under 0.1 V/us at a 1.5 MHz IF at ss_cold.** With the -50 dBm burst moved to 1.5 MHz by hand, the envelope fell at 0.083 V/us (0.051 V/us with the old chain), against 0.16 V/us at 2.5 MHz. At the lower IF, Cz3 ripples by a larger share of the pair's linear range, and the chain's excursion after the burst holds the envelope up. Not fixed. Splitting Cz unevenly between stages 1 and 3 did not help, and the bench still runs its bursts at 2.5 MHz.
 
 ## DCO and prescaler
 
