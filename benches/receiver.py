@@ -82,7 +82,11 @@ def print_board_loss(rf_hz=RF_HZ):
 
 
 class TuningTable:
-    """Frequencies of the transistor DCO, measured in short sweeps as the search asks for them."""
+    """Frequencies of the receiver's own DCO, measured in short runs of the whole receiver as the search asks.
+
+    A mismatch sample draws its devices in netlist order, so only the receiver's own deck holds the DCO that
+    the receiver runs will use; a deck of the DCO alone would hold another draw of the same sample.
+    """
 
     def __init__(self, div_en=True, name="trial"):
         self.frequencies, self.div_en, self.name, self.runs = {}, div_en, name, 0
@@ -91,10 +95,22 @@ class TuningTable:
         missing = [code for code in codes if code not in self.frequencies]
         if missing:
             self.runs += 1
-            found = tuning.tuning_curve(missing, div_en=self.div_en, window=window, settle=settle,
-                                        name=f"{self.name}{self.runs}", numerics=spice.RECEIVER)
-            for code, value in zip(missing, found):
-                self.frequencies[code] = value
+            name = f"{self.name}{self.runs}"
+            slots = tuning.plan(missing, self.div_en, settle, window)
+            text = deck(f"tuning run {name}", [(slot.start, slot.code) for slot in slots], slots[-1].stop,
+                        settle=[(0, 1)], div_en=[(0, int(self.div_en))], saves=("v(xcore.lo)",),
+                        after=f"wrdata {name}.txt v(xcore.lo)")
+            folder = spice.run_folder()
+            spice.run(text, name, folder)
+            wave = spice.read_table(folder / f"{name}.txt")
+            level = spice.corner()["vdd"] / 2
+            for slot in slots:
+                try:
+                    found = measure.frequency(wave["time"], wave["v(xcore.lo)"], level, *slot.window,
+                                              cycles=tuning.MIN_CYCLES)
+                except measure.MeasurementError as error:
+                    raise tuning.TuningError(f"{name}, code {slot.code}: {error}") from None
+                self.frequencies[slot.code] = found
         return [self.frequencies[code] for code in codes]
 
     def counter(self, coarse, fine, period):
