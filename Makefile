@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff wake check clean
+.PHONY: all netlists layout picture test signoff wake check clean
 
 all: netlists
 
@@ -15,6 +15,20 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $< >build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dco.gds
+
+build/layout/dco.gds: layout/dco.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl >build/layout/dco.log 2>&1 </dev/null
+	@grep -q '^wrote build/layout/dco.gds' build/layout/dco.log || { tail -20 build/layout/dco.log; exit 1; }
+	@! grep -q 'problems occurred' build/layout/dco.log || { grep -i 'error' build/layout/dco.log; exit 1; }
+
+picture: build/layout/dco.gds layout/picture.py
+	klayout -zz -r layout/picture.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -235,10 +235,6 @@ C {devices/lab_pin.sym} 640 1600 0 0 {name=l191 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 680 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 1600 0 1 {name=l193 sig_type=std_logic lab=vss}
 T {16x Nsum, times the falling edge} 700 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1600 0 0 {name=Cwire1 W=2.1 L=2.1 MF=1}
-C {devices/lab_pin.sym} 880 1570 0 1 {name=l194 sig_type=std_logic lab=r1}
-C {devices/lab_pin.sym} 880 1630 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {wire-load estimate} 920 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 1600 0 0 {name=Pswitch2 W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1340 1570 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 1600 0 0 {name=l201 sig_type=std_logic lab=r1}
@@ -254,10 +250,6 @@ C {devices/lab_pin.sym} 1780 1570 0 1 {name=l208 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1740 1600 0 0 {name=l209 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1780 1630 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 1600 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1600 0 0 {name=Cwire2 W=2.1 L=2.1 MF=1}
-C {devices/lab_pin.sym} 1980 1570 0 1 {name=l212 sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 1980 1630 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {wire-load estimate} 2020 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 1600 0 0 {name=Pswitch3 W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 2440 1570 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 1600 0 0 {name=l219 sig_type=std_logic lab=r2}
@@ -273,10 +265,6 @@ C {devices/lab_pin.sym} 2880 1570 0 1 {name=l226 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 2840 1600 0 0 {name=l227 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2880 1630 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2880 1600 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 1600 0 0 {name=Cwire3 W=2.1 L=2.1 MF=1}
-C {devices/lab_pin.sym} 3080 1570 0 1 {name=l230 sig_type=std_logic lab=r3}
-C {devices/lab_pin.sym} 3080 1630 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {wire-load estimate} 3120 1645 0 0 0.15 0.15 {}
 T {FINE BANK} -40 1890 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.55 L=6.55 MF=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l232 sig_type=std_logic lab=r3}

@@ -1,0 +1,526 @@
+# DCO layout, drawn from the kit's device generators.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl
+# writes $::env(LAYOUT_OUT) (default build/layout/dco.gds).
+
+# DEVICES
+# name  kind  W  L  fingers  terminals (MOS: drain gate source; cap: top bottom; res: a b)
+# A finger count above one folds the device into equal parallel gates.
+# Fine-bank bits are drawn as units of Nunit0's width, and the MIM pairs as units too.
+set devices {
+    Pswitch1  p  1.68  0.15  1  {r1 r3 vdd}
+    Pswitch2  p  1.68  0.15  1  {r2 r1 vdd}
+    Pswitch3  p  1.68  0.15  1  {r3 r2 vdd}
+    Nswitch1  n  0.84  0.15  1  {r1 r3 ns1}
+    Nswitch2  n  0.84  0.15  1  {r2 r1 ns2}
+    Nswitch3  n  0.84  0.15  1  {r3 r2 ns3}
+    Nstarve1  n  6.85  0.35  2  {ns1 vbn vss}
+    Nstarve2  n  6.85  0.35  2  {ns2 vbn vss}
+    Nstarve3  n  6.85  0.35  2  {ns3 vbn vss}
+
+    Ilo1p     p  0.84  0.15  1  {lo1 r1 vdd}
+    Ilo1n     n  0.42  0.15  1  {lo1 r1 vss}
+    Ilo2p     p  2     0.15  1  {lo2 lo1 vdd}
+    Ilo2n     n  1     0.15  1  {lo2 lo1 vss}
+    Ilo3p     p  5     0.15  2  {lo lo2 vdd}
+    Ilo3n     n  2.5   0.15  1  {lo lo2 vss}
+    Ipre1p    p  0.84  0.15  1  {pre1 r2 vdd}
+    Ipre1n    n  0.42  0.15  1  {pre1 r2 vss}
+    Ipre2p    p  0.84  0.15  1  {pre2 pre1 vdd}
+    Ipre2n    n  0.42  0.15  1  {pre2 pre1 vss}
+    Pnand1    p  0.84  0.15  1  {pre3 pre2 vdd}
+    Pnand2    p  0.84  0.15  1  {pre3 div_en vdd}
+    Nnand1    n  0.84  0.15  1  {pre3 pre2 nand}
+    Nnand2    n  0.84  0.15  1  {nand div_en vss}
+    Ipre4p    p  1.68  0.15  1  {lo_pre pre3 vdd}
+    Ipre4n    n  0.84  0.15  1  {lo_pre pre3 vss}
+
+    Nref      n  28    1     7  {nref nref vss}
+    Nbase     n  17    1     4  {vbp nref vss}
+    Nleg0     n  1     1     1  {leg0 nref vss}
+    Nleg1     n  2     1     1  {leg1 nref vss}
+    Nleg2     n  4     1     1  {leg2 nref vss}
+    Nleg3     n  7.72  1     2  {leg3 nref vss}
+    Nleg4     n  15.25 1     4  {leg4 nref vss}
+    Nleg5     n  30.33 1     8  {leg5 nref vss}
+    Ndac      n  8     1     2  {vss vss vss}
+
+    Nunit0    n  0.67  0.15  1  {fine_c0 bank fine_c0}
+    Nunit1    n  1.34  0.15  2  {fine_c1 bank fine_c1}
+    Nunit2    n  2.69  0.15  4  {fine_c2 bank fine_c2}
+    Nunit3    n  5.38  0.15  8  {fine_c3 bank fine_c3}
+    Nunit4    n  10.75 0.15  16 {fine_c4 bank fine_c4}
+    Nfine     n  1.34  0.15  2  {vss vss vss}
+
+    Pdiode    p  0.84  0.35  1  {vbp vbp vdd}
+    Pmirror2  p  0.84  0.35  1  {vbn vbp vdd}
+    Nsum      n  0.42  0.35  1  {vbn vbn vss}
+    Mib       n  2     2     1  {ibias ibias vss}
+    Mcopy     n  2     2     1  {pmirror ibias vss}
+    Pmirror   p  2     2     1  {pmirror pmirror vdd}
+    Pstack    p  1     2     1  {bankbias pmirror vdd}
+    Nstack1   n  3     0.5   1  {bankbias bankbias stack}
+    Nstack2   n  3     0.5   1  {stack stack vss}
+    Psense    p  1.68  0.15  1  {sense vsense vdd}
+    Nsense    n  2     2     1  {sense ibias vss}
+    Pfollow   p  8     0.5   2  {nref sense vsense}
+
+    Ifa0p     p  0.84  0.15  1  {fine_b0 fine0 vdd}
+    Ifa0n     n  0.42  0.15  1  {fine_b0 fine0 vss}
+    Ifb0p     p  0.84  0.15  1  {fine_c0 fine_b0 vdd}
+    Ifb0n     n  0.42  0.15  1  {fine_c0 fine_b0 vss}
+    Ifa1p     p  0.84  0.15  1  {fine_b1 fine1 vdd}
+    Ifa1n     n  0.42  0.15  1  {fine_b1 fine1 vss}
+    Ifb1p     p  0.84  0.15  1  {fine_c1 fine_b1 vdd}
+    Ifb1n     n  0.42  0.15  1  {fine_c1 fine_b1 vss}
+    Ifa2p     p  0.84  0.15  1  {fine_b2 fine2 vdd}
+    Ifa2n     n  0.42  0.15  1  {fine_b2 fine2 vss}
+    Ifb2p     p  2.69  0.15  1  {fine_c2 fine_b2 vdd}
+    Ifb2n     n  1.34  0.15  1  {fine_c2 fine_b2 vss}
+    Ifa3p     p  0.84  0.15  1  {fine_b3 fine3 vdd}
+    Ifa3n     n  0.42  0.15  1  {fine_b3 fine3 vss}
+    Ifb3p     p  5.38  0.15  2  {fine_c3 fine_b3 vdd}
+    Ifb3n     n  2.69  0.15  1  {fine_c3 fine_b3 vss}
+    Ifa4p     p  0.84  0.15  1  {fine_b4 fine4 vdd}
+    Ifa4n     n  0.42  0.15  1  {fine_b4 fine4 vss}
+    Ifb4p     p  10.75 0.15  3  {fine_c4 fine_b4 vdd}
+    Ifb4n     n  5.38  0.15  2  {fine_c4 fine_b4 vss}
+
+    Nsw0      n  0.42  0.15  1  {vbp coarse0 leg0}
+    Ndump0    n  0.42  0.15  1  {vdd coarse_b0 leg0}
+    Icb0p     p  0.84  0.15  1  {coarse_b0 coarse0 vdd}
+    Icb0n     n  0.42  0.15  1  {coarse_b0 coarse0 vss}
+    Nsw1      n  0.42  0.15  1  {vbp coarse1 leg1}
+    Ndump1    n  0.42  0.15  1  {vdd coarse_b1 leg1}
+    Icb1p     p  0.84  0.15  1  {coarse_b1 coarse1 vdd}
+    Icb1n     n  0.42  0.15  1  {coarse_b1 coarse1 vss}
+    Nsw2      n  0.42  0.15  1  {vbp coarse2 leg2}
+    Ndump2    n  0.42  0.15  1  {vdd coarse_b2 leg2}
+    Icb2p     p  0.84  0.15  1  {coarse_b2 coarse2 vdd}
+    Icb2n     n  0.42  0.15  1  {coarse_b2 coarse2 vss}
+    Nsw3      n  0.42  0.15  1  {vbp coarse3 leg3}
+    Ndump3    n  0.42  0.15  1  {vdd coarse_b3 leg3}
+    Icb3p     p  0.84  0.15  1  {coarse_b3 coarse3 vdd}
+    Icb3n     n  0.42  0.15  1  {coarse_b3 coarse3 vss}
+    Nsw4      n  0.42  0.15  1  {vbp coarse4 leg4}
+    Ndump4    n  0.42  0.15  1  {vdd coarse_b4 leg4}
+    Icb4p     p  0.84  0.15  1  {coarse_b4 coarse4 vdd}
+    Icb4n     n  0.42  0.15  1  {coarse_b4 coarse4 vss}
+    Nsw5      n  0.42  0.15  1  {vbp coarse5 leg5}
+    Ndump5    n  0.42  0.15  1  {vdd coarse_b5 leg5}
+    Icb5p     p  0.84  0.15  1  {coarse_b5 coarse5 vdd}
+    Icb5n     n  0.42  0.15  1  {coarse_b5 coarse5 vss}
+
+    Ccouple   c  6.55  6.55  4  {r3 bank}
+    Cshunt    c  4.49  4.49  2  {bank vss}
+    Ccomp     c  3     3     1  {sense vss}
+    Cdummy    c  3.275 3.275 1  {vss vss}
+    Rref      r  0.35  240   12 {vsense vdd}
+    Rbank     r  0.35  108   6  {bank bankbias}
+}
+
+# PLACEMENT
+# Rows from the top.  A MOS row holds wells, each with its body net and its devices from left to right.
+# A name given once places all of its fingers there; a name given k times places one finger each time.
+set finebank {}
+foreach bit {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4} {lappend finebank Nunit$bit}
+set finebank [concat Nfine [lreverse $finebank] Nunit0 $finebank Nfine]
+set dachalf {Nleg5 Nleg4 Nbase Nleg5 Nref Nleg5 Nleg3 Nref Nleg5 Nbase Nleg4 Nref}
+set dacrow [concat Ndac $dachalf Nleg2 Nleg0 Nref Nleg1 [lreverse $dachalf] Ndac]
+
+set rows [list \
+    [list ringp p [list [list vdd {Pswitch1 Pswitch2 Pswitch3 Ilo1p Ipre1p}]]] \
+    [list ringn n [list [list vss {Nswitch1 Nstarve1 Nswitch2 Nstarve2 Nswitch3 Nstarve3 Ilo1n Ipre1n}]]] \
+    [list fine n [list [list vss $finebank]]] \
+    [list logicp p [list [list vdd {Ilo2p Ilo3p Ipre2p Pnand1 Pnand2 Ipre4p Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
+                        Ifa0p Ifb0p Ifa1p Ifb1p Ifa2p Ifb2p Ifa3p Ifb3p Ifa4p Ifb4p
+                        Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
+    [list logicn n [list [list vss {Ilo2n Ilo3n Ipre2n Nnand1 Nnand2 Ipre4n Icb0n Icb1n Icb2n Icb3n Icb4n Icb5n
+                        Nsw0 Ndump0 Nsw1 Ndump1 Nsw2 Ndump2 Nsw3 Ndump3 Nsw4 Ndump4 Nsw5 Ndump5
+                        Ifa0n Ifb0n Ifa1n Ifb1n Ifa2n Ifb2n Ifa3n Ifb3n Ifa4n Ifb4n
+                        Nsum Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
+    [list dac n [list [list vss $dacrow]]] \
+    [list res r [list [list {} {Rref Rbank}]]] \
+]
+# common centroid along one row, with a dummy at each end
+set caprow {Cdummy Ccouple Cshunt Ccouple Ccouple Cshunt Ccouple Cdummy Ccomp}
+
+# Ring nets run the same length in every channel, and their spines sit next to the devices.
+set ring {r1 r2 r3}
+set ports {vdd vss coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 div_en lo lo_pre ibias}
+
+# DRAWING HELPERS
+proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    paint $layer
+}
+# Via centres sit on a 10 nm grid, or the GDS writer may find no room for the cuts.
+proc centre {v} {return [expr {round($v * 100) / 100.0}]}
+proc via1 {x y} {
+    set x [centre $x]; set y [centre $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+proc via2 {x y} {
+    set x [centre $x]; set y [centre $y]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    set x [centre $x]; set y [centre $y]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.21}] [expr {$x + 0.2}] [expr {$y + 0.21}]
+}
+proc place {cell x y} {
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    getcell $cell child 0 0
+    return [lmap v [box values] {expr {$v * 0.005}}]
+}
+proc cell_bbox {cell} {
+    global measured
+    if {![info exists measured($cell)]} {
+        load scratch_$cell
+        set measured($cell) [place $cell 0 0]
+        load dco
+    }
+    return $measured($cell)
+}
+proc finger_width {w fingers} {
+    return [expr {floor($w / $fingers / 0.005 + 0.3) * 0.005}]
+}
+
+foreach {name kind w l fingers nets} $devices {
+    set dev($name) [list $kind [expr {double($w)}] [expr {double($l)}] $fingers $nets]
+}
+set generated [dict create]
+proc device_cell {name} {
+    global dev generated
+    lassign $dev($name) kind w l fingers
+    switch $kind {
+        n {set args [list sky130::sky130_fd_pr__nfet_01v8 w [finger_width $w $fingers] l $l guard 0 topc 1 botc 0]}
+        p {set args [list sky130::sky130_fd_pr__pfet_01v8 w [finger_width $w $fingers] l $l guard 0 topc 1 botc 0]}
+        c {set side [expr {[ongrid [expr {$w / sqrt($fingers)}]]}]
+           set args [list sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]}
+        r {# Magic measures the body between the end contacts, plus a little at each bend
+           set segment [ongrid [expr {($l + 4.16 - 0.13 * ($fingers - 1)) / $fingers}]]
+           set args [list sky130::sky130_fd_pr__res_high_po_0p35 l $segment nx $fingers snake 1 guard 0]}
+    }
+    if {![dict exists $generated $args]} {
+        dict set generated $args [magic::gencell_makecell {*}$args]
+        load dco
+    }
+    return [dict get $generated $args]
+}
+
+load dco
+set pitch 0.5       ;# metal2 tracks
+set spinepitch 0.75 ;# metal3 spines
+set pinlist {}      ;# {section net x y}: a metal1 stub from (x, y) to the section's track
+set used [dict create]
+
+# X PLACEMENT
+set rowinfo {}
+foreach row $rows {
+    lassign $row rowname kind groups
+    set x 0.0
+    set fingerlist {}
+    set wells {}
+    set maxw 0
+    foreach group $groups {
+        lassign $group body items
+        set x0 $x
+        set x [expr {$x + 0.6}]
+        set count [dict create]
+        foreach item $items {dict incr count $item}
+        set previous 0
+        foreach item $items {
+            lassign $dev($item) dkind w l fingers nets
+            set n [expr {[dict get $count $item] == 1 && $dkind ne "r" ? $fingers : 1}]
+            for {set k 0} {$k < $n} {incr k} {
+                if {$dkind eq "r"} {
+                    set half [expr {$fingers * 0.83 / 2 + 0.5}]
+                    set x [expr {$x + $previous + $half + 1.5}]
+                    set previous $half
+                    set maxw [expr {max($maxw, $l / $fingers)}]
+                } else {
+                    set half [expr {($l + 0.58) / 2}]
+                    set x [expr {$x + $previous + $half + 0.4}]
+                    set previous $half
+                    set maxw [expr {max($maxw, [finger_width $w $fingers])}]
+                }
+                lappend fingerlist [list $item [ongrid $x]]
+                dict incr used $item
+            }
+        }
+        set x [expr {$x + $previous + 0.6}]
+        lappend wells [list $body $x0 $x]
+        set x [expr {$x + 2.0}]
+        set previous 0
+    }
+    lappend rowinfo [list $rowname $kind $fingerlist $wells $maxw]
+}
+foreach {name kind w l fingers nets} $devices {
+    if {$kind ne "c" && [dict get $used $name] != $fingers && [dict get $used $name] != 1} {
+        error "$name: [dict get $used $name] places for $fingers fingers"
+    }
+}
+
+# Y PLACEMENT AND PINS
+# Going up from the bottom: the row's source and drain channel, its tap, the row, its gate channel.
+proc section_nets {rowentry which} {
+    global dev
+    lassign $rowentry rowname kind fingerlist wells
+    set nets {}
+    foreach finger $fingerlist {
+        lassign $dev([lindex $finger 0]) dkind w l fingers terminals
+        if {$dkind eq "r"} {
+            if {$which eq "sd"} {lappend nets {*}$terminals}
+        } elseif {$which eq "sd"} {
+            lappend nets [lindex $terminals 0] [lindex $terminals 2]
+        } else {
+            lappend nets [lindex $terminals 1]
+        }
+    }
+    if {$which eq "sd"} {
+        foreach well $wells {if {[lindex $well 0] ne ""} {lappend nets [lindex $well 0]}}
+    }
+    return [lsort -unique $nets]
+}
+proc order_tracks {nets neartop} {
+    global ring
+    set others [lsort [lmap n $nets {expr {$n in $ring ? [continue] : $n}}]]
+    set near [lmap n $ring {expr {$n in $nets ? $n : [continue]}}]
+    # tracks are listed from the bottom
+    if {$neartop} {return [concat $others [lreverse $near]]}
+    return [concat $near $others]
+}
+
+set sections {} ;# name -> {net y}
+set y 0.0
+set rowy {}
+foreach rowentry [lreverse $rowinfo] {
+    lassign $rowentry rowname kind fingerlist wells maxw
+    set sd [order_tracks [section_nets $rowentry sd] 1]
+    set k 0
+    foreach net $sd {
+        dict set sections $rowname.sd $net [expr {$y + 0.4 + $k * $pitch}]
+        incr k
+    }
+    set y [expr {$y + 0.4 + [llength $sd] * $pitch + 0.3}]
+    set tapy $y
+    if {$kind ne "r"} {set y [expr {$y + 0.17 + 0.45}]}
+    set base $y
+    foreach finger $fingerlist {
+        lassign $finger name x
+        lassign $dev($name) dkind w l fingers terminals
+        set cell [device_cell $name]
+        if {$dkind eq "r"} {
+            set length [expr {$l / $fingers}]
+            place $cell $x [expr {$base + $length / 2}]
+            set dx [expr {($fingers - 1) * 0.415}]
+            foreach side {-1 1} net $terminals {
+                set px [expr {$x + $side * $dx}]
+                box values [ongrid [expr {$px - 0.085}]]um [ongrid [expr {$base + 0.2}]]um [ongrid [expr {$px + 0.085}]]um [ongrid [expr {$base + 0.37}]]um
+                sky130::mcon_draw vert
+                lappend pinlist [list $rowname.sd $net $px [expr {$base + 0.3}]]
+            }
+            continue
+        }
+        set fw [finger_width $w $fingers]
+        set centre [expr {$dkind eq "n" ? -0.155 : -0.18}]
+        place $cell $x [expr {$base + $fw / 2 - $centre}]
+        set dx [expr {$l / 2 + 0.145}]
+        lassign $terminals drain gate source
+        lappend pinlist [list $rowname.sd $drain [expr {$x - $dx}] [expr {$base + $fw / 2}]]
+        lappend pinlist [list $rowname.sd $source [expr {$x + $dx}] [expr {$base + $fw / 2}]]
+        lappend pinlist [list $rowname.g $gate $x [expr {$base + $fw + 0.25}]]
+    }
+    if {$kind eq "r"} {
+        set top [expr {$base + $maxw}]
+    } else {
+        set top [expr {$base + $maxw + 0.5}]
+        foreach well $wells {
+            lassign $well body x0 x1
+            box values [ongrid $x0]um [ongrid $tapy]um [ongrid [expr {$x0 + 0.6}]]um [ongrid [expr {$tapy + 0.17}]]um
+            box values [ongrid [expr {$x0 + 0.2}]]um [ongrid $tapy]um [ongrid [expr {$x1 - 0.2}]]um [ongrid [expr {$tapy + 0.17}]]um
+            if {$kind eq "n"} {
+                sky130::subconn_draw
+            } else {
+                paint nsc
+                rect li [expr {$x0 + 0.12}] $tapy [expr {$x1 - 0.12}] [expr {$tapy + 0.17}]
+                rect nsd [expr {$x0 + 0.08}] $tapy [expr {$x1 - 0.08}] [expr {$tapy + 0.17}]
+                rect nwell [expr {$x0 - 0.2}] [expr {$tapy - 0.25}] [expr {$x1 + 0.2}] [expr {$top + 0.2}]
+            }
+            set tx [expr {$x0 + 0.4}]
+            box values [ongrid [expr {$tx - 0.085}]]um [ongrid $tapy]um [ongrid [expr {$tx + 0.085}]]um [ongrid [expr {$tapy + 0.17}]]um
+            sky130::mcon_draw vert
+            lappend pinlist [list $rowname.sd $body $tx [expr {$tapy + 0.085}]]
+        }
+    }
+    set y [expr {$top + 0.6}]
+    set g [order_tracks [section_nets $rowentry g] 0]
+    set k 0
+    foreach net $g {
+        dict set sections $rowname.g $net [expr {$y + $k * $pitch}]
+        incr k
+    }
+    set y [expr {$y + [llength $g] * $pitch + 0.4}]
+}
+
+# MIM ROW
+# Top plates go up and bottom plates go down, each through a metal3 stub to its own metal4 line.
+set y [expr {$y + 1.0}]
+set below [order_tracks {bank vss} 0]
+set k 0
+foreach net $below {
+    dict set sections cap.below $net [expr {$y + $k * 0.8}]
+    incr k
+}
+set capbottom [expr {$y + [llength $below] * 0.8 + 1.6}]
+set x 0.0
+set cappins {}
+set captop $capbottom
+foreach name $caprow {
+    lassign $dev($name) dkind w l fingers terminals
+    set side [ongrid [expr {$w / sqrt($fingers)}]]
+    set cell [device_cell $name]
+    lassign [cell_bbox $cell] bx0 by0 bx1 by1
+    set b [place $cell [expr {$x - $bx0}] [expr {$capbottom - $by0}]]
+    lassign $b bx0 by0 bx1 by1
+    set yc [expr {($by0 + $by1) / 2}]
+    set captop [expr {max($captop, $by1)}]
+    lassign $terminals topnet bottomnet
+    lappend cappins [list up $topnet [expr {$bx0 + 0.2 + $side / 2}] $yc $by1]
+    lappend cappins [list down $bottomnet [expr {$bx1 - 0.26}] $yc $by0]
+    set x [expr {$bx1 + 1.5}]
+}
+set above [order_tracks {r3 bank sense vss} 0]
+set k 0
+foreach net $above {
+    dict set sections cap.above $net [expr {$captop + 2.2 + $k * 0.8}]
+    incr k
+}
+set capends [dict create]
+foreach pin $cappins {
+    lassign $pin way net px yc edge
+    if {$way eq "up"} {
+        set vy [expr {$edge + 1.4}]
+        set ly [dict get $sections cap.above $net]
+        set key cap.above
+    } else {
+        set vy [expr {$edge - 1.4}]
+        set ly [dict get $sections cap.below $net]
+        set key cap.below
+    }
+    rect m4 [expr {$px - 0.2}] [expr {min($yc, $vy)}] [expr {$px + 0.2}] [expr {max($yc, $vy)}]
+    via3 $px $vy
+    rect m3 [expr {$px - 0.2}] [expr {min($vy, $ly)}] [expr {$px + 0.2}] [expr {max($vy, $ly)}]
+    via3 $px $ly
+    dict lappend capends $key.$net $px
+}
+
+# SPINES
+# A net that reaches more than one channel gets a vertical metal3 spine left of the rows.
+set reach [dict create]
+foreach pin $pinlist {
+    lassign $pin section net
+    dict set reach $net $section 1
+}
+foreach key [dict keys $sections] {
+    foreach net [dict keys [dict get $sections $key]] {dict set reach $net $key 1}
+}
+set spined {}
+foreach net [concat $ring [lsort [dict keys $reach]]] {
+    if {$net ni $spined && [dict size [dict get $reach $net]] > 1} {lappend spined $net}
+}
+set spinex [dict create]
+set k 0
+foreach net $spined {
+    dict set spinex $net [expr {-1.2 - $k * $spinepitch}]
+    incr k
+}
+
+# TRACKS AND STUBS
+set span [dict create]
+foreach pin $pinlist {
+    lassign $pin section net px
+    dict lappend span $section.$net $px
+}
+foreach section [dict keys $sections] {
+    if {[string match cap.* $section]} continue
+    set ringmax {}
+    foreach net $ring {
+        if {[dict exists $span $section.$net]} {lappend ringmax {*}[dict get $span $section.$net]}
+    }
+    foreach {net ty} [dict get $sections $section] {
+        set xs [dict get $span $section.$net]
+        if {$net in $ring} {set xs $ringmax}
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {[dict exists $spinex $net]} {
+            set sx [dict get $spinex $net]
+            set x0 [expr {$sx - 0.35}]
+            via2 $sx $ty
+        }
+        rect m2 $x0 [expr {$ty - 0.15}] $x1 [expr {$ty + 0.15}]
+    }
+}
+foreach pin $pinlist {
+    lassign $pin section net px py
+    set ty [dict get $sections $section $net]
+    set end [expr {$ty < $py ? $ty - 0.18 : $ty + 0.18}]
+    rect m1 [expr {$px - 0.13}] [expr {min($py, $end)}] [expr {$px + 0.13}] [expr {max($py, $end)}]
+    via1 $px $ty
+}
+foreach section {cap.above cap.below} {
+    foreach {net ly} [dict get $sections $section] {
+        set xs [dict get $capends $section.$net]
+        set sx [dict get $spinex $net]
+        rect m4 [expr {$sx - 0.3}] [expr {$ly - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ly + 0.2}]
+        via3 $sx $ly
+    }
+}
+foreach net $spined {
+    set ys {}
+    foreach section [dict keys $sections] {
+        if {[dict exists $sections $section $net]} {lappend ys [dict get $sections $section $net]}
+    }
+    set sx [dict get $spinex $net]
+    rect m3 [expr {$sx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$sx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+# PORTS
+set index 1
+foreach net $ports {
+    if {[dict exists $spinex $net]} {
+        set sx [dict get $spinex $net]
+        set ys {}
+        foreach section [dict keys $sections] {
+            if {[dict exists $sections $section $net]} {lappend ys [dict get $sections $section $net]}
+        }
+        set ly [tcl::mathfunc::max {*}$ys]
+        box values [ongrid [expr {$sx - 0.2}]]um [ongrid [expr {$ly + 0.1}]]um [ongrid [expr {$sx + 0.2}]]um [ongrid [expr {$ly + 0.3}]]um
+        label $net c m3
+    } else {
+        foreach section [dict keys $sections] {
+            if {[dict exists $sections $section $net]} {
+                set ty [dict get $sections $section $net]
+                set px [lindex [dict get $span $section.$net] 0]
+                box values [ongrid [expr {$px - 0.1}]]um [ongrid [expr {$ty - 0.1}]]um [ongrid [expr {$px + 0.1}]]um [ongrid [expr {$ty + 0.1}]]um
+                label $net c m2
+                break
+            }
+        }
+    }
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+set out build/layout/dco.gds
+if {[info exists ::env(LAYOUT_OUT)]} {set out $::env(LAYOUT_OUT)}
+file mkdir [file dirname $out]
+gds write $out
+puts "wrote $out"
+quit -noprompt
