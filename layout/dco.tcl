@@ -115,7 +115,7 @@ set devices {
     Ccomp     c  3     3     1  {sense vss}
     Cdummy    c  3.275 3.275 1  {vss vss}
     Rref      r  0.35  240   12 {vsense vdd}
-    Rbank     r  0.35  108   6  {bank bankbias}
+    Rbank     r  0.35  108   12 {bank bankbias}
 }
 
 # PLACEMENT
@@ -128,24 +128,30 @@ set dachalf {Nleg5 Nleg4 Nbase Nleg5 Nref Nleg5 Nleg3 Nref Nleg5 Nbase Nleg4 Nre
 set dacrow [concat Ndac $dachalf Nleg2 Nleg0 Nref Nleg1 [lreverse $dachalf] Ndac]
 
 set rows [list \
-    [list ringp p [list [list vdd {Pswitch1 Pswitch2 Pswitch3 Ilo1p Ipre1p}]]] \
-    [list ringn n [list [list vss {Nswitch1 Nstarve1 Nswitch2 Nstarve2 Nswitch3 Nstarve3 Ilo1n Ipre1n}]]] \
+    [list ringp p [list [list vdd {Pswitch1 Pswitch2 Pswitch3 Ilo1p Ilo2p Ilo3p Ipre1p Ipre2p Pnand1 Pnand2 Ipre4p}]]] \
+    [list ringn n [list [list vss {Nswitch1 Nstarve1 Nswitch2 Nstarve2 Nswitch3 Nstarve3 Ilo1n Ilo2n Ilo3n Ipre1n Ipre2n Nnand1 Nnand2 Ipre4n}]]] \
+    [list caps c {}] \
     [list fine n [list [list vss $finebank]]] \
-    [list logicp p [list [list vdd {Ilo2p Ilo3p Ipre2p Pnand1 Pnand2 Ipre4p Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
+    [list resbank r [list [list {} {Rbank}]]] \
+    [list logicp p [list [list vdd {Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
                         Ifa0p Ifb0p Ifa1p Ifb1p Ifa2p Ifb2p Ifa3p Ifb3p Ifa4p Ifb4p
                         Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
-    [list logicn n [list [list vss {Ilo2n Ilo3n Ipre2n Nnand1 Nnand2 Ipre4n Icb0n Icb1n Icb2n Icb3n Icb4n Icb5n
+    [list logicn n [list [list vss {Icb0n Icb1n Icb2n Icb3n Icb4n Icb5n
                         Nsw0 Ndump0 Nsw1 Ndump1 Nsw2 Ndump2 Nsw3 Ndump3 Nsw4 Ndump4 Nsw5 Ndump5
                         Ifa0n Ifb0n Ifa1n Ifb1n Ifa2n Ifb2n Ifa3n Ifb3n Ifa4n Ifb4n
                         Nsum Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
     [list dac n [list [list vss $dacrow]]] \
-    [list res r [list [list {} {Rref Rbank}]]] \
+    [list resref r [list [list {} {Rref}]]] \
 ]
-# common centroid along one row, with a dummy at each end
-set caprow {Cdummy Ccouple Cshunt Ccouple Ccouple Cshunt Ccouple Cdummy Ccomp}
+# MIM columns, each with its number of units: the coupling and shunt units in common centroid,
+# dummy columns at the ends
+set caparray {{Cdummy 2} {Ccouple 2} {Cshunt 2} {Ccouple 2} {Cdummy 2} {Ccomp 1}}
+set capcolumn 6.8
 
-# Ring nets run the same length in every channel, and their spines sit next to the devices.
+# Ring nets run the same length in every channel, and their spines sit next to the devices,
+# followed by the other nets of the top rows.
 set ring {r1 r2 r3}
+set nearby {lo1 pre1 lo2 pre2 pre3 lo lo_pre div_en ns1 ns2 ns3 bank}
 set ports {vdd vss coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 div_en lo lo_pre ibias}
 
 # DRAWING HELPERS
@@ -193,14 +199,14 @@ foreach {name kind w l fingers nets} $devices {
     set dev($name) [list $kind [expr {double($w)}] [expr {double($l)}] $fingers $nets]
 }
 set generated [dict create]
-proc device_cell {name} {
+proc device_cell {name {units 1}} {
     global dev generated
     lassign $dev($name) kind w l fingers
     switch $kind {
         n {set args [list sky130::sky130_fd_pr__nfet_01v8 w [finger_width $w $fingers] l $l guard 0 topc 1 botc 0]}
         p {set args [list sky130::sky130_fd_pr__pfet_01v8 w [finger_width $w $fingers] l $l guard 0 topc 1 botc 0]}
         c {set side [expr {[ongrid [expr {$w / sqrt($fingers)}]]}]
-           set args [list sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]}
+           set args [list sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny $units]}
         r {# Magic measures the body between the end contacts, plus a little at each bend
            set segment [ongrid [expr {($l + 4.16 - 0.13 * ($fingers - 1)) / $fingers}]]
            set args [list sky130::sky130_fd_pr__res_high_po_0p35 l $segment nx $fingers snake 1 guard 0]}
@@ -222,6 +228,10 @@ set used [dict create]
 set rowinfo {}
 foreach row $rows {
     lassign $row rowname kind groups
+    if {$kind eq "c"} {
+        lappend rowinfo $row
+        continue
+    }
     set x 0.0
     set fingerlist {}
     set wells {}
@@ -265,6 +275,58 @@ foreach {name kind w l fingers nets} $devices {
     }
 }
 
+# MIM ARRAY
+# One generator column per entry, its units joined by the generator.  Top plates go up and bottom plates
+# go down, each through a metal3 stub to its own metal4 line, and the stubs keep clear of the plates (capm.11).
+proc draw_caps {y} {
+    global caparray dev capcolumn sections capends
+    set tops {}
+    set bottoms {}
+    foreach column $caparray {
+        lassign [lindex $dev([lindex $column 0]) 4] topnet bottomnet
+        lappend tops $topnet
+        lappend bottoms $bottomnet
+    }
+    set y [stack cap.below [order_tracks [lsort -unique $bottoms] 1] [expr {$y + 0.4}] 0.8]
+    set capbottom [expr {$y + 1.4}]
+    set captop $capbottom
+    set cappins {}
+    set x 0.0
+    foreach column $caparray {
+        lassign $column name units
+        lassign $dev($name) dkind w l fingers terminals
+        set side [ongrid [expr {$w / sqrt($fingers)}]]
+        set cell [device_cell $name $units]
+        lassign [cell_bbox $cell] bx0 by0 bx1 by1
+        set b [place $cell [expr {$x + $capcolumn / 2 - ($bx0 + $bx1) / 2}] [expr {$capbottom - $by0}]]
+        lassign $b bx0 by0 bx1 by1
+        set half [expr {$side / 2 + 0.2}]
+        set captop [expr {max($captop, $by1)}]
+        lassign $terminals topnet bottomnet
+        lappend cappins [list up $topnet [expr {$bx0 + $half}] [expr {$by1 - $half}] $by1]
+        lappend cappins [list down $bottomnet [expr {$bx1 - 0.26}] [expr {$by0 + $half}] $by0]
+        set x [expr {$x + $capcolumn}]
+    }
+    set y [stack cap.above [order_tracks [lsort -unique $tops] 0] [expr {$captop + 2.2}] 0.8]
+    foreach pin $cappins {
+        lassign $pin way net px yc edge
+        if {$way eq "up"} {
+            set vy [expr {$edge + 1.4}]
+            set key cap.above
+        } else {
+            set vy [expr {$edge - 1.4}]
+            set key cap.below
+        }
+        set ly [dict get $sections $key $net]
+        rect m4 [expr {$px - 0.2}] [expr {min($yc, $vy)}] [expr {$px + 0.2}] [expr {max($yc, $vy)}]
+        via3 $px $vy
+        rect m3 [expr {$px - 0.2}] [expr {min($vy, $ly)}] [expr {$px + 0.2}] [expr {max($vy, $ly)}]
+        via3 $px $ly
+        dict lappend capends $key.$net $px
+    }
+    return [expr {$y + 0.4}]
+}
+
 # Y PLACEMENT AND PINS
 # Going up from the bottom: the row's source and drain channel, its tap, the row, its gate channel.
 proc section_nets {rowentry which} {
@@ -296,17 +358,29 @@ proc order_tracks {nets neartop} {
 }
 
 set sections {} ;# name -> {net y}
+# Tracks from the bottom at the given pitch; ring nets keep two empty tracks on either side.
+proc stack {section nets y step} {
+    global sections ring
+    set previous ""
+    foreach net $nets {
+        if {$net in $ring || $previous in $ring} {set y [expr {$y + 2 * $step}]}
+        dict set sections $section $net $y
+        set y [expr {$y + $step}]
+        set previous $net
+    }
+    return $y
+}
 set y 0.0
 set rowy {}
+set capends [dict create]
 foreach rowentry [lreverse $rowinfo] {
     lassign $rowentry rowname kind fingerlist wells maxw
-    set sd [order_tracks [section_nets $rowentry sd] 1]
-    set k 0
-    foreach net $sd {
-        dict set sections $rowname.sd $net [expr {$y + 0.4 + $k * $pitch}]
-        incr k
+    if {$kind eq "c"} {
+        set y [draw_caps $y]
+        continue
     }
-    set y [expr {$y + 0.4 + [llength $sd] * $pitch + 0.3}]
+    set y [stack $rowname.sd [order_tracks [section_nets $rowentry sd] 1] [expr {$y + 0.4}] $pitch]
+    set y [expr {$y + 0.3}]
     set tapy $y
     if {$kind ne "r"} {set y [expr {$y + 0.17 + 0.45}]}
     set base $y
@@ -357,66 +431,8 @@ foreach rowentry [lreverse $rowinfo] {
             lappend pinlist [list $rowname.sd $body $tx [expr {$tapy + 0.085}]]
         }
     }
-    set y [expr {$top + 0.6}]
-    set g [order_tracks [section_nets $rowentry g] 0]
-    set k 0
-    foreach net $g {
-        dict set sections $rowname.g $net [expr {$y + $k * $pitch}]
-        incr k
-    }
-    set y [expr {$y + [llength $g] * $pitch + 0.4}]
-}
-
-# MIM ROW
-# Top plates go up and bottom plates go down, each through a metal3 stub to its own metal4 line.
-set y [expr {$y + 1.0}]
-set below [order_tracks {bank vss} 0]
-set k 0
-foreach net $below {
-    dict set sections cap.below $net [expr {$y + $k * 0.8}]
-    incr k
-}
-set capbottom [expr {$y + [llength $below] * 0.8 + 1.6}]
-set x 0.0
-set cappins {}
-set captop $capbottom
-foreach name $caprow {
-    lassign $dev($name) dkind w l fingers terminals
-    set side [ongrid [expr {$w / sqrt($fingers)}]]
-    set cell [device_cell $name]
-    lassign [cell_bbox $cell] bx0 by0 bx1 by1
-    set b [place $cell [expr {$x - $bx0}] [expr {$capbottom - $by0}]]
-    lassign $b bx0 by0 bx1 by1
-    set yc [expr {($by0 + $by1) / 2}]
-    set captop [expr {max($captop, $by1)}]
-    lassign $terminals topnet bottomnet
-    lappend cappins [list up $topnet [expr {$bx0 + 0.2 + $side / 2}] $yc $by1]
-    lappend cappins [list down $bottomnet [expr {$bx1 - 0.26}] $yc $by0]
-    set x [expr {$bx1 + 1.5}]
-}
-set above [order_tracks {r3 bank sense vss} 0]
-set k 0
-foreach net $above {
-    dict set sections cap.above $net [expr {$captop + 2.2 + $k * 0.8}]
-    incr k
-}
-set capends [dict create]
-foreach pin $cappins {
-    lassign $pin way net px yc edge
-    if {$way eq "up"} {
-        set vy [expr {$edge + 1.4}]
-        set ly [dict get $sections cap.above $net]
-        set key cap.above
-    } else {
-        set vy [expr {$edge - 1.4}]
-        set ly [dict get $sections cap.below $net]
-        set key cap.below
-    }
-    rect m4 [expr {$px - 0.2}] [expr {min($yc, $vy)}] [expr {$px + 0.2}] [expr {max($yc, $vy)}]
-    via3 $px $vy
-    rect m3 [expr {$px - 0.2}] [expr {min($vy, $ly)}] [expr {$px + 0.2}] [expr {max($vy, $ly)}]
-    via3 $px $ly
-    dict lappend capends $key.$net $px
+    set y [stack $rowname.g [order_tracks [section_nets $rowentry g] 0] [expr {$top + 0.6}] $pitch]
+    set y [expr {$y + 0.4}]
 }
 
 # SPINES
@@ -429,15 +445,28 @@ foreach pin $pinlist {
 foreach key [dict keys $sections] {
     foreach net [dict keys [dict get $sections $key]] {dict set reach $net $key 1}
 }
-set spined {}
-foreach net [concat $ring [lsort [dict keys $reach]]] {
-    if {$net ni $spined && [dict size [dict get $reach $net]] > 1} {lappend spined $net}
+# Short spines sit nearest the rows, so that local nets keep short tracks.
+proc net_span {net} {
+    global sections
+    set ys {}
+    foreach section [dict keys $sections] {
+        if {[dict exists $sections $section $net]} {lappend ys [dict get $sections $section $net]}
+    }
+    return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
 }
+set spans {}
+foreach net [dict keys $reach] {
+    if {$net ni $ring && $net ni $nearby && [dict size [dict get $reach $net]] > 1} {
+        lappend spans [list $net [net_span $net]]
+    }
+}
+set near [lmap net $nearby {expr {[dict exists $reach $net] && [dict size [dict get $reach $net]] > 1 ? $net : [continue]}}]
+set spined [concat $ring $near [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]]
 set spinex [dict create]
-set k 0
+set x -1.2
 foreach net $spined {
-    dict set spinex $net [expr {-1.2 - $k * $spinepitch}]
-    incr k
+    dict set spinex $net $x
+    set x [expr {$x - ($net in $ring ? 2 : 1) * $spinepitch}]
 }
 
 # TRACKS AND STUBS
@@ -447,7 +476,7 @@ foreach pin $pinlist {
     dict lappend span $section.$net $px
 }
 foreach section [dict keys $sections] {
-    if {[string match cap.* $section]} continue
+    if {[string match cap* $section]} continue
     set ringmax {}
     foreach net $ring {
         if {[dict exists $span $section.$net]} {lappend ringmax {*}[dict get $span $section.$net]}
@@ -472,7 +501,7 @@ foreach pin $pinlist {
     rect m1 [expr {$px - 0.13}] [expr {min($py, $end)}] [expr {$px + 0.13}] [expr {max($py, $end)}]
     via1 $px $ty
 }
-foreach section {cap.above cap.below} {
+foreach section [lsearch -all -inline [dict keys $sections] cap*] {
     foreach {net ly} [dict get $sections $section] {
         set xs [dict get $capends $section.$net]
         set sx [dict get $spinex $net]
