@@ -22,7 +22,7 @@ set devices {
     Ilo2p     p  2     0.15  1  {lo2 lo1 vdd}
     Ilo2n     n  1     0.15  1  {lo2 lo1 vss}
     Ilo3p     p  5     0.15  2  {lo lo2 vdd}
-    Ilo3n     n  2.5   0.15  1  {lo lo2 vss}
+    Ilo3n     n  2.5   0.15  2  {lo lo2 vss}
     Ipre1p    p  0.84  0.15  1  {pre1 r2 vdd}
     Ipre1n    n  0.42  0.15  1  {pre1 r2 vss}
     Ipre2p    p  0.84  0.15  1  {pre2 pre1 vdd}
@@ -128,8 +128,7 @@ set dachalf {Nleg5 Nleg4 Nbase Nleg5 Nref Nleg5 Nleg3 Nref Nleg5 Nbase Nleg4 Nre
 set dacrow [concat Ndac $dachalf Nleg2 Nleg0 Nref Nleg1 [lreverse $dachalf] Ndac]
 
 set rows [list \
-    [list ringp p [list [list vdd {Pswitch1 Pswitch2 Pswitch3 Ilo1p Ilo2p Ilo3p Ipre1p Ipre2p Pnand1 Pnand2 Ipre4p}]]] \
-    [list ringn n [list [list vss {Nswitch1 Nstarve1 Nswitch2 Nstarve2 Nswitch3 Nstarve3 Ilo1n Ilo2n Ilo3n Ipre1n Ipre2n Nnand1 Nnand2 Ipre4n}]]] \
+    [list core x {}] \
     [list caps c {}] \
     [list fine n [list [list vss $finebank]]] \
     [list resbank r [list [list {} {Rbank}]]] \
@@ -143,15 +142,25 @@ set rows [list \
     [list dac n [list [list vss $dacrow]]] \
     [list resref r [list [list {} {Rref}]]] \
 ]
+# The ring, the LO buffer and the prescaler feed face each other across one metal4 channel:
+# each column holds a PMOS over an NMOS (- for none), with their gates and drains strapped.
+set corecolumns {
+    Pswitch1 Nswitch1  -  Nstarve1  -  Nstarve1
+    Pswitch2 Nswitch2  -  Nstarve2  -  Nstarve2
+    Pswitch3 Nswitch3  -  Nstarve3  -  Nstarve3
+    Ilo1p Ilo1n  Ipre1p Ipre1n  Ilo2p Ilo2n  Ilo3p Ilo3n  Ilo3p Ilo3n
+    Ipre2p Ipre2n  Pnand1 Nnand1  Pnand2 Nnand2  Ipre4p Ipre4n
+}
+
 # MIM columns, each with its number of units: the coupling and shunt units in common centroid,
 # dummy columns at the ends
 set caparray {{Cdummy 2} {Ccouple 2} {Cshunt 2} {Ccouple 2} {Cdummy 2} {Ccomp 1}}
 set capcolumn 6.8
 
 # Ring nets run the same length in every channel, and their spines sit next to the devices,
-# followed by the other nets of the top rows.
+# followed by the bank's.
 set ring {r1 r2 r3}
-set nearby {lo1 pre1 lo2 pre2 pre3 lo lo_pre div_en ns1 ns2 ns3 bank}
+set nearby {bank}
 set ports {vdd vss coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 div_en lo lo_pre ibias}
 
 # DRAWING HELPERS
@@ -199,12 +208,13 @@ foreach {name kind w l fingers nets} $devices {
     set dev($name) [list $kind [expr {double($w)}] [expr {double($l)}] $fingers $nets]
 }
 set generated [dict create]
-proc device_cell {name {units 1}} {
+proc device_cell {name {units 1} {gatebelow 0}} {
     global dev generated
     lassign $dev($name) kind w l fingers
+    set contacts [expr {$gatebelow ? {topc 0 botc 1} : {topc 1 botc 0}}]
     switch $kind {
-        n {set args [list sky130::sky130_fd_pr__nfet_01v8 w [finger_width $w $fingers] l $l guard 0 topc 1 botc 0]}
-        p {set args [list sky130::sky130_fd_pr__pfet_01v8 w [finger_width $w $fingers] l $l guard 0 topc 1 botc 0]}
+        n {set args [list sky130::sky130_fd_pr__nfet_01v8 w [finger_width $w $fingers] l $l guard 0 {*}$contacts]}
+        p {set args [list sky130::sky130_fd_pr__pfet_01v8 w [finger_width $w $fingers] l $l guard 0 {*}$contacts]}
         c {set side [expr {[ongrid [expr {$w / sqrt($fingers)}]]}]
            set args [list sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny $units]}
         r {# Magic measures the body between the end contacts, plus a little at each bend
@@ -228,7 +238,12 @@ set used [dict create]
 set rowinfo {}
 foreach row $rows {
     lassign $row rowname kind groups
-    if {$kind eq "c"} {
+    if {$kind eq "x"} {
+        foreach {p n} $corecolumns {
+            foreach name [list $p $n] {if {$name ne "-"} {dict incr used $name}}
+        }
+    }
+    if {$kind in {c x}} {
         lappend rowinfo $row
         continue
     }
@@ -279,7 +294,8 @@ foreach {name kind w l fingers nets} $devices {
 # One generator column per entry, its units joined by the generator.  Top plates go up and bottom plates
 # go down, each through a metal3 stub to its own metal4 line, and the stubs keep clear of the plates (capm.11).
 proc draw_caps {y} {
-    global caparray dev capcolumn sections capends
+    global caparray dev capcolumn sections m4pins m4sections
+    lappend m4sections cap.below cap.above
     set tops {}
     set bottoms {}
     foreach column $caparray {
@@ -322,8 +338,143 @@ proc draw_caps {y} {
         via3 $px $vy
         rect m3 [expr {$px - 0.2}] [expr {min($vy, $ly)}] [expr {$px + 0.2}] [expr {max($vy, $ly)}]
         via3 $px $ly
-        dict lappend capends $key.$net $px
+        dict lappend m4pins $key.$net $px
     }
+    return [expr {$y + 0.4}]
+}
+
+# RING CORE
+# Bottom up: the NMOS sources' channel, the NMOS row with its tap, the metal4 channel, the PMOS row,
+# its tap and the PMOS sources' channel.  A gate strap reaches its track through a short metal1 jog
+# to the right and a via stack; a drain strap takes its stack in place.
+proc core_nets {} {
+    global corecolumns dev
+    set bottom {vss}
+    set top {vdd}
+    set mid {}
+    foreach {p n} $corecolumns {
+        if {$p ne "-"} {
+            lassign [lindex $dev($p) 4] drain gate source
+            lappend top $source
+            lappend mid $drain $gate
+        }
+        if {$n ne "-"} {
+            lassign [lindex $dev($n) 4] drain gate source
+            set pdrain [expr {$p ne "-" ? [lindex $dev($p) 4 0] : ""}]
+            if {$drain eq $pdrain} {lappend mid $drain} else {lappend bottom $drain}
+            lappend mid $gate
+            lappend bottom $source
+        }
+    }
+    return [list [lsort -unique $bottom] [lsort -unique $mid] [lsort -unique $top]]
+}
+
+proc stackvia {x y {from 1}} {
+    set x [centre $x]; set y [centre $y]
+    if {$from == 1} {via1 $x $y}
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via3 $x $y
+}
+
+proc draw_core {y} {
+    global corecolumns dev pinlist sections m4pins m4sections
+    lassign [core_nets] bottom mid top
+    lappend m4sections core.mid
+
+    # column positions and row heights
+    set x 0.6
+    set columns {}
+    set wn 0
+    set wp 0
+    foreach {p n} $corecolumns {
+        set x [expr {$x + 1.45}]
+        lappend columns [list $p $n [ongrid $x]]
+        if {$p ne "-"} {set wp [expr {max($wp, [finger_width [lindex $dev($p) 1] [lindex $dev($p) 3]])}]}
+        if {$n ne "-"} {set wn [expr {max($wn, [finger_width [lindex $dev($n) 1] [lindex $dev($n) 3]])}]}
+    }
+    set xend [expr {$x + 1.2}]
+
+    # NMOS sources' channel, tap and row
+    set y [stack core.bot [order_tracks $bottom 1] [expr {$y + 0.4}] 0.5]
+    set tapy [expr {$y + 0.3}]
+    box values [ongrid 0.2]um [ongrid $tapy]um [ongrid [expr {$xend - 0.2}]]um [ongrid [expr {$tapy + 0.17}]]um
+    sky130::subconn_draw
+    box values [ongrid 0.315]um [ongrid $tapy]um [ongrid 0.485]um [ongrid [expr {$tapy + 0.17}]]um
+    sky130::mcon_draw vert
+    lappend pinlist [list core.bot vss 0.4 [expr {$tapy + 0.085}]]
+    set nbase [expr {$tapy + 0.62}]
+    set ntop [expr {$nbase + $wn}]
+
+    # metal4 channel
+    set y [stack core.mid [order_tracks $mid 0] [expr {$ntop + 0.9}] 0.9 1]
+    set pbase [expr {$y + 0.2}]
+    set ptop [expr {$pbase + $wp}]
+    set tapy [expr {$ptop + 0.45}]
+
+    foreach column $columns {
+        lassign $column p n x
+        set gates {}
+        set pdrain ""
+        if {$p ne "-"} {
+            lassign $dev($p) kind w l fingers terminals
+            lassign $terminals pdrain gate source
+            set fw [finger_width $w $fingers]
+            place [device_cell $p 1 1] $x [expr {$pbase + $fw / 2 - 0.18}]
+            set dx [expr {$l / 2 + 0.145}]
+            lappend pinlist [list core.top $source [expr {$x + $dx}] [expr {$pbase + $fw / 2}]]
+            set pvia [expr {$pbase + min(0.3, $fw / 2)}]
+            lappend gates $gate [expr {$pbase - 0.3}]
+            set pdx [expr {$x - $dx}]
+            via1 $pdx $pvia
+        }
+        if {$n ne "-"} {
+            lassign $dev($n) kind w l fingers terminals
+            lassign $terminals drain gate source
+            set fw [finger_width $w $fingers]
+            place [device_cell $n] $x [expr {$nbase + $fw / 2 + 0.155}]
+            set dx [expr {$l / 2 + 0.145}]
+            lappend pinlist [list core.bot $source [expr {$x + $dx}] [expr {$nbase + $fw / 2}]]
+            set ndx [expr {$x - $dx}]
+            if {$drain eq $pdrain} {
+                set nvia [expr {$nbase + $fw - min(0.3, $fw / 2)}]
+                via1 $ndx $nvia
+            } else {
+                lappend pinlist [list core.bot $drain $ndx [expr {$nbase + $fw / 2}]]
+            }
+            lappend gates $gate [expr {$nbase + $fw + 0.3}]
+        }
+
+        # drain strap or stub, and its stack
+        if {$pdrain ne ""} {
+            set ty [dict get $sections core.mid $pdrain]
+            set low [expr {$pdrain eq [expr {$n ne "-" ? [lindex $dev($n) 4 0] : ""}] ? $nvia : $ty}]
+            rect m2 [expr {$pdx - 0.13}] [expr {min($low, $ty) - 0.18}] [expr {$pdx + 0.13}] [expr {$pvia + 0.18}]
+            stackvia $pdx $ty 2
+            dict lappend m4pins core.mid.$pdrain $pdx
+        }
+
+        # gate strap or stub, a jog and its stack
+        set net [lindex $gates 0]
+        set ys [lmap {g gy} $gates {set gy}]
+        set ty [dict get $sections core.mid $net]
+        rect m1 [expr {$x - 0.13}] [expr {min([tcl::mathfunc::min {*}$ys], $ty - 0.13)}] [expr {$x + 0.13}] [expr {max([tcl::mathfunc::max {*}$ys], $ty + 0.13)}]
+        rect m1 $x [expr {$ty - 0.13}] [expr {$x + 0.68}] [expr {$ty + 0.13}]
+        stackvia [expr {$x + 0.5}] $ty
+        dict lappend m4pins core.mid.$net [expr {$x + 0.5}]
+    }
+
+    # PMOS well, its tap and the sources' channel
+    box values [ongrid 0.2]um [ongrid $tapy]um [ongrid [expr {$xend - 0.2}]]um [ongrid [expr {$tapy + 0.17}]]um
+    paint nsc
+    rect li 0.08 $tapy [expr {$xend - 0.08}] [expr {$tapy + 0.17}]
+    rect nsd 0.04 $tapy [expr {$xend - 0.04}] [expr {$tapy + 0.17}]
+    rect nwell -0.2 [expr {$pbase - 0.7}] [expr {$xend + 0.2}] [expr {$tapy + 0.42}]
+    box values [ongrid 0.315]um [ongrid $tapy]um [ongrid 0.485]um [ongrid [expr {$tapy + 0.17}]]um
+    sky130::mcon_draw vert
+    lappend pinlist [list core.top vdd 0.4 [expr {$tapy + 0.085}]]
+    set y [stack core.top [order_tracks $top 0] [expr {$tapy + 0.8}] 0.5]
     return [expr {$y + 0.4}]
 }
 
@@ -358,12 +509,12 @@ proc order_tracks {nets neartop} {
 }
 
 set sections {} ;# name -> {net y}
-# Tracks from the bottom at the given pitch; ring nets keep two empty tracks on either side.
-proc stack {section nets y step} {
+# Tracks from the bottom at the given pitch; ring nets keep empty tracks on either side.
+proc stack {section nets y step {ringgap 2}} {
     global sections ring
     set previous ""
     foreach net $nets {
-        if {$net in $ring || $previous in $ring} {set y [expr {$y + 2 * $step}]}
+        if {$net in $ring || $previous in $ring} {set y [expr {$y + $ringgap * $step}]}
         dict set sections $section $net $y
         set y [expr {$y + $step}]
         set previous $net
@@ -372,11 +523,16 @@ proc stack {section nets y step} {
 }
 set y 0.0
 set rowy {}
-set capends [dict create]
+set m4pins [dict create]
+set m4sections {}
 foreach rowentry [lreverse $rowinfo] {
     lassign $rowentry rowname kind fingerlist wells maxw
     if {$kind eq "c"} {
         set y [draw_caps $y]
+        continue
+    }
+    if {$kind eq "x"} {
+        set y [draw_core $y]
         continue
     }
     set y [stack $rowname.sd [order_tracks [section_nets $rowentry sd] 1] [expr {$y + 0.4}] $pitch]
@@ -476,7 +632,7 @@ foreach pin $pinlist {
     dict lappend span $section.$net $px
 }
 foreach section [dict keys $sections] {
-    if {[string match cap* $section]} continue
+    if {$section in $m4sections} continue
     set ringmax {}
     foreach net $ring {
         if {[dict exists $span $section.$net]} {lappend ringmax {*}[dict get $span $section.$net]}
@@ -501,12 +657,21 @@ foreach pin $pinlist {
     rect m1 [expr {$px - 0.13}] [expr {min($py, $end)}] [expr {$px + 0.13}] [expr {max($py, $end)}]
     via1 $px $ty
 }
-foreach section [lsearch -all -inline [dict keys $sections] cap*] {
+foreach section $m4sections {
+    set ringxs {}
+    foreach net $ring {
+        if {[dict exists $m4pins $section.$net]} {lappend ringxs {*}[dict get $m4pins $section.$net]}
+        if {[dict exists $sections $section $net] && [dict exists $spinex $net]} {lappend ringxs [dict get $spinex $net]}
+    }
     foreach {net ly} [dict get $sections $section] {
-        set xs [dict get $capends $section.$net]
-        set sx [dict get $spinex $net]
-        rect m4 [expr {$sx - 0.3}] [expr {$ly - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ly + 0.2}]
-        via3 $sx $ly
+        set xs [dict get $m4pins $section.$net]
+        if {[dict exists $spinex $net]} {
+            set sx [dict get $spinex $net]
+            lappend xs $sx
+            via3 $sx $ly
+        }
+        if {$net in $ring} {set xs $ringxs}
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ly - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ly + 0.2}]
     }
 }
 foreach net $spined {
@@ -534,9 +699,15 @@ foreach net $ports {
         foreach section [dict keys $sections] {
             if {[dict exists $sections $section $net]} {
                 set ty [dict get $sections $section $net]
-                set px [lindex [dict get $span $section.$net] 0]
+                if {$section in $m4sections} {
+                    set px [lindex [dict get $m4pins $section.$net] 0]
+                    set layer m4
+                } else {
+                    set px [lindex [dict get $span $section.$net] 0]
+                    set layer m2
+                }
                 box values [ongrid [expr {$px - 0.1}]]um [ongrid [expr {$ty - 0.1}]]um [ongrid [expr {$px + 0.1}]]um [ongrid [expr {$ty + 0.1}]]um
-                label $net c m2
+                label $net c $layer
                 break
             }
         }
