@@ -4,7 +4,8 @@
 
 # DEVICES
 # name  kind  W  L  fingers  terminals (MOS: drain gate source; cap: top bottom; res: a b)
-# A finger count above one folds the device into equal parallel gates.
+# A finger count above one folds the device into equal parallel gates.  The DAC's fingers stay at 7 um
+# or more, in the model bin of the schematic's single devices, and nothing else is folded.
 # Fine-bank bits are drawn as units of Nunit0's width, and the MIM pairs as units too.
 set devices {
     Pswitch1  p  1.68  0.15  1  {r1 r3 vdd}
@@ -13,16 +14,16 @@ set devices {
     Nswitch1  n  0.84  0.15  1  {r1 r3 ns1}
     Nswitch2  n  0.84  0.15  1  {r2 r1 ns2}
     Nswitch3  n  0.84  0.15  1  {r3 r2 ns3}
-    Nstarve1  n  6.85  0.35  2  {ns1 vbn vss}
-    Nstarve2  n  6.85  0.35  2  {ns2 vbn vss}
-    Nstarve3  n  6.85  0.35  2  {ns3 vbn vss}
+    Nstarve1  n  6.85  0.35  1  {ns1 vbn vss}
+    Nstarve2  n  6.85  0.35  1  {ns2 vbn vss}
+    Nstarve3  n  6.85  0.35  1  {ns3 vbn vss}
 
     Ilo1p     p  0.84  0.15  1  {lo1 r1 vdd}
     Ilo1n     n  0.42  0.15  1  {lo1 r1 vss}
     Ilo2p     p  2     0.15  1  {lo2 lo1 vdd}
     Ilo2n     n  1     0.15  1  {lo2 lo1 vss}
-    Ilo3p     p  5     0.15  2  {lo lo2 vdd}
-    Ilo3n     n  2.5   0.15  2  {lo lo2 vss}
+    Ilo3p     p  5     0.15  1  {lo lo2 vdd}
+    Ilo3n     n  2.5   0.15  1  {lo lo2 vss}
     Ipre1p    p  0.84  0.15  1  {pre1 r2 vdd}
     Ipre1n    n  0.42  0.15  1  {pre1 r2 vss}
     Ipre2p    p  0.84  0.15  1  {pre2 pre1 vdd}
@@ -34,15 +35,15 @@ set devices {
     Ipre4p    p  1.68  0.15  1  {lo_pre pre3 vdd}
     Ipre4n    n  0.84  0.15  1  {lo_pre pre3 vss}
 
-    Nref      n  28    1     7  {nref nref vss}
-    Nbase     n  17    1     4  {vbp nref vss}
+    Nref      n  28    1     3  {nref nref vss}
+    Nbase     n  17    1     2  {vbp nref vss}
     Nleg0     n  1     1     1  {leg0 nref vss}
     Nleg1     n  2     1     1  {leg1 nref vss}
     Nleg2     n  4     1     1  {leg2 nref vss}
-    Nleg3     n  7.72  1     2  {leg3 nref vss}
-    Nleg4     n  15.25 1     4  {leg4 nref vss}
-    Nleg5     n  30.33 1     8  {leg5 nref vss}
-    Ndac      n  8     1     2  {vss vss vss}
+    Nleg3     n  7.72  1     1  {leg3 nref vss}
+    Nleg4     n  15.25 1     2  {leg4 nref vss}
+    Nleg5     n  30.33 1     4  {leg5 nref vss}
+    Ndac      n  15.2  1     2  {vss vss vss}
 
     Nunit0    n  0.67  0.15  1  {fine_c0 bank fine_c0}
     Nunit1    n  1.34  0.15  2  {fine_c1 bank fine_c1}
@@ -62,7 +63,7 @@ set devices {
     Nstack2   n  3     0.5   1  {stack stack vss}
     Psense    p  1.68  0.15  1  {sense vsense vdd}
     Nsense    n  2     2     1  {sense ibias vss}
-    Pfollow   p  8     0.5   2  {nref sense vsense}
+    Pfollow   p  8     0.5   1  {nref sense vsense}
 
     Ifa0p     p  0.84  0.15  1  {fine_b0 fine0 vdd}
     Ifa0n     n  0.42  0.15  1  {fine_b0 fine0 vss}
@@ -78,12 +79,12 @@ set devices {
     Ifb2n     n  1.34  0.15  1  {fine_c2 fine_b2 vss}
     Ifa3p     p  0.84  0.15  1  {fine_b3 fine3 vdd}
     Ifa3n     n  0.42  0.15  1  {fine_b3 fine3 vss}
-    Ifb3p     p  5.38  0.15  2  {fine_c3 fine_b3 vdd}
+    Ifb3p     p  5.38  0.15  1  {fine_c3 fine_b3 vdd}
     Ifb3n     n  2.69  0.15  1  {fine_c3 fine_b3 vss}
     Ifa4p     p  0.84  0.15  1  {fine_b4 fine4 vdd}
     Ifa4n     n  0.42  0.15  1  {fine_b4 fine4 vss}
-    Ifb4p     p  10.75 0.15  3  {fine_c4 fine_b4 vdd}
-    Ifb4n     n  5.38  0.15  2  {fine_c4 fine_b4 vss}
+    Ifb4p     p  10.75 0.15  1  {fine_c4 fine_b4 vdd}
+    Ifb4n     n  5.38  0.15  1  {fine_c4 fine_b4 vss}
 
     Nsw0      n  0.42  0.15  1  {vbp coarse0 leg0}
     Ndump0    n  0.42  0.15  1  {vdd coarse_b0 leg0}
@@ -124,8 +125,7 @@ set devices {
 set finebank {}
 foreach bit {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4} {lappend finebank Nunit$bit}
 set finebank [concat Nfine [lreverse $finebank] Nunit0 $finebank Nfine]
-set dachalf {Nleg5 Nleg4 Nbase Nleg5 Nref Nleg5 Nleg3 Nref Nleg5 Nbase Nleg4 Nref}
-set dacrow [concat Ndac $dachalf Nleg2 Nleg0 Nref Nleg1 [lreverse $dachalf] Ndac]
+set dacrow {Ndac Nleg5 Nleg4 Nbase Nleg5 Nref Nleg2 Nleg0 Nref Nleg1 Nleg3 Nref Nleg5 Nbase Nleg4 Nleg5 Ndac}
 
 set rows [list \
     [list core x {}] \
@@ -136,19 +136,19 @@ set rows [list \
                         Ifa0p Ifb0p Ifa1p Ifb1p Ifa2p Ifb2p Ifa3p Ifb3p Ifa4p Ifb4p
                         Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
     [list logicn n [list [list vss {Icb0n Icb1n Icb2n Icb3n Icb4n Icb5n
-                        Nsw0 Ndump0 Nsw1 Ndump1 Nsw2 Ndump2 Nsw3 Ndump3 Nsw4 Ndump4 Nsw5 Ndump5
                         Ifa0n Ifb0n Ifa1n Ifb1n Ifa2n Ifb2n Ifa3n Ifb3n Ifa4n Ifb4n
                         Nsum Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
-    [list dac n [list [list vss $dacrow]]] \
+    [list dac n [list [list vss $dacrow]] {sd dacsw.up}] \
+    [list switch n [list [list vss {Nsw5 Ndump5 Nsw4 Ndump4 Nsw3 Ndump3 Nsw2 Ndump2 Nsw0 Ndump0 Nsw1 Ndump1}]] {sd dacsw.dn flip 1 x 10}] \
     [list resref r [list [list {} {Rref}]]] \
 ]
 # The ring, the LO buffer and the prescaler feed face each other across one metal4 channel:
 # each column holds a PMOS over an NMOS (- for none), with their gates and drains strapped.
 set corecolumns {
-    Pswitch1 Nswitch1  -  Nstarve1  -  Nstarve1
-    Pswitch2 Nswitch2  -  Nstarve2  -  Nstarve2
-    Pswitch3 Nswitch3  -  Nstarve3  -  Nstarve3
-    Ilo1p Ilo1n  Ipre1p Ipre1n  Ilo2p Ilo2n  Ilo3p Ilo3n  Ilo3p Ilo3n
+    Pswitch1 Nswitch1  -  Nstarve1
+    Pswitch2 Nswitch2  -  Nstarve2
+    Pswitch3 Nswitch3  -  Nstarve3
+    Ilo1p Ilo1n  Ipre1p Ipre1n  Ilo2p Ilo2n  Ilo3p Ilo3n
     Ipre2p Ipre2n  Pnand1 Nnand1  Pnand2 Nnand2  Ipre4p Ipre4n
 }
 
@@ -161,6 +161,9 @@ set capcolumn 6.8
 # followed by the bank's.
 set ring {r1 r2 r3}
 set nearby {bank}
+# The reference, bias and DAC leg nets are kept apart from their neighbours too, since a code edge coupled
+# into them moves the ring's current for tens of nanoseconds.
+set quiet {nref vbp vbn sense vsense pmirror ibias bankbias stack bank leg0 leg1 leg2 leg3 leg4 leg5}
 set ports {vdd vss coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 div_en lo lo_pre ibias}
 
 # DRAWING HELPERS
@@ -237,7 +240,7 @@ set used [dict create]
 # X PLACEMENT
 set rowinfo {}
 foreach row $rows {
-    lassign $row rowname kind groups
+    lassign $row rowname kind groups options
     if {$kind eq "x"} {
         foreach {p n} $corecolumns {
             foreach name [list $p $n] {if {$name ne "-"} {dict incr used $name}}
@@ -247,7 +250,7 @@ foreach row $rows {
         lappend rowinfo $row
         continue
     }
-    set x 0.0
+    set x [expr {[dict exists $options x] ? [dict get $options x] : 0.0}]
     set fingerlist {}
     set wells {}
     set maxw 0
@@ -282,7 +285,7 @@ foreach row $rows {
         set x [expr {$x + 2.0}]
         set previous 0
     }
-    lappend rowinfo [list $rowname $kind $fingerlist $wells $maxw]
+    lappend rowinfo [list $rowname $kind $fingerlist $wells $maxw $options]
 }
 foreach {name kind w l fingers nets} $devices {
     if {$kind ne "c" && [dict get $used $name] != $fingers && [dict get $used $name] != 1} {
@@ -511,10 +514,14 @@ proc order_tracks {nets neartop} {
 set sections {} ;# name -> {net y}
 # Tracks from the bottom at the given pitch; ring nets keep empty tracks on either side.
 proc stack {section nets y step {ringgap 2}} {
-    global sections ring
+    global sections ring quiet
     set previous ""
     foreach net $nets {
-        if {$net in $ring || $previous in $ring} {set y [expr {$y + $ringgap * $step}]}
+        if {$net in $ring || $previous in $ring} {
+            set y [expr {$y + $ringgap * $step}]
+        } elseif {$net in $quiet || $previous in $quiet} {
+            set y [expr {$y + $step}]
+        }
         dict set sections $section $net $y
         set y [expr {$y + $step}]
         set previous $net
@@ -525,6 +532,28 @@ set y 0.0
 set rowy {}
 set m4pins [dict create]
 set m4sections {}
+# A flipped row has its gates below and its sources and drains above, so that it can share the
+# channel of the row above it.
+proc row_sections {rowentry} {
+    lassign $rowentry rowname kind fingerlist wells maxw options
+    set sd $rowname.sd
+    if {[dict exists $options sd]} {set sd [dict get $options sd]}
+    return [list $sd $rowname.g [expr {[dict exists $options flip]}]]
+}
+set channelnets [dict create]
+foreach rowentry $rowinfo {
+    if {[lindex $rowentry 1] in {c x}} continue
+    lassign [row_sections $rowentry] sd g
+    dict lappend channelnets $sd {*}[section_nets $rowentry sd]
+    dict lappend channelnets $g {*}[section_nets $rowentry g]
+}
+proc channel {name y neartop} {
+    global channelnets sections pitch
+    if {[dict exists $sections $name]} {return $y}
+    set y [stack $name [order_tracks [lsort -unique [dict get $channelnets $name]] $neartop] [expr {$y + 0.4}] $pitch]
+    return [expr {$y + 0.3}]
+}
+
 foreach rowentry [lreverse $rowinfo] {
     lassign $rowentry rowname kind fingerlist wells maxw
     if {$kind eq "c"} {
@@ -535,15 +564,22 @@ foreach rowentry [lreverse $rowinfo] {
         set y [draw_core $y]
         continue
     }
-    set y [stack $rowname.sd [order_tracks [section_nets $rowentry sd] 1] [expr {$y + 0.4}] $pitch]
-    set y [expr {$y + 0.3}]
-    set tapy $y
-    if {$kind ne "r"} {set y [expr {$y + 0.17 + 0.45}]}
-    set base $y
+    lassign [row_sections $rowentry] sdname gname flip
+    if {$flip} {
+        set y [channel $gname $y 0]
+        set base [expr {$y + 0.4}]
+        set top [expr {$base + $maxw}]
+        set tapy [expr {$top + 0.45}]
+    } else {
+        set y [channel $sdname $y 1]
+        set tapy $y
+        set base [expr {$kind eq "r" ? $y : $y + 0.17 + 0.45}]
+        set top [expr {$base + $maxw + ($kind eq "r" ? 0 : 0.5)}]
+    }
     foreach finger $fingerlist {
         lassign $finger name x
         lassign $dev($name) dkind w l fingers terminals
-        set cell [device_cell $name]
+        set cell [device_cell $name 1 $flip]
         if {$dkind eq "r"} {
             set length [expr {$l / $fingers}]
             place $cell $x [expr {$base + $length / 2}]
@@ -552,26 +588,22 @@ foreach rowentry [lreverse $rowinfo] {
                 set px [expr {$x + $side * $dx}]
                 box values [ongrid [expr {$px - 0.085}]]um [ongrid [expr {$base + 0.2}]]um [ongrid [expr {$px + 0.085}]]um [ongrid [expr {$base + 0.37}]]um
                 sky130::mcon_draw vert
-                lappend pinlist [list $rowname.sd $net $px [expr {$base + 0.3}]]
+                lappend pinlist [list $sdname $net $px [expr {$base + 0.3}]]
             }
             continue
         }
         set fw [finger_width $w $fingers]
-        set centre [expr {$dkind eq "n" ? -0.155 : -0.18}]
+        set centre [expr {($dkind eq "n" ? -0.155 : -0.18) * ($flip ? -1 : 1)}]
         place $cell $x [expr {$base + $fw / 2 - $centre}]
         set dx [expr {$l / 2 + 0.145}]
         lassign $terminals drain gate source
-        lappend pinlist [list $rowname.sd $drain [expr {$x - $dx}] [expr {$base + $fw / 2}]]
-        lappend pinlist [list $rowname.sd $source [expr {$x + $dx}] [expr {$base + $fw / 2}]]
-        lappend pinlist [list $rowname.g $gate $x [expr {$base + $fw + 0.25}]]
+        lappend pinlist [list $sdname $drain [expr {$x - $dx}] [expr {$base + $fw / 2}]]
+        lappend pinlist [list $sdname $source [expr {$x + $dx}] [expr {$base + $fw / 2}]]
+        lappend pinlist [list $gname $gate $x [expr {$flip ? $base - 0.3 : $base + $fw + 0.25}]]
     }
-    if {$kind eq "r"} {
-        set top [expr {$base + $maxw}]
-    } else {
-        set top [expr {$base + $maxw + 0.5}]
+    if {$kind ne "r"} {
         foreach well $wells {
             lassign $well body x0 x1
-            box values [ongrid $x0]um [ongrid $tapy]um [ongrid [expr {$x0 + 0.6}]]um [ongrid [expr {$tapy + 0.17}]]um
             box values [ongrid [expr {$x0 + 0.2}]]um [ongrid $tapy]um [ongrid [expr {$x1 - 0.2}]]um [ongrid [expr {$tapy + 0.17}]]um
             if {$kind eq "n"} {
                 sky130::subconn_draw
@@ -579,16 +611,19 @@ foreach rowentry [lreverse $rowinfo] {
                 paint nsc
                 rect li [expr {$x0 + 0.12}] $tapy [expr {$x1 - 0.12}] [expr {$tapy + 0.17}]
                 rect nsd [expr {$x0 + 0.08}] $tapy [expr {$x1 - 0.08}] [expr {$tapy + 0.17}]
-                rect nwell [expr {$x0 - 0.2}] [expr {$tapy - 0.25}] [expr {$x1 + 0.2}] [expr {$top + 0.2}]
+                rect nwell [expr {$x0 - 0.2}] [expr {min($tapy, $base) - 0.7}] [expr {$x1 + 0.2}] [expr {max($tapy + 0.17, $top) + 0.4}]
             }
             set tx [expr {$x0 + 0.4}]
             box values [ongrid [expr {$tx - 0.085}]]um [ongrid $tapy]um [ongrid [expr {$tx + 0.085}]]um [ongrid [expr {$tapy + 0.17}]]um
             sky130::mcon_draw vert
-            lappend pinlist [list $rowname.sd $body $tx [expr {$tapy + 0.085}]]
+            lappend pinlist [list $sdname $body $tx [expr {$tapy + 0.085}]]
         }
     }
-    set y [stack $rowname.g [order_tracks [section_nets $rowentry g] 0] [expr {$top + 0.6}] $pitch]
-    set y [expr {$y + 0.4}]
+    if {$flip} {
+        set y [channel $sdname [expr {$tapy + 0.17}] 0]
+    } else {
+        set y [channel $gname [expr {$top + 0.2}] 0]
+    }
 }
 
 # SPINES
@@ -610,8 +645,18 @@ proc net_span {net} {
     }
     return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
 }
+# A net that only joins the DAC to its switches takes a short metal3 jumper right of the two rows.
+set localx [dict create]
+set x [expr {[tcl::mathfunc::max {*}[lmap pin $pinlist {lindex $pin 2}]] + 1.0}]
+foreach net [lsort [dict keys $reach]] {
+    if {[lsort [dict keys [dict get $reach $net]]] eq {dacsw.dn dacsw.up}} {
+        dict set localx $net $x
+        set x [expr {$x + 0.8}]
+    }
+}
 set spans {}
 foreach net [dict keys $reach] {
+    if {[dict exists $localx $net]} continue
     if {$net ni $ring && $net ni $nearby && [dict size [dict get $reach $net]] > 1} {
         lappend spans [list $net [net_span $net]]
     }
@@ -622,7 +667,7 @@ set spinex [dict create]
 set x -1.2
 foreach net $spined {
     dict set spinex $net $x
-    set x [expr {$x - ($net in $ring ? 2 : 1) * $spinepitch}]
+    set x [expr {$x - ($net in $ring || $net in $quiet ? 2 : 1) * $spinepitch}]
 }
 
 # TRACKS AND STUBS
@@ -646,6 +691,11 @@ foreach section [dict keys $sections] {
             set sx [dict get $spinex $net]
             set x0 [expr {$sx - 0.35}]
             via2 $sx $ty
+        }
+        if {[dict exists $localx $net]} {
+            set jx [dict get $localx $net]
+            set x1 [expr {$jx + 0.35}]
+            via2 $jx $ty
         }
         rect m2 $x0 [expr {$ty - 0.15}] $x1 [expr {$ty + 0.15}]
     }
@@ -673,6 +723,10 @@ foreach section $m4sections {
         if {$net in $ring} {set xs $ringxs}
         rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ly - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ly + 0.2}]
     }
+}
+foreach {net jx} $localx {
+    set ys [list [dict get $sections dacsw.up $net] [dict get $sections dacsw.dn $net]]
+    rect m3 [expr {$jx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$jx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 foreach net $spined {
     set ys {}
