@@ -132,15 +132,15 @@ set rows [list \
     [list caps c {}] \
     [list fine n [list [list vss $finebank]]] \
     [list resbank r [list [list {} {Rbank}]]] \
+    [list refp p [list [list vdd {Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
+    [list refn n [list [list vss {Nsum Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
+    [list resref r [list [list {} {Rref}]]] \
     [list logicp p [list [list vdd {Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
-                        Ifa0p Ifb0p Ifa1p Ifb1p Ifa2p Ifb2p Ifa3p Ifb3p Ifa4p Ifb4p
-                        Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
+                        Ifa0p Ifb0p Ifa1p Ifb1p Ifa2p Ifb2p Ifa3p Ifb3p Ifa4p Ifb4p}]]] \
     [list logicn n [list [list vss {Icb0n Icb1n Icb2n Icb3n Icb4n Icb5n
-                        Ifa0n Ifb0n Ifa1n Ifb1n Ifa2n Ifb2n Ifa3n Ifb3n Ifa4n Ifb4n
-                        Nsum Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
+                        Ifa0n Ifb0n Ifa1n Ifb1n Ifa2n Ifb2n Ifa3n Ifb3n Ifa4n Ifb4n}]]] \
     [list dac n [list [list vss $dacrow]] {sd dacsw.up}] \
     [list switch n [list [list vss {Nsw5 Ndump5 Nsw4 Ndump4 Nsw3 Ndump3 Nsw2 Ndump2 Nsw0 Ndump0 Nsw1 Ndump1}]] {sd dacsw.dn flip 1 x 10}] \
-    [list resref r [list [list {} {Rref}]]] \
 ]
 # The ring, the LO buffer and the prescaler feed face each other across one metal4 channel:
 # each column holds a PMOS over an NMOS (- for none), with their gates and drains strapped.
@@ -662,7 +662,10 @@ foreach net [dict keys $reach] {
     }
 }
 set near [lmap net $nearby {expr {[dict exists $reach $net] && [dict size [dict get $reach $net]] > 1 ? $net : [continue]}}]
-set spined [concat $ring $near [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]]
+set ordered [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]
+set calm [lmap net $ordered {expr {$net in $quiet ? $net : [continue]}}]
+set busy [lmap net $ordered {expr {$net in $quiet ? [continue] : $net}}]
+set spined [concat $ring $near $calm $busy]
 set spinex [dict create]
 set x -1.2
 foreach net $spined {
