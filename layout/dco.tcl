@@ -140,7 +140,7 @@ set rows [list \
     [list logicn n [list [list vss {Icb0n Icb1n Icb2n Icb3n Icb4n Icb5n
                         Ifa0n Ifb0n Ifa1n Ifb1n Ifa2n Ifb2n Ifa3n Ifb3n Ifa4n Ifb4n}]]] \
     [list dac n [list [list vss $dacrow]] {sd dacsw.up}] \
-    [list switch n [list [list vss {Nsw5 Ndump5 Nsw4 Ndump4 Nsw3 Ndump3 Nsw2 Ndump2 Nsw0 Ndump0 Nsw1 Ndump1}]] {sd dacsw.dn flip 1 x 10}] \
+    [list switch n [list [list vss {Nsw5 Ndump5 Nsw4 Ndump4 Nsw2 Ndump2 Nsw0 Ndump0 Nsw1 Ndump1 Nsw3 Ndump3}]] {sd dacsw.dn flip 1 x 7}] \
 ]
 # The ring, the LO buffer and the prescaler feed face each other across one metal4 channel:
 # each column holds a PMOS over an NMOS (- for none), with their gates and drains strapped.
@@ -645,14 +645,21 @@ proc net_span {net} {
     }
     return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
 }
-# A net that only joins the DAC to its switches takes a short metal3 jumper right of the two rows.
-set localx [dict create]
-set x [expr {[tcl::mathfunc::max {*}[lmap pin $pinlist {lindex $pin 2}]] + 1.0}]
+# A net that only joins the DAC to its switches takes a short metal3 jumper amid its own pins.
+set jumpers {}
 foreach net [lsort [dict keys $reach]] {
     if {[lsort [dict keys [dict get $reach $net]]] eq {dacsw.dn dacsw.up}} {
-        dict set localx $net $x
-        set x [expr {$x + 0.8}]
+        set xs [lmap pin $pinlist {expr {[lindex $pin 1] eq $net ? [lindex $pin 2] : [continue]}}]
+        lappend jumpers [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
     }
+}
+set localx [dict create]
+set previous -1e9
+foreach jumper [lsort -real -index 1 $jumpers] {
+    lassign $jumper net x
+    set x [centre [expr {max($x, $previous + 0.8)}]]
+    dict set localx $net $x
+    set previous $x
 }
 set spans {}
 foreach net [dict keys $reach] {
@@ -665,7 +672,9 @@ set near [lmap net $nearby {expr {[dict exists $reach $net] && [dict size [dict 
 set ordered [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]
 set calm [lmap net $ordered {expr {$net in $quiet ? $net : [continue]}}]
 set busy [lmap net $ordered {expr {$net in $quiet ? [continue] : $net}}]
-set spined [concat $ring $near $calm $busy]
+# The supplies' spines stand between the bias nets and the code nets as a shield.
+set busy [lmap net $busy {expr {$net in {vss vdd} ? [continue] : $net}}]
+set spined [concat $ring $near $calm vss vdd $busy]
 set spinex [dict create]
 set x -1.2
 foreach net $spined {
@@ -697,7 +706,8 @@ foreach section [dict keys $sections] {
         }
         if {[dict exists $localx $net]} {
             set jx [dict get $localx $net]
-            set x1 [expr {$jx + 0.35}]
+            set x0 [expr {min($x0, $jx - 0.35)}]
+            set x1 [expr {max($x1, $jx + 0.35)}]
             via2 $jx $ty
         }
         rect m2 $x0 [expr {$ty - 0.15}] $x1 [expr {$ty + 0.15}]
