@@ -266,14 +266,14 @@ C {devices/lab_pin.sym} 2840 1600 0 0 {name=l227 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2880 1630 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2880 1600 0 1 {name=l229 sig_type=std_logic lab=vss}
 T {FINE BANK} -40 1890 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.55 L=6.55 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.10 L=6.10 MF=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l232 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l233 sig_type=std_logic lab=bank}
-T {about 80 fF, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=4.49 L=4.49 MF=1}
+T {about 90 fF with its drawn units and wiring, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=2.44 L=2.44 MF=1}
 C {devices/lab_pin.sym} 220 1970 0 1 {name=l234 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 220 2030 0 1 {name=l235 sig_type=std_logic lab=vss}
-T {keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
+T {with 30 fF of drawn bank wiring, keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 2000 0 0 {name=Rbank L=108 model=res_high_po_0p35}
 C {devices/lab_pin.sym} 440 1970 0 1 {name=l236 sig_type=std_logic lab=bankbias}
 C {devices/lab_pin.sym} 440 2030 0 1 {name=l237 sig_type=std_logic lab=bank}

@@ -111,10 +111,10 @@ set devices {
     Icb5p     p  0.84  0.15  1  {coarse_b5 coarse5 vdd}
     Icb5n     n  0.42  0.15  1  {coarse_b5 coarse5 vss}
 
-    Ccouple   c  6.55  6.55  4  {r3 bank}
-    Cshunt    c  4.49  4.49  2  {bank vss}
+    Ccouple   c  6.10  6.10  4  {r3 bank}
+    Cshunt    c  2.44  2.44  1  {bank vss}
     Ccomp     c  3     3     1  {sense vss}
-    Cdummy    c  3.275 3.275 1  {vss vss}
+    Cdummy    c  3.05  3.05  1  {vss vss}
     Rref      r  0.35  240   12 {vsense vdd}
     Rbank     r  0.35  108   12 {bank bankbias}
 }
@@ -153,8 +153,8 @@ set corecolumns {
 }
 
 # MIM columns, each with its number of units: the coupling and shunt units in common centroid,
-# dummy columns at the ends
-set caparray {{Cdummy 2} {Ccouple 2} {Cshunt 2} {Ccouple 2} {Cdummy 2} {Ccomp 1}}
+# dummy columns at the ends.  Cshunt is one unit, as the bank's wiring makes up the rest of its value.
+set caparray {{Cdummy 2} {Ccouple 2} {Cshunt 1} {Ccouple 2} {Cdummy 2} {Ccomp 1}}
 set capcolumn 6.8
 
 # Ring nets run the same length in every channel, and their spines sit next to the devices,
@@ -311,13 +311,20 @@ proc draw_caps {y} {
     set captop $capbottom
     set cappins {}
     set x 0.0
+    set tallest 0
+    foreach column $caparray {
+        lassign [cell_bbox [device_cell {*}$column]] bx0 by0 bx1 by1
+        set tallest [expr {max($tallest, $by1 - $by0)}]
+    }
     foreach column $caparray {
         lassign $column name units
         lassign $dev($name) dkind w l fingers terminals
         set side [ongrid [expr {$w / sqrt($fingers)}]]
         set cell [device_cell $name $units]
         lassign [cell_bbox $cell] bx0 by0 bx1 by1
-        set b [place $cell [expr {$x + $capcolumn / 2 - ($bx0 + $bx1) / 2}] [expr {$capbottom - $by0}]]
+        # a shorter column sits at the array's mid-height, on the common centroid
+        set lift [ongrid [expr {($tallest - ($by1 - $by0)) / 2}]]
+        set b [place $cell [expr {$x + $capcolumn / 2 - ($bx0 + $bx1) / 2}] [expr {$capbottom + $lift - $by0}]]
         lassign $b bx0 by0 bx1 by1
         set half [expr {$side / 2 + 0.2}]
         set captop [expr {max($captop, $by1)}]
