@@ -1,7 +1,3 @@
-# DCO layout, drawn from the kit's device generators.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl
-# writes $::env(LAYOUT_OUT) (default build/layout/dco.gds).
-
 # DEVICES
 # name  kind  W  L  fingers  terminals (MOS: drain gate source; cap: top bottom; res: a b)
 # A finger count above one folds the device into equal parallel gates.  The DAC's fingers stay at 7 um
@@ -536,7 +532,6 @@ proc stack {section nets y step {ringgap 2}} {
     return $y
 }
 set y 0.0
-set rowy {}
 set m4pins [dict create]
 set m4sections {}
 # A flipped row has its gates below and its sources and drains above, so that it can share the
@@ -793,7 +788,6 @@ foreach net $ports {
 # OUTPUT
 select top cell
 set out build/layout/dco.gds
-if {[info exists ::env(LAYOUT_OUT)]} {set out $::env(LAYOUT_OUT)}
 file mkdir [file dirname $out]
 gds write $out
 puts "wrote $out"

@@ -37,6 +37,18 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Supply pushing of 455 MHz/V with a supply-over-R reference.** With unstarved pull-ups the falling edge only has to reach the next stage's trip point, about a PMOS threshold below vdd, so its swing does not follow vdd and a vdd/R current pushes the frequency up with the supply. The reference is now a PMOS threshold over R, whose current follows the ring's trip point, which also brought ff_hot down to the typical frequency.
 - **Reference loop railed.** The first PMOS follower had its body at vdd, so its gate sat at 40 mV and the 1 uA sink under the sensing PMOS ran in triode, which made the reference current move 55%/V. The follower is now W = 8, L = 0.5 with its own well tied to its source, and the reference moves 0.3%/V.
 
+## DCO layout
+
+- **Empty device cells.** The layout script first defined a helper named `snap`, which replaced the Magic command of that name that the kit's generators call, and every generated device came out empty. The helper is now `ongrid`.
+- **Source and drain pins drawn at the gate.** Tcl's `expr` divides integers as integers, so half of the table's L = 1 gave 0 and the stubs of every L = 1 device landed on its gate. The table's sizes are read as doubles.
+- **Missing via3 cuts.** A via centred off the 10 nm grid left Magic's GDS writer no room for its cuts, and one dummy MIM plate floated. Via centres are snapped to 10 nm.
+- **MIM spacing to metal3 (capm.11).** Metal3 stubs 0.6 um from the plates broke the 1.34 um rule. The stubs now start 1.4 um from the plate edge.
+- **Resistors 3% short.** The kit's snake gives each stripe the length l, while Magic measures the body between the end contacts plus about 0.13 um for each bend, so Rbank read 104.5 um for 108 um. The stripe length is now (L + 4.16 - 0.13 (nx - 1)) / nx, which gives 240.0 um and 109.0 um.
+- **280 fF of wiring on the ring and LO buffer nodes.** In the first floorplan every device had its gate channel above its row and its drain channel below, so each ring and buffer node crossed three channels and reached a spine 10 to 30 um away (r3 28 fF, lo1 29 fF, pre1 33 fF, pre3 36 fF), and the prescaler did not divide at code 0. The ring, the LO buffer and the prescaler feed are now PMOS and NMOS rows facing each other across one metal4 channel, with their gates strapped in metal1 and their drains in metal2, which gives 13.5, 13.9 and 21.1 fF on r1, r2 and r3 and 3 to 9 fF on the buffer nodes.
+- **Frequency 25% low and a fine LSB read at 0.11 MHz.** Folding Nstarve into two 3.4 um fingers moved it out of the schematic's model bin, and the fine bank's units of 0.67 um and 30 fF of drawn bank wiring loaded r3 through Ccouple. Only the DAC is folded now, in fingers of 7 um or more that stay in the bin of the schematic's single devices, and Ccouple (now 6.10 um) and Cshunt (now one 2.44 um unit) were shrunk by the drawn bank wiring, so that the bank node keeps its capacitance.
+- **Coarse codes read 15 to 25 MHz low after each code change.** The DAC's leg nodes carried 10 to 35 fF of wiring against about 1 fF of junction in the schematic, and the charge they dumped into vbp at a switch took 15 to 20 ns to leave through Pmirror2 and vbn. The steering switches now sit in a flipped row under the DAC and reach their legs through a shared channel and short jumpers, which leaves 4 to 6 fF on leg0 to leg3.
+- **Alternate fine codes 15 MHz apart.** The spine of fine0 ran beside vbp, and its 1.6 fF kicked the ring's current at every edge of the LSB. The same way, `sense` shared a gate channel with `coarse1` through 5.5 fF and the reference loop jumped 70 mV at each code change. The reference and mirror devices now have rows of their own, the bias and leg nets keep empty tracks beside them, and the vdd and vss spines stand between the bias spines and the code spines.
+
 ## Whole receiver
 
 - **Simulation rate of 540 s per microsecond.** The first receiver runs used trapezoidal integration at reltol = 1e-3 with a 25 ps step, and a third of their time points were rejected. Most of the extra steps come from the board's high-Q resonator, which the LO leaking through the mixer keeps ringing.
