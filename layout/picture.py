@@ -3,7 +3,7 @@ import pya
 
 source = os.environ.get("LAYOUT", "build/layout/dco.gds")
 target = os.environ.get("PICTURE", "doc/dco_layout.png")
-width = int(os.environ.get("PICTURE_WIDTH", "1100"))
+width = int(os.environ.get("PICTURE_WIDTH", "480"))
 
 # DRAWN LAYERS (GDS layer, datatype, colour)
 layers = [
@@ -30,6 +30,6 @@ view.max_hier()
 view.zoom_fit()
 if "ZOOM" in os.environ:
     view.zoom_box(pya.DBox(*map(float, os.environ["ZOOM"].split(","))))
-box = view.box()
+box = view.box() if "ZOOM" in os.environ else view.active_cellview().layout().top_cell().dbbox()
 height = int(width * box.height() / box.width())
 view.save_image(target, width, height)
