@@ -455,12 +455,12 @@ C {devices/lab_pin.sym} 1080 2800 0 0 {name=l372 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 1120 2830 0 1 {name=l373 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 2800 0 1 {name=l374 sig_type=std_logic lab=vss}
 T {PRESCALER FEED} -40 3090 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Ipre1p W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Ipre1p W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 20 3170 0 1 {name=l375 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l376 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 20 3230 0 1 {name=l377 sig_type=std_logic lab=pre1}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l378 sig_type=std_logic lab=vdd}
-T {always runs, same load as Ilo1} 40 3245 0 0 0.15 0.15 {}
+T {always runs like Ilo1, wide enough to lift pre1 and its wiring at ff_hot, code 0} 40 3245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 3200 0 0 {name=Ipre1n W=0.42 L=0.15 nf=1}
 C {devices/lab_pin.sym} 240 3170 0 1 {name=l379 sig_type=std_logic lab=pre1}
 C {devices/lab_pin.sym} 200 3200 0 0 {name=l380 sig_type=std_logic lab=r2}

@@ -20,7 +20,7 @@ set devices {
     Ilo2n     n  1     0.15  1  {lo2 lo1 vss}
     Ilo3p     p  5     0.15  1  {lo lo2 vdd}
     Ilo3n     n  2.5   0.15  1  {lo lo2 vss}
-    Ipre1p    p  0.84  0.15  1  {pre1 r2 vdd}
+    Ipre1p    p  1.68  0.15  1  {pre1 r2 vdd}
     Ipre1n    n  0.42  0.15  1  {pre1 r2 vss}
     Ipre2p    p  0.84  0.15  1  {pre2 pre1 vdd}
     Ipre2n    n  0.42  0.15  1  {pre2 pre1 vss}
@@ -144,7 +144,7 @@ set corecolumns {
     Pswitch1 Nswitch1  -  Nstarve1
     Pswitch2 Nswitch2  -  Nstarve2
     Pswitch3 Nswitch3  -  Nstarve3
-    Ilo1p Ilo1n  Ipre1p Ipre1n  Ilo2p Ilo2n  Ilo3p Ilo3n
+    Ilo1p Ilo1n  Ilo2p Ilo2n  Ilo3p Ilo3n  Ipre1p Ipre1n
     Ipre2p Ipre2n  Pnand1 Nnand1  Pnand2 Nnand2  Ipre4p Ipre4n
 }
 
@@ -414,7 +414,10 @@ proc draw_core {y} {
     set ntop [expr {$nbase + $wn}]
 
     # metal4 channel
-    set y [stack core.mid [order_tracks $mid 0] [expr {$ntop + 0.9}] 0.9 1]
+    # The straps span the whole channel, so its tracks sit at the closest pitch that the via stacks allow.
+    # Static nets part the ring tracks, and r2, which feeds the prescaler, stays lightest.
+    set first {r2 div_en r1 vbn r3}
+    set y [stack core.mid [concat $first [lsort [lmap net $mid {expr {$net in $first ? [continue] : $net}}]]] [expr {$ntop + 0.8}] 0.8 0]
     set pbase [expr {$y + 0.2}]
     set ptop [expr {$pbase + $wp}]
     set tapy [expr {$ptop + 0.45}]
