@@ -44,10 +44,12 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Missing via3 cuts.** A via centred off the 10 nm grid left Magic's GDS writer no room for its cuts, and one dummy MIM plate floated. Via centres are snapped to 10 nm.
 - **MIM spacing to metal3 (capm.11).** Metal3 stubs 0.6 um from the plates broke the 1.34 um rule. The stubs now start 1.4 um from the plate edge.
 - **Resistors 3% short.** The kit's snake gives each stripe the length l, while Magic measures the body between the end contacts plus about 0.13 um for each bend, so Rbank read 104.5 um for 108 um. The stripe length is now (L + 4.16 - 0.13 (nx - 1)) / nx, which gives 240.0 um and 109.0 um.
-- **280 fF of wiring on the ring and LO buffer nodes.** In the first floorplan every device had its gate channel above its row and its drain channel below, so each ring and buffer node crossed three channels and reached a spine 10 to 30 um away (r3 28 fF, lo1 29 fF, pre1 33 fF, pre3 36 fF), and the prescaler did not divide at code 0. The ring, the LO buffer and the prescaler feed are now PMOS and NMOS rows facing each other across one metal4 channel, with their gates strapped in metal1 and their drains in metal2, which gives 13.5, 13.9 and 21.1 fF on r1, r2 and r3 and 3 to 9 fF on the buffer nodes.
+- **280 fF of wiring on the ring and LO buffer nodes.** In the first floorplan every device had its gate channel above its row and its drain channel below, so each ring and buffer node crossed three channels and reached a spine 10 to 30 um away (r3 28 fF, lo1 29 fF, pre1 33 fF, pre3 36 fF), and the prescaler did not divide at code 0. The ring, the LO buffer and the prescaler feed are now PMOS and NMOS rows facing each other across one metal4 channel, with their gates strapped in metal1 and their drains in metal2, which gives 12.5, 11.6 and 20.6 fF on r1, r2 and r3 (6.3 fF of r3's is to the bank, beside Ccouple) and 3 to 7 fF on the buffer nodes.
 - **Frequency 25% low and a fine LSB read at 0.11 MHz.** Folding Nstarve into two 3.4 um fingers moved it out of the schematic's model bin, and the fine bank's units of 0.67 um and 30 fF of drawn bank wiring loaded r3 through Ccouple. Only the DAC is folded now, in fingers of 7 um or more that stay in the bin of the schematic's single devices, and Ccouple (now 6.10 um) and Cshunt (now one 2.44 um unit) were shrunk by the drawn bank wiring, so that the bank node keeps its capacitance.
 - **Coarse codes read 15 to 25 MHz low after each code change.** The DAC's leg nodes carried 10 to 35 fF of wiring against about 1 fF of junction in the schematic, and the charge they dumped into vbp at a switch took 15 to 20 ns to leave through Pmirror2 and vbn. The steering switches now sit in a flipped row under the DAC and reach their legs through a shared channel and short jumpers, which leaves 4 to 6 fF on leg0 to leg3.
 - **Alternate fine codes 15 MHz apart.** The spine of fine0 ran beside vbp, and its 1.6 fF kicked the ring's current at every edge of the LSB. The same way, `sense` shared a gate channel with `coarse1` through 5.5 fF and the reference loop jumped 70 mV at each code change. The reference and mirror devices now have rows of their own, the bias and leg nets keep empty tracks beside them, and the vdd and vss spines stand between the bias spines and the code spines.
+
+- **Prescaler feed stuck at ff_hot, code 0.** The starved ring's r2 only falls to about 0.93 V there, and Ipre1 could lift pre1 with its 6.5 fF of drawn wiring to 1.0 V, below Ipre2's threshold, where the schematic reached 1.49 V. The ring channel's tracks were packed closer, r2 was given static neighbours so that it stays the lightest ring node, and Ipre1p went from 0.84 um to 1.68 um, which lifts pre1 to 1.6 V.
 
 ## Whole receiver
 
