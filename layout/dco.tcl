@@ -158,8 +158,10 @@ set capcolumn 6.8
 set ring {r1 r2 r3}
 set nearby {bank}
 # The reference, bias and DAC leg nets are kept apart from their neighbours too, since a code edge coupled
-# into them moves the ring's current for tens of nanoseconds.
-set quiet {nref vbp vbn sense vsense pmirror ibias bankbias stack bank leg0 leg1 leg2 leg3 leg4 leg5}
+# into them moves the ring's current for tens of nanoseconds.  So are the fine units' channel nets, whose
+# glitches reach the bank, which settles through Rbank in about 15 ns.
+set quiet {nref vbp vbn sense vsense pmirror ibias bankbias stack bank leg0 leg1 leg2 leg3 leg4 leg5
+           fine_c0 fine_c1 fine_c2 fine_c3 fine_c4}
 set ports {vdd vss coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 div_en lo lo_pre ibias}
 
 # DRAWING HELPERS
@@ -675,11 +677,11 @@ foreach net [dict keys $reach] {
 }
 set near [lmap net $nearby {expr {[dict exists $reach $net] && [dict size [dict get $reach $net]] > 1 ? $net : [continue]}}]
 set ordered [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]
-set calm [lmap net $ordered {expr {$net in $quiet ? $net : [continue]}}]
-set busy [lmap net $ordered {expr {$net in $quiet ? [continue] : $net}}]
-# The supplies' spines stand between the bias nets and the code nets as a shield.
-set busy [lmap net $busy {expr {$net in {vss vdd} ? [continue] : $net}}]
-set spined [concat $ring $near $calm vss vdd $busy]
+set calm [lmap net $ordered {expr {$net in $quiet && ![string match fine_c* $net] ? $net : [continue]}}]
+set units [lmap net $ordered {expr {[string match fine_c* $net] ? $net : [continue]}}]
+set busy [lmap net $ordered {expr {$net in $quiet || $net in {vss vdd} ? [continue] : $net}}]
+# The supplies' spines stand between the bias nets and the fine units' nets as a shield.
+set spined [concat $ring $near $calm vss vdd $units $busy]
 set spinex [dict create]
 set x -1.2
 foreach net $spined {

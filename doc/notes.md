@@ -51,6 +51,8 @@ Each design failure met while building Codawake, with its cause and its fix.
 
 - **Prescaler feed stuck at ff_hot, code 0.** The starved ring's r2 only falls to about 0.93 V there, and Ipre1 could lift pre1 with its 6.5 fF of drawn wiring to 1.0 V, below Ipre2's threshold, where the schematic reached 1.49 V. The ring channel's tracks were packed closer, r2 was given static neighbours so that it stays the lightest ring node, and Ipre1p went from 0.84 um to 1.68 um, which lifts pre1 to 1.6 V.
 
+- **Fine LSB of no weight at tt.** The spines of fine_c0 and fine_c1 ran side by side with 28 fF between them, so an edge of the LSB glitched bit 1's units, whose kick on the bank took the 15 ns of Rbank to leave, and alternate fine codes read alike (largest step 0.94 MHz at tt). The fine units' channel nets keep empty tracks beside them and have a spine group of their own beyond the supplies, which leaves 12 fF between neighbours and brings the step at tt to 0.57 MHz.
+
 ## Whole receiver
 
 - **Simulation rate of 540 s per microsecond.** The first receiver runs used trapezoidal integration at reltol = 1e-3 with a 25 ps step, and a third of their time points were rejected. Most of the extra steps come from the board's high-Q resonator, which the LO leaking through the mixer keeps ringing.
