@@ -48,9 +48,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Frequency 25% low and a fine LSB read at 0.11 MHz.** Folding Nstarve into two 3.4 um fingers moved it out of the schematic's model bin, and the fine bank's units of 0.67 um and 30 fF of drawn bank wiring loaded r3 through Ccouple. Only the DAC is folded now, in fingers of 7 um or more that stay in the bin of the schematic's single devices, and Ccouple (now 6.10 um) and Cshunt (now one 2.44 um unit) were shrunk by the drawn bank wiring, so that the bank node keeps its capacitance.
 - **Coarse codes read 15 to 25 MHz low after each code change.** The DAC's leg nodes carried 10 to 35 fF of wiring against about 1 fF of junction in the schematic, and the charge they dumped into vbp at a switch took 15 to 20 ns to leave through Pmirror2 and vbn. The steering switches now sit in a flipped row under the DAC and reach their legs through a shared channel and short jumpers, which leaves 4 to 6 fF on leg0 to leg3.
 - **Alternate fine codes 15 MHz apart.** The spine of fine0 ran beside vbp, and its 1.6 fF kicked the ring's current at every edge of the LSB. The same way, `sense` shared a gate channel with `coarse1` through 5.5 fF and the reference loop jumped 70 mV at each code change. The reference and mirror devices now have rows of their own, the bias and leg nets keep empty tracks beside them, and the vdd and vss spines stand between the bias spines and the code spines.
-
 - **Prescaler feed stuck at ff_hot, code 0.** The starved ring's r2 only falls to about 0.93 V there, and Ipre1 could lift pre1 with its 6.5 fF of drawn wiring to 1.0 V, below Ipre2's threshold, where the schematic reached 1.49 V. The ring channel's tracks were packed closer, r2 was given static neighbours so that it stays the lightest ring node, and Ipre1p went from 0.84 um to 1.68 um, which lifts pre1 to 1.6 V.
-
 - **Fine LSB of no weight at tt.** The spines of fine_c0 and fine_c1 ran side by side with 28 fF between them, so an edge of the LSB glitched bit 1's units, whose kick on the bank took the 15 ns of Rbank to leave, and alternate fine codes read alike (largest step 0.94 MHz at tt). The fine units' channel nets keep empty tracks beside them and have a spine group of their own beyond the supplies, which leaves 12 fF between neighbours and brings the step at tt to 0.57 MHz.
 
 ## Whole receiver
