@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff wake check clean crossings
+.PHONY: all netlists layout picture test signoff wake check clean crossings
 
 all: netlists
 
@@ -16,13 +16,27 @@ build/netlist/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $< >build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dco.gds
+
+build/layout/dco.gds: layout/dco.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl >build/layout/dco.log 2>&1 </dev/null
+	@grep -q '^wrote build/layout/dco.gds' build/layout/dco.log || { tail -20 build/layout/dco.log; exit 1; }
+	@! grep -q 'problems occurred' build/layout/dco.log || { grep -i 'error' build/layout/dco.log; exit 1; }
+
+picture: build/layout/dco.gds layout/picture.py
+	klayout -zz -r layout/picture.py
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/codawake.toml
+signoff: netlists layout
+	signoff run signoff/dco.toml; dco=$$?; signoff run signoff/codawake.toml; top=$$?; test $$dco -eq 0 -a $$top -eq 0
 
-wake: netlists
+wake: netlists layout
 	@echo "Calibration search, then the whole receiver quiet and under a -50 dBm burst, at tt."
 	@echo "About 5 minutes on one core; runs in build/signoff/codawake.sim.wake/spec/wake/tt"
 	signoff sim signoff/codawake.toml wake --corner tt --samples 0 -j 1
@@ -30,14 +44,14 @@ wake: netlists
 clean:
 	rm -rf build
 
-# CI's command: tests, the whole sign-off, and the open items
-check: netlists
+# CI's command: tests, the whole sign-off of both configurations, and the open items
+check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	signoff run signoff/codawake.toml
+	signoff run signoff/dco.toml; dco=$$?; signoff run signoff/codawake.toml; top=$$?; test $$dco -eq 0 -a $$top -eq 0
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md)
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
 JOBS ?= 4
-crossings: netlists
+crossings: netlists layout
 	signoff sim crossings/crossings.toml startup loop s11 ifchain dco --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings

@@ -235,10 +235,6 @@ C {devices/lab_pin.sym} 640 1600 0 0 {name=l191 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 680 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 1600 0 1 {name=l193 sig_type=std_logic lab=vss}
 T {16x Nsum, times the falling edge} 700 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1600 0 0 {name=Cwire1 W=2.1 L=2.1 MF=1}
-C {devices/lab_pin.sym} 880 1570 0 1 {name=l194 sig_type=std_logic lab=r1}
-C {devices/lab_pin.sym} 880 1630 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {wire-load estimate} 920 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 1600 0 0 {name=Pswitch2 W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1340 1570 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 1600 0 0 {name=l201 sig_type=std_logic lab=r1}
@@ -254,10 +250,6 @@ C {devices/lab_pin.sym} 1780 1570 0 1 {name=l208 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1740 1600 0 0 {name=l209 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1780 1630 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 1600 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1600 0 0 {name=Cwire2 W=2.1 L=2.1 MF=1}
-C {devices/lab_pin.sym} 1980 1570 0 1 {name=l212 sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 1980 1630 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {wire-load estimate} 2020 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 1600 0 0 {name=Pswitch3 W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 2440 1570 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 1600 0 0 {name=l219 sig_type=std_logic lab=r2}
@@ -273,19 +265,15 @@ C {devices/lab_pin.sym} 2880 1570 0 1 {name=l226 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 2840 1600 0 0 {name=l227 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2880 1630 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2880 1600 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 1600 0 0 {name=Cwire3 W=2.1 L=2.1 MF=1}
-C {devices/lab_pin.sym} 3080 1570 0 1 {name=l230 sig_type=std_logic lab=r3}
-C {devices/lab_pin.sym} 3080 1630 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {wire-load estimate} 3120 1645 0 0 0.15 0.15 {}
 T {FINE BANK} -40 1890 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.55 L=6.55 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.10 L=6.10 MF=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l232 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l233 sig_type=std_logic lab=bank}
-T {about 80 fF, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=4.49 L=4.49 MF=1}
+T {about 90 fF with its drawn units and wiring, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=2.44 L=2.44 MF=1}
 C {devices/lab_pin.sym} 220 1970 0 1 {name=l234 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 220 2030 0 1 {name=l235 sig_type=std_logic lab=vss}
-T {keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
+T {with 30 fF of drawn bank wiring, keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 2000 0 0 {name=Rbank L=108 model=res_high_po_0p35}
 C {devices/lab_pin.sym} 440 1970 0 1 {name=l236 sig_type=std_logic lab=bankbias}
 C {devices/lab_pin.sym} 440 2030 0 1 {name=l237 sig_type=std_logic lab=bank}
@@ -467,12 +455,12 @@ C {devices/lab_pin.sym} 1080 2800 0 0 {name=l372 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 1120 2830 0 1 {name=l373 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 2800 0 1 {name=l374 sig_type=std_logic lab=vss}
 T {PRESCALER FEED} -40 3090 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Ipre1p W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=Ipre1p W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 20 3170 0 1 {name=l375 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l376 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 20 3230 0 1 {name=l377 sig_type=std_logic lab=pre1}
 C {devices/lab_pin.sym} 20 3200 0 1 {name=l378 sig_type=std_logic lab=vdd}
-T {always runs, same load as Ilo1} 40 3245 0 0 0.15 0.15 {}
+T {always runs like Ilo1, wide enough to lift pre1 and its wiring at ff_hot, code 0} 40 3245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 3200 0 0 {name=Ipre1n W=0.42 L=0.15 nf=1}
 C {devices/lab_pin.sym} 240 3170 0 1 {name=l379 sig_type=std_logic lab=pre1}
 C {devices/lab_pin.sym} 200 3200 0 0 {name=l380 sig_type=std_logic lab=r2}

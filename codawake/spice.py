@@ -40,12 +40,24 @@ def run_folder():
     return folder
 
 
-def includes():
-    """Model and netlist lines for a deck: signoff's header and the corner's cell netlists."""
+def includes(neighbours=()):
+    """Model and netlist lines for a deck: signoff's header and the corner's cell netlists.
+
+    A neighbouring cell that the configuration does not list (the bias and prescaler around the drawn DCO)
+    comes from its own schematic netlist under build/netlist.
+    """
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run the bench through signoff")
-    return f'.include "{header}"\n.include "{netlist}"\n'
+    text = Path(netlist).read_text() if Path(netlist).is_file() else ""
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    for cell in neighbours:
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+            schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
+            if not schematic.is_file():
+                raise SimulationError(f"no netlist holds {cell}: {netlist} lacks it and {schematic} is missing")
+            lines.append(f'.include "{schematic}"')
+    return "\n".join(lines) + "\n"
 
 
 def corner():

@@ -151,7 +151,7 @@ def deck(slots, vdd, title="dco tuning sweep", numerics=spice.ACCURATE, temp=Non
     levels["div_en"] = [int(slot.div_en) for slot in slots]
     stop = slots[-1].stop
 
-    lines = [title, spice.includes().rstrip(), ""]
+    lines = [title, spice.includes(("bias", "prescaler")).rstrip(), ""]
     lines += [
         "* SUPPLIES AND BIAS",
         f"vdd vdd 0 {vdd:g}",
