@@ -15,18 +15,23 @@ IF chain, envelope detector and slicer from a mixer-like source
 * 11 mV (tt) to 17 mV (ss_cold) at 401 MHz on the mixer output, which the replica side does not carry.
 .param strong=0.65 shift=-0.44 ripple=17m
 
-* SUPPLIES
-* Each block has its own zero-volt source so that its current can be read.
+* SUPPLIES AND BIAS
+* Each block has its own zero-volt source, and so has each bias line, so that a block's current can be read
+* with its reference current. The bias cell's mixer and DCO lines end in diodes like theirs.
 vdd vdd 0 {vdd}
 vchain vdd vdd_chain 0
 vdet vdd vdd_det 0
 vslice vdd vdd_slice 0
-ib1 vdd_chain ib1 1u
-ib2 vdd_chain ib2 1u
-ib3 vdd_chain ib3 1u
-ib4 vdd_chain ib4 1u
-ib5 vdd_det ib5 1u
-ib6 vdd_slice ib6 1u
+vbias vdd vdd_bias 0
+xbias vdd_bias 0 ib_mix line1 line2 line3 line4 line5 line6 ib_dco bias
+vline1 line1 ib1 0
+vline2 line2 ib2 0
+vline3 line3 ib3 0
+vline4 line4 ib4 0
+vline5 line5 ib5 0
+vline6 line6 ib6 0
+xmix_diode ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xdco_diode ib_dco ib_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * MIXER STAND-IN
 * The mean output rises by 0.3 V at 0.1 us, as the mixer's does when the LO starts during calibration.
@@ -56,6 +61,7 @@ xslice vdd_slice 0 env envref wake ib6 slicer
 
 .control
 save v(vdd) v(in) v(ifp) v(ifn) v(env) v(envref) v(wake) v(xslice.thr) i(vchain) i(vdet) i(vslice)
++ i(vline1) i(vline2) i(vline3) i(vline4) i(vline5) i(vline6)
 
 * AC GAIN
 op
@@ -85,9 +91,12 @@ let high = v(wake) gt vhalf
 let points = length(time)
 let flips = abs(high[1,points-1] - high[0,points-2])
 
-meas tran ichain avg i(vchain) from=3u to=5u
-meas tran idet avg i(vdet) from=3u to=5u
-meas tran islice avg i(vslice) from=3u to=5u
+let chain_supply = i(vchain) + i(vline1) + i(vline2) + i(vline3) + i(vline4)
+let det_supply = i(vdet) + i(vline5)
+let slice_supply = i(vslice) + i(vline6)
+meas tran ichain avg chain_supply from=3u to=5u
+meas tran idet avg det_supply from=3u to=5u
+meas tran islice avg slice_supply from=3u to=5u
 let i_chain_ua = ichain * 1e6
 let i_envdet_ua = idet * 1e6
 let i_slicer_ua = islice * 1e6

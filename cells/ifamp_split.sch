@@ -49,10 +49,10 @@ C {devices/lab_pin.sym} 620 230 0 0 {name=l23 lab=sn}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l24 lab=ibias}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C1 W=56 L=56}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C1 W=62 L=62}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l27 lab=sp}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l28 lab=sn}
-T {Cz, 6.3 pF, as small as the cascade's 0.8 MHz high-pass allows, so that a burst is forgotten soon} 940 305 0 0 0.2 0.2 {}
+T {Cz, 7.7 pF, as small as the cascade's 0.8 MHz high-pass allows at ff_hot, so that a burst is forgotten soon} 940 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M6 W=2 L=0.15 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l30 lab=settle_b}
