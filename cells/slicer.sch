@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=8 L=2 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=12 L=2 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {2 uA tail, for a short fall after a burst} 940 45 0 0 0.2 0.2 {}
+T {3 uA tail, for a short fall after a burst} 940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M5 W=2 L=2 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l17 lab=thr}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=pbias}
