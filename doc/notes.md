@@ -24,9 +24,9 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Chain gain of 37.3 dB instead of 40 dB.** The combined models that signoff loads give less gm/Id than the kit's other ngspice models. The loads went up to 108 kOhm (split stages) and 118 kOhm (plain stages).
 - **Offsets saturate the chain while the Cz switches are closed.** With every Cz shorted the first two stages' offsets see the full DC gain, and each Cz restarts from 0 V at release. Larger pairs (W = 8, L = 1 split, W = 4, L = 2 plain) and a replica fed through 1 MOhm and 0.4 pF, so that `envref` follows the same DC difference as `env`, keep 16 mV of margin in eight mismatch samples of the chain alone.
 - **Coupling switches rectified a strong burst.** The settle switches across the coupling resistors were single pfets with their wells at vdd. A -20 dBm burst swings the first pair's gates 0.65 V past vdd, so the drain-well junctions conducted on every peak and charged the coupling capacitors by -45 mV at tt. Each switch is now two W = 4 pfets in series with both wells on their middle node, and a small pfet ties the vdd-side gate to that node while `settle` is low, so that neither junction nor channel conducts within the swing of a -20 dBm burst (the coupling's mean moved by 2 mV at tt and ff_hot).
-- **No recovery from a -20 dBm burst.** Besides the rectification above, every split stage's Cz ripples by about I_half/(4 f Cz) while its pair is overdriven, and the last half cycle leaves that much on Cz1. Stage 1's kick then drives stage 2 into limiting for about 0.4 us, which charges Cz3 by 70 to 80 mV, and that error decays through two stages of gain. With the old 11.5 pF Cz, the 0.25 MHz coupling and a 1 uA comparator tail the slicer fell 3.3 to 4.5 us after the burst, and the output took 4.4 to 5.0 us to come within 50 mV of its resting level. A slower coupling (980 kOhm, 60 kHz), so that its own residue reaches the first pair as a slow drift that stage 1's high-pass removes, Cz of 7.7 pF and a 2 uA comparator tail bring the output within 50 mV of its resting level 1.9 (ff_hot) to 2.6 us (ss_cold) after the burst, and the slicer falls 1.8 to 3.0 us after it. A larger Cz was slower (less ripple, slower decay), a smaller one broke the high-pass limit at ff_hot (next note), and giving stage 1 and stage 3 different Cz changed little. The remaining time is set by the ratio of the high-pass corner to the IF, so shorter recovery at ss_cold needs a lower chain gain or a reset of Cz at the burst's end.
+- **No recovery from a -20 dBm burst.** Besides the rectification above, every split stage's Cz ripples by about I_half/(4 f Cz) while its pair is overdriven, and the last half cycle leaves that much on Cz1. Stage 1's kick then drives stage 2 into limiting for about 0.4 us, which charges Cz3 by 70 to 80 mV, and that error decays through two stages of gain. With the old 11.5 pF Cz, the 0.25 MHz coupling and a 1 uA comparator tail the slicer fell 3.3 to 4.5 us after the burst, and the output took 4.4 to 5.0 us to come within 50 mV of its resting level. A slower coupling (980 kOhm, 60 kHz), so that its own residue reaches the first pair as a slow drift that stage 1's high-pass removes, Cz of 7.7 pF and a 3 uA comparator tail bring the output within 50 mV of its resting level 1.9 (ff_hot) to 2.6 us (ss_cold) after the burst, and the slicer falls 1.8 to 2.9 us after it. A larger Cz was slower (less ripple, slower decay), a smaller one broke the high-pass limit at ff_hot (next note), and giving stage 1 and stage 3 different Cz changed little. The remaining time is set by the ratio of the high-pass corner to the IF, so shorter recovery at ss_cold needs a lower chain gain or a reset of Cz at the burst's end.
 - **Ideal reference currents hid the corner spread.** The chain bench fed each block 1 uA from ideal sources, which gave the chain 33 dB at ff_hot and 47 dB at ss_cold, a high-pass corner that hardly moved, and a detector fall of 0.083 V/us after a 1.5 MHz burst at ss_cold. Fed from the bias cell, as in the receiver, the gain stays within 40.1 to 40.9 dB, but the currents follow the constant-gm reference, so the cascade's high-pass follows 1/RC from 0.49 MHz (ss_cold) to 0.76 MHz (ff_hot) with Cz of 7.7 pF, and the 1.5 MHz detector fall is 0.12 V/us. Cz of 6.3 pF, chosen with the ideal sources, put ff_hot at 0.91 MHz. The bench now takes its references from the bias cell, and Cz is set by ff_hot's high-pass, so ss_cold recovers slowest.
-- **The mixer's mean shift defeats any high-pass.** A short run of the mixer cell with 200 mV at the gate (-20 dBm) gave 0.65 V peak at the IF and pulled the mean of `ifo` down by 0.44 V (0.32 V at ss_cold, 0.35 V at ff_hot), while `ifref` stays put. The chain sees this as a differential step at both edges of the burst, and no high-pass at or below 0.8 MHz removes a 0.44 V step to well under 1 mV within 2 us. With the shift the slicer falls 2.8 us (ff_hot) to 4.8 us (ss_cold) after the burst. Not fixed in the chain. Driving the replica M3's gate from `rf` instead of `vb` moved the difference by +0.12 V instead of -0.44 V in the same run, so a partly driven replica can cancel the shift in the mixer.
+- **The mixer's mean shift defeats any high-pass.** A short run of the mixer cell with 200 mV at the gate (-20 dBm) gave 0.65 V peak at the IF and pulled the mean of `ifo` down by 0.44 V (0.32 V at ss_cold, 0.35 V at ff_hot), while `ifref` stays put. The chain sees this as a differential step at both edges of the burst, and no high-pass at or below 0.8 MHz removes a 0.44 V step to well under 1 mV within 2 us. With the shift the slicer falls 2.8 us after the burst at ff_hot and 4.7 us at ss_cold, and is still high 5 us after it at tt. Not fixed in the chain. Driving the replica M3's gate from `rf` instead of `vb` moved the difference by +0.12 V instead of -0.44 V in the same run, so a partly driven replica can cancel the shift in the mixer.
 - **Wake still high after the settle release at ss_cold.** The Cz switches sat at the tail level, 0.64 to 0.82 V at ss_cold, where both of their devices have little gate drive, so they shorted Cz through about 50 kOhm (judging by the 0.5 us decay of the charge on Cz). The 0.3 V step at the mixer output when the LO starts left charge on Cz that took about a microsecond to leave, and with Cz shorted the chain ran at full DC gain and saturated. After the release `wake` stayed high for another 1.46 us, and the chain bench counted two edges from `cal_done` at ss_cold as the receiver did, once its stand-in stepped its mean at 0.1 us as the mixer does and its references came from the bias cell. The LO ripple at 401 MHz (17 mV at ss_cold from the mixer alone) made no difference. Each split stage now shorts its own outputs while `settle` is high, with a pfet between two nodes near vdd, so Cz stays free and settles behind the short to its pair's input offset, and the release leaves only switch charge. Shorting the split stages' inputs was tried first, but those pfets conducted on -20 dBm peaks, which charged the coupling by -0.18 V at ff_hot instead of -0.08 V. `wake` no longer rises after the release at any corner or in eight mismatch samples.
 - **LO start left 2 mV on Cz1 at ss_cold.** With W = 1 coupling switches part of the 0.3 V step at the mixer output reached the first pair and had not decayed by the release, which cut the quiet margin at ss_cold from 21 to 15 mV (with ideal references). The switches are now W = 4.
 
