@@ -202,21 +202,78 @@ C {devices/lab_pin.sym} 2000 1170 0 1 {name=l162 sig_type=std_logic lab=coarse_b
 C {devices/lab_pin.sym} 1960 1200 0 0 {name=l163 sig_type=std_logic lab=coarse5}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 1200 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=Pdiode W=0.84 L=0.35 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=Pdiode W=6 L=2.5 nf=1}
+T {15 um2 against mismatch at 1.4 uA} 2240 1245 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2220 1170 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l167 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 1200 0 0 {name=Pmirror2 W=0.84 L=0.35 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 1200 0 0 {name=Pmirror2 W=6 L=2.5 nf=1}
 C {devices/lab_pin.sym} 2440 1170 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 1200 0 0 {name=l171 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2440 1230 0 1 {name=l172 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2440 1200 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 1200 0 0 {name=Nsum W=0.42 L=0.35 nf=1}
-C {devices/lab_pin.sym} 2660 1170 0 1 {name=l174 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2620 1200 0 0 {name=l175 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2660 1230 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2660 1200 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1200 0 0 {name=Nsum1 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 2660 1170 0 1 {name=l90000 sig_type=std_logic lab=nsum1}
+C {devices/lab_pin.sym} 2620 1200 0 0 {name=l90001 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2660 1230 0 1 {name=l90002 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2660 1200 0 1 {name=l90003 sig_type=std_logic lab=vss}
+T {twelve starving devices in series: large area, same corner shift as Nstarve} 2680 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1200 0 0 {name=Nsum2 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 2880 1170 0 1 {name=l90004 sig_type=std_logic lab=nsum2}
+C {devices/lab_pin.sym} 2840 1200 0 0 {name=l90005 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2880 1230 0 1 {name=l90006 sig_type=std_logic lab=nsum1}
+C {devices/lab_pin.sym} 2880 1200 0 1 {name=l90007 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 1200 0 0 {name=Nsum3 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3100 1170 0 1 {name=l90008 sig_type=std_logic lab=nsum3}
+C {devices/lab_pin.sym} 3060 1200 0 0 {name=l90009 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3100 1230 0 1 {name=l90010 sig_type=std_logic lab=nsum2}
+C {devices/lab_pin.sym} 3100 1200 0 1 {name=l90011 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1200 0 0 {name=Nsum4 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3320 1170 0 1 {name=l90012 sig_type=std_logic lab=nsum4}
+C {devices/lab_pin.sym} 3280 1200 0 0 {name=l90013 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3320 1230 0 1 {name=l90014 sig_type=std_logic lab=nsum3}
+C {devices/lab_pin.sym} 3320 1200 0 1 {name=l90015 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 1200 0 0 {name=Nsum5 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3540 1170 0 1 {name=l90016 sig_type=std_logic lab=nsum5}
+C {devices/lab_pin.sym} 3500 1200 0 0 {name=l90017 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3540 1230 0 1 {name=l90018 sig_type=std_logic lab=nsum4}
+C {devices/lab_pin.sym} 3540 1200 0 1 {name=l90019 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 1200 0 0 {name=Nsum6 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3760 1170 0 1 {name=l90020 sig_type=std_logic lab=nsum6}
+C {devices/lab_pin.sym} 3720 1200 0 0 {name=l90021 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3760 1230 0 1 {name=l90022 sig_type=std_logic lab=nsum5}
+C {devices/lab_pin.sym} 3760 1200 0 1 {name=l90023 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 1200 0 0 {name=Nsum7 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3980 1170 0 1 {name=l90024 sig_type=std_logic lab=nsum7}
+C {devices/lab_pin.sym} 3940 1200 0 0 {name=l90025 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3980 1230 0 1 {name=l90026 sig_type=std_logic lab=nsum6}
+C {devices/lab_pin.sym} 3980 1200 0 1 {name=l90027 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 1200 0 0 {name=Nsum8 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4200 1170 0 1 {name=l90028 sig_type=std_logic lab=nsum8}
+C {devices/lab_pin.sym} 4160 1200 0 0 {name=l90029 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4200 1230 0 1 {name=l90030 sig_type=std_logic lab=nsum7}
+C {devices/lab_pin.sym} 4200 1200 0 1 {name=l90031 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=Nsum9 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4420 1170 0 1 {name=l90032 sig_type=std_logic lab=nsum9}
+C {devices/lab_pin.sym} 4380 1200 0 0 {name=l90033 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4420 1230 0 1 {name=l90034 sig_type=std_logic lab=nsum8}
+C {devices/lab_pin.sym} 4420 1200 0 1 {name=l90035 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 1200 0 0 {name=Nsum10 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4640 1170 0 1 {name=l90036 sig_type=std_logic lab=nsum10}
+C {devices/lab_pin.sym} 4600 1200 0 0 {name=l90037 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4640 1230 0 1 {name=l90038 sig_type=std_logic lab=nsum9}
+C {devices/lab_pin.sym} 4640 1200 0 1 {name=l90039 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 1200 0 0 {name=Nsum11 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4860 1170 0 1 {name=l90040 sig_type=std_logic lab=nsum11}
+C {devices/lab_pin.sym} 4820 1200 0 0 {name=l90041 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4860 1230 0 1 {name=l90042 sig_type=std_logic lab=nsum10}
+C {devices/lab_pin.sym} 4860 1200 0 1 {name=l90043 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5060 1200 0 0 {name=Nsum12 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 5080 1170 0 1 {name=l90044 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 5040 1200 0 0 {name=l90045 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 5080 1230 0 1 {name=l90046 sig_type=std_logic lab=nsum11}
+C {devices/lab_pin.sym} 5080 1200 0 1 {name=l90047 sig_type=std_logic lab=vss}
 T {RING, STARVED ON THE NMOS SIDE} -40 1490 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 1600 0 0 {name=Pswitch1 W=1.68 L=0.15 nf=1}
 T {unstarved pull-up, fast rising edge} 260 1645 0 0 0.15 0.15 {}
@@ -234,7 +291,7 @@ C {devices/lab_pin.sym} 680 1570 0 1 {name=l190 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 1600 0 0 {name=l191 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 680 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 1600 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {16x Nsum, times the falling edge} 700 1645 0 0 0.15 0.15 {}
+T {12x the Nsum stack, times the falling edge} 700 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1600 0 0 {name=Cwire1 W=2.1 L=2.1 MF=1}
 C {devices/lab_pin.sym} 880 1570 0 1 {name=l194 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 880 1630 0 1 {name=l195 sig_type=std_logic lab=vss}

@@ -108,9 +108,21 @@ class Sweep:
         start, stop = self.slots[index].window
         edges = measure.crossings(t, div8, self.vdd / 2, "rise", start, stop)
         if len(edges) < 2:
-            raise TuningError(f"slot {index} (code {self.slots[index].code}): {len(edges)} div8 edges, 2 needed")
-        lo_edges = measure.crossings(t, lo, self.vdd / 2, "rise", edges[0], edges[-1])
-        return [int(np.count_nonzero((lo_edges >= a) & (lo_edges < b))) for a, b in zip(edges, edges[1:])]
+            raise TuningError(f"slot {index} (code {self.slots[index].code}), {len(edges)} div8 edges, 2 needed")
+        lo_edges = measure.crossings(t, lo, self.vdd / 2, "rise", start, stop)
+        if len(lo_edges) < 3:
+            raise TuningError(f"slot {index} (code {self.slots[index].code}), too few LO edges")
+
+        # Count between boundaries moved to half an LO period from the LO edges. A divider whose delay
+        # lines up with an LO edge would otherwise count 7 and 9 by timing noise.
+        period = float(np.median(np.diff(lo_edges)))
+        previous = np.searchsorted(lo_edges, edges, side="right") - 1
+        known = previous >= 0
+        angle = 2 * np.pi * (edges[known] - lo_edges[previous[known]]) / period
+        phase = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)
+        bounds = edges + ((0.5 - phase) % 1.0) * period
+        bounds = bounds[bounds <= lo_edges[-1]]
+        return [int(np.count_nonzero((lo_edges >= a) & (lo_edges < b))) for a, b in zip(bounds, bounds[1:])]
 
     def prescaler_current(self, index):
         """Mean current in A drawn from the prescaler's own supply over one slot's window."""
@@ -126,18 +138,19 @@ class Sweep:
 
 
 def plan(codes, div_en=False, settle=SETTLE, window=WINDOW, startup=STARTUP):
-    """Slots in code order. div_en and window may be one value or one per code."""
+    """Slots in code order. div_en, settle and window may be one value or one per code."""
     codes = [check_code(code) for code in codes]
     if not codes:
         raise ValueError("no codes to sweep")
     count = len(codes)
     enables = [bool(div_en)] * count if np.ndim(div_en) == 0 else [bool(value) for value in div_en]
+    settles = [float(settle)] * count if np.ndim(settle) == 0 else [float(value) for value in settle]
     windows = [float(window)] * count if np.ndim(window) == 0 else [float(value) for value in window]
-    if len(enables) != count or len(windows) != count:
-        raise ValueError("div_en and window need one value for every code")
+    if len(enables) != count or len(settles) != count or len(windows) != count:
+        raise ValueError("div_en, settle and window need one value for every code")
     slots, time = [], 0.0
-    for index, (code, enable, length) in enumerate(zip(codes, enables, windows)):
-        lead = settle + (startup if index == 0 else 0.0)
+    for index, (code, enable, wait, length) in enumerate(zip(codes, enables, settles, windows)):
+        lead = wait + (startup if index == 0 else 0.0)
         slots.append(Slot(code, enable, time, time + lead + length, lead))
         time += lead + length
     return slots

@@ -94,6 +94,14 @@ def test_plan_takes_one_div_en_and_window_for_each_code():
         tuning.plan([])
 
 
+def test_plan_takes_one_settle_for_each_code():
+    slots = tuning.plan([(1, 0), (2, 0)], settle=[5e-9, 40e-9], window=10e-9, startup=0.0)
+    assert slots[0].window == pytest.approx((5e-9, 15e-9))
+    assert slots[1].window == pytest.approx((55e-9, 65e-9))
+    with pytest.raises(ValueError):
+        tuning.plan([(1, 0), (2, 0)], settle=[5e-9])
+
+
 # MEASUREMENTS ON A KNOWN WAVEFORM
 def square(t, frequency, vdd=1.8):
     return vdd * (np.sin(2 * np.pi * frequency * t) > 0)
@@ -123,6 +131,15 @@ def test_lo_per_div8_counts_eight_and_catches_a_divide_by_four():
     assert set(known_sweep(400e6, 100e6, window=200e-9).lo_per_div8(0)) == {4}
 
 
+def test_lo_per_div8_is_not_fooled_by_a_div8_edge_on_an_lo_edge():
+    sweep = known_sweep(400e6, 50e6, window=200e-9)
+    t = sweep.table["time"]
+    # div8 edges that wander by 2 ps either side of an LO edge
+    wobble = 2e-12 * np.sign(np.sin(2 * np.pi * 25e6 * t + 0.3))
+    sweep.table["v(div8)"] = square(t - wobble, 50e6)
+    assert set(sweep.lo_per_div8(0)) == {8}
+
+
 def test_prescaler_current_sign_and_size():
     assert known_sweep(400e6, 50e6).prescaler_current(0) == pytest.approx(2e-6)
 
@@ -147,3 +164,48 @@ def test_largest_gap_counts_an_uncovered_band_edge():
     gap = dco_bench().largest_gap
     assert gap(np.arange(390e6, 404e6, 0.5e6), 396e6, 408e6) == pytest.approx(408e6 - 403.5e6)
     assert gap(np.arange(399e6, 420e6, 0.5e6), 396e6, 408e6) == pytest.approx(3e6)
+
+
+# BENCH CODE CHOICE
+def curve(code):
+    """A coarse curve at fine 0 like the DCO's: 250 MHz at code 0, about 8 MHz a code near 400 MHz."""
+    return 250e6 * ((17 + np.asarray(code)) / 17) ** 0.7
+
+
+def test_likely_codes_hold_the_band_and_a_code_either_side():
+    bench = dco_bench()
+    codes = bench.likely_codes(bench.SCOUT, curve(bench.SCOUT), 0.04, 396e6, 408e6)
+    inside = [code for code in range(64) if curve(code) <= 408e6 and curve(code) * 1.04 >= 396e6]
+    assert codes == list(range(codes[0], codes[-1] + 1))
+    assert codes[0] < inside[0] and codes[-1] > inside[-1]
+
+
+def test_likely_codes_stay_inside_the_code_range():
+    bench = dco_bench()
+    assert bench.likely_codes(bench.SCOUT, curve(bench.SCOUT) * 1.6, 0.04, 396e6, 408e6)[0] == 0
+    assert bench.likely_codes(bench.SCOUT, curve(bench.SCOUT) * 0.55, 0.04, 396e6, 408e6)[-1] == 63
+
+
+def test_touching_codes_and_their_missing_neighbours():
+    bench = dco_bench()
+    ends = {10: (380e6, 394e6), 11: (389e6, 403e6), 12: (398e6, 412e6), 13: (409e6, 423e6)}
+    assert bench.touching_codes(ends, 396e6, 408e6) == [11, 12]
+    assert bench.missing_neighbours(ends, [11, 12]) == []
+    assert bench.missing_neighbours({11: ends[11], 12: ends[12]}, [11, 12]) == [10, 13]
+    assert bench.missing_neighbours({63: (400e6, 420e6)}, [63]) == [62]
+
+
+def test_fine_span_reaches_past_the_band_by_the_margin():
+    bench = dco_bench()
+    span = bench.fine_span(380e6, 411e6, 396e6, 408e6, margin=3)
+    assert span == list(range(13, 32))
+    assert bench.fine_span(390e6, 421e6, 396e6, 408e6, margin=3) == list(range(3, 22))
+
+
+def test_uncovered_asks_for_the_missing_side_only():
+    bench = dco_bench()
+    curve = {value: 397e6 + value * 1e6 for value in range(5, 16)}
+    assert bench.uncovered(curve, 396e6, 408e6, margin=3) == [2, 3, 4]
+    curve = {value: 397e6 + value * 1e6 for value in range(5, 10)}
+    assert bench.uncovered(curve, 396e6, 408e6, margin=3) == [2, 3, 4, 10, 11, 12]
+    assert bench.uncovered({0: 397e6, 1: 398e6, 31: 409e6}, 396e6, 408e6) == []

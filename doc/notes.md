@@ -36,6 +36,11 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Noisy fine steps from loose integration.** With reltol = 3e-3 and trtol = 20 the same code read up to 1.4 MHz apart in repeated slots, while a 10 ps trapezoidal run read within 0.01 MHz. Sweeps that judge the DCO's rows use Gear at reltol = 1e-3 and a 50 ps step, which stays within 0.05 MHz of that reference.
 - **Supply pushing of 455 MHz/V with a supply-over-R reference.** With unstarved pull-ups the falling edge only has to reach the next stage's trip point, about a PMOS threshold below vdd, so its swing does not follow vdd and a vdd/R current pushes the frequency up with the supply. The reference is now a PMOS threshold over R, whose current follows the ring's trip point, which also brought ff_hot down to the typical frequency.
 - **Reference loop railed.** The first PMOS follower had its body at vdd, so its gate sat at 40 mV and the 1 uA sink under the sensing PMOS ran in triode, which made the reference current move 55%/V. The follower is now W = 8, L = 0.5 with its own well tied to its source, and the reference moves 0.3%/V.
+- **Range moved by up to 40% between mismatch samples.** In the eight samples at tt the lowest frequency ran from 142 to 381 MHz. Most of it came from Nsum (W = 0.42, L = 0.35), the diode of the 16x starving mirror, which carries 1.4 to 6.6 uA in weak inversion and holds about 22 mV of threshold mismatch, since the kit scales a narrow device's mismatch up by 2.5. Alone it moved f_low by 82% over the samples, and the 0.84/0.35 PMOS mirror above it by 49%. Nsum is now twelve copies of the starving device in series, and Pdiode and Pmirror2 are W = 6, L = 2.5. The samples now spread f_low by 11.6% and f_high by 6.7%. The starving devices, the DAC and the ring switches make most of what is left.
+- **A long Nsum moved the ring with the process.** A single Nsum of L = 4 matched well, but its threshold does not follow the L = 0.35 starving devices over the corners, and the range fell to 0.42 times tt at ss_cold and rose to 1.4 times at ff_hot. A series stack of the starving device itself keeps the mirror's ratio over the corners.
+- **The narrow Nsum had been compensating the corners.** The kit also moves a 0.42/0.35 device's threshold 2.1 times as far at a process corner as the 6.85-wide starving devices, which gave the ring about 20 mV of extra drive at ss and 20 mV less at ff. With a matched mirror the range spreads to 0.53 (ss_cold) and 1.25 (ff_hot) times tt, against 0.75 and 0.95 before. The twelve-device stack splits it: ss_cold's top code lies 6.6% above 408 MHz, and at ff_hot 401 MHz sits at coarse code 5, where the coarse step is 13 MHz and the fine LSB 0.8 MHz.
+- **Slow bias after a code change.** The larger mirrors settle a one-code step in about 40 ns at tt, and the lowest and highest codes take about 100 ns to reach each other at ff_hot. DAC legs at L = 2, tried for their matching, added a tail of more than 150 ns, because the leg drains' kicks then recover through a larger `nref` node, so the DAC stays at L = 1. The dco bench gives each coarse change 40 ns, and each full fine swing, after which the bank's bias recovers over about 100 ns, 150 ns.
+- **div8 counted 7 and 9 at ff_hot.** Once the lowest code ran near 330 MHz, the prescaler's delay put each div8 edge on an LO edge, and timing noise moved LO edges across the counting boundary. The count now places its boundaries half an LO period away from the LO edges.
 
 ## Whole receiver
 
