@@ -12,9 +12,9 @@ BAND = (396e6, 408e6)
 TARGET = 401e6
 SCOUT = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # coarse codes at fine 0 that locate the band
 REACH_MARGIN = 1.3  # on the fine range taken from the top code
-COARSE_SETTLE = 40e-9  # after a coarse change or a full fine swing; the DAC's bias nodes settle in about 10 ns
+COARSE_SETTLE = 40e-9  # after a coarse change, which settles in about 40 ns a code
 COARSE_WINDOW = 32e-9  # three cycles at the slowest code
-SWING_SETTLE = 150e-9  # after a full fine swing
+SWING_SETTLE = 150e-9  # after a full fine swing, from which the bank's bias recovers in about 100 ns
 FINE_SETTLE = 4e-9
 FINE_WINDOW = 12e-9
 FINE_MARGIN = 3  # fine codes swept past each band edge
@@ -91,7 +91,8 @@ def main():
 
     # SCOUT: SPARSE COARSE CODES AT FINE 0, THEN THE TOP CODE
     scout_slots = [(code, 0) for code in SCOUT] + [(63, 31)]
-    found = tuning.tuning_curve(scout_slots, settle=COARSE_SETTLE, window=COARSE_WINDOW, name="scout", folder=folder)
+    settles = [COARSE_SETTLE] * len(SCOUT) + [SWING_SETTLE]
+    found = tuning.tuning_curve(scout_slots, settle=settles, window=COARSE_WINDOW, name="scout", folder=folder)
     scout_f, top = np.array(found[:-1]), found[-1]
     reach = top / scout_f[-1] - 1
 

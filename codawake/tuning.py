@@ -10,7 +10,7 @@ CODE_PORTS = [f"coarse{k}" for k in reversed(range(COARSE_BITS))] + [f"fine{k}" 
 
 SOURCE_RESISTANCE = 1e3  # logic output seen by the code pins
 EDGE = 150e-12  # code and div_en transitions
-SETTLE = 6e-9  # after each code change, before the first timed cycle
+SETTLE = 40e-9  # after each code change, before the first timed cycle; one coarse code settles in about 40 ns
 WINDOW = 24e-9  # timed part of a slot: three cycles at 125 MHz
 STARTUP = 120e-9  # extra time before the first slot: the bias settles after the ring starts
 MIN_CYCLES = 3
