@@ -39,19 +39,19 @@ C {devices/lab_pin.sym} 460 370 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l10 sig_type=std_logic lab=pmirror}
 C {devices/lab_pin.sym} 460 430 0 1 {name=l11 sig_type=std_logic lab=pmirror}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=Nref W=28 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=Nref W=28 L=2 nf=1}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l38 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l39 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l41 sig_type=std_logic lab=vss}
 T {COARSE DAC} -40 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=17 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=17 L=2 nf=1}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {base current, bottom of the coarse range} 40 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=Nleg0 W=1 L=1 nf=1}
+T {base current, bottom of the coarse range, L = 2 for the legs matching} 40 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=Nleg0 W=1 L=2 nf=1}
 C {devices/lab_pin.sym} 240 770 0 1 {name=l46 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 200 800 0 0 {name=l47 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 240 830 0 1 {name=l48 sig_type=std_logic lab=vss}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1120 770 0 1 {name=l62 sig_type=std_logic lab=coarse_b0}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l63 sig_type=std_logic lab=coarse0}
 C {devices/lab_pin.sym} 1120 830 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 800 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 800 0 0 {name=Nleg1 W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 800 0 0 {name=Nleg1 W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 1340 770 0 1 {name=l66 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l67 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1340 830 0 1 {name=l68 sig_type=std_logic lab=vss}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2220 770 0 1 {name=l82 sig_type=std_logic lab=coarse_b1}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l83 sig_type=std_logic lab=coarse1}
 C {devices/lab_pin.sym} 2220 830 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 800 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 800 0 0 {name=Nleg2 W=4 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 800 0 0 {name=Nleg2 W=4 L=2 nf=1}
 C {devices/lab_pin.sym} 2440 770 0 1 {name=l86 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 2400 800 0 0 {name=l87 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2440 830 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 3320 770 0 1 {name=l102 sig_type=std_logic lab=coarse_b2
 C {devices/lab_pin.sym} 3280 800 0 0 {name=l103 sig_type=std_logic lab=coarse2}
 C {devices/lab_pin.sym} 3320 830 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3320 800 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 800 0 0 {name=Nleg3 W=7.72 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 800 0 0 {name=Nleg3 W=7.72 L=2 nf=1}
 C {devices/lab_pin.sym} 3540 770 0 1 {name=l106 sig_type=std_logic lab=leg3}
 C {devices/lab_pin.sym} 3500 800 0 0 {name=l107 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 3540 830 0 1 {name=l108 sig_type=std_logic lab=vss}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 4420 770 0 1 {name=l122 sig_type=std_logic lab=coarse_b3
 C {devices/lab_pin.sym} 4380 800 0 0 {name=l123 sig_type=std_logic lab=coarse3}
 C {devices/lab_pin.sym} 4420 830 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 800 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Nleg4 W=15.25 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Nleg4 W=15.25 L=2 nf=1}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l126 sig_type=std_logic lab=leg4}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l127 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l128 sig_type=std_logic lab=vss}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 900 1170 0 1 {name=l142 sig_type=std_logic lab=coarse_b4
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l143 sig_type=std_logic lab=coarse4}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 1200 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=30.33 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=30.33 L=2 nf=1}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l146 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l147 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l148 sig_type=std_logic lab=vss}

@@ -12,7 +12,7 @@ SOURCE_RESISTANCE = 1e3  # logic output seen by the code pins
 EDGE = 150e-12  # code and div_en transitions
 SETTLE = 40e-9  # after each code change, before the first timed cycle; one coarse code settles in about 40 ns
 WINDOW = 24e-9  # timed part of a slot: three cycles at 125 MHz
-STARTUP = 120e-9  # extra time before the first slot: the bias settles after the ring starts
+STARTUP = 270e-9  # extra time before the first slot: the bias mirrors settle within 0.1% about 250 ns after the ring starts
 MIN_CYCLES = 3
 
 
