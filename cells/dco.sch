@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {base current, bottom of the coarse range, L = 2 for the legs matching} 40 845 0 0 0.15 0.15 {}
+T {base current, bottom of the coarse range, L = 2 for the carry steps} 40 845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=Nleg0 W=1 L=2 nf=1}
 C {devices/lab_pin.sym} 240 770 0 1 {name=l46 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 200 800 0 0 {name=l47 sig_type=std_logic lab=nref}
