@@ -39,19 +39,19 @@ C {devices/lab_pin.sym} 460 370 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l10 sig_type=std_logic lab=pmirror}
 C {devices/lab_pin.sym} 460 430 0 1 {name=l11 sig_type=std_logic lab=pmirror}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=Nref W=28 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=Nref W=28 L=2 nf=1}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=l38 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l39 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l41 sig_type=std_logic lab=vss}
 T {COARSE DAC} -40 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=17 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=17 L=2 nf=1}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {base current, bottom of the coarse range} 40 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=Nleg0 W=1 L=1 nf=1}
+T {base current, bottom of the coarse range, L = 2 for the carry steps} 40 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=Nleg0 W=1 L=2 nf=1}
 C {devices/lab_pin.sym} 240 770 0 1 {name=l46 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 200 800 0 0 {name=l47 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 240 830 0 1 {name=l48 sig_type=std_logic lab=vss}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1120 770 0 1 {name=l62 sig_type=std_logic lab=coarse_b0}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l63 sig_type=std_logic lab=coarse0}
 C {devices/lab_pin.sym} 1120 830 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 800 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 800 0 0 {name=Nleg1 W=2 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 800 0 0 {name=Nleg1 W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 1340 770 0 1 {name=l66 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l67 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1340 830 0 1 {name=l68 sig_type=std_logic lab=vss}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2220 770 0 1 {name=l82 sig_type=std_logic lab=coarse_b1}
 C {devices/lab_pin.sym} 2180 800 0 0 {name=l83 sig_type=std_logic lab=coarse1}
 C {devices/lab_pin.sym} 2220 830 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 800 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 800 0 0 {name=Nleg2 W=4 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 800 0 0 {name=Nleg2 W=4 L=2 nf=1}
 C {devices/lab_pin.sym} 2440 770 0 1 {name=l86 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 2400 800 0 0 {name=l87 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2440 830 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 3320 770 0 1 {name=l102 sig_type=std_logic lab=coarse_b2
 C {devices/lab_pin.sym} 3280 800 0 0 {name=l103 sig_type=std_logic lab=coarse2}
 C {devices/lab_pin.sym} 3320 830 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3320 800 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 800 0 0 {name=Nleg3 W=7.72 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 800 0 0 {name=Nleg3 W=7.72 L=2 nf=1}
 C {devices/lab_pin.sym} 3540 770 0 1 {name=l106 sig_type=std_logic lab=leg3}
 C {devices/lab_pin.sym} 3500 800 0 0 {name=l107 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 3540 830 0 1 {name=l108 sig_type=std_logic lab=vss}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 4420 770 0 1 {name=l122 sig_type=std_logic lab=coarse_b3
 C {devices/lab_pin.sym} 4380 800 0 0 {name=l123 sig_type=std_logic lab=coarse3}
 C {devices/lab_pin.sym} 4420 830 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4420 800 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Nleg4 W=15.25 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Nleg4 W=15.25 L=2 nf=1}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l126 sig_type=std_logic lab=leg4}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l127 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l128 sig_type=std_logic lab=vss}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 900 1170 0 1 {name=l142 sig_type=std_logic lab=coarse_b4
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l143 sig_type=std_logic lab=coarse4}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 1200 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=30.33 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=30.33 L=2 nf=1}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l146 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l147 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l148 sig_type=std_logic lab=vss}
@@ -202,21 +202,78 @@ C {devices/lab_pin.sym} 2000 1170 0 1 {name=l162 sig_type=std_logic lab=coarse_b
 C {devices/lab_pin.sym} 1960 1200 0 0 {name=l163 sig_type=std_logic lab=coarse5}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 1200 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=Pdiode W=0.84 L=0.35 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=Pdiode W=6 L=2.5 nf=1}
+T {15 um2 against mismatch at 1.4 uA} 2240 1245 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2220 1170 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l167 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 1200 0 0 {name=Pmirror2 W=0.84 L=0.35 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 1200 0 0 {name=Pmirror2 W=6 L=2.5 nf=1}
 C {devices/lab_pin.sym} 2440 1170 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 1200 0 0 {name=l171 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2440 1230 0 1 {name=l172 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2440 1200 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 1200 0 0 {name=Nsum W=0.42 L=0.35 nf=1}
-C {devices/lab_pin.sym} 2660 1170 0 1 {name=l174 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2620 1200 0 0 {name=l175 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2660 1230 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2660 1200 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1200 0 0 {name=Nsum1 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 2660 1170 0 1 {name=l90000 sig_type=std_logic lab=nsum1}
+C {devices/lab_pin.sym} 2620 1200 0 0 {name=l90001 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2660 1230 0 1 {name=l90002 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2660 1200 0 1 {name=l90003 sig_type=std_logic lab=vss}
+T {twelve starving devices in series: large area, same corner shift as Nstarve} 2680 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1200 0 0 {name=Nsum2 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 2880 1170 0 1 {name=l90004 sig_type=std_logic lab=nsum2}
+C {devices/lab_pin.sym} 2840 1200 0 0 {name=l90005 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2880 1230 0 1 {name=l90006 sig_type=std_logic lab=nsum1}
+C {devices/lab_pin.sym} 2880 1200 0 1 {name=l90007 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 1200 0 0 {name=Nsum3 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3100 1170 0 1 {name=l90008 sig_type=std_logic lab=nsum3}
+C {devices/lab_pin.sym} 3060 1200 0 0 {name=l90009 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3100 1230 0 1 {name=l90010 sig_type=std_logic lab=nsum2}
+C {devices/lab_pin.sym} 3100 1200 0 1 {name=l90011 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1200 0 0 {name=Nsum4 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3320 1170 0 1 {name=l90012 sig_type=std_logic lab=nsum4}
+C {devices/lab_pin.sym} 3280 1200 0 0 {name=l90013 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3320 1230 0 1 {name=l90014 sig_type=std_logic lab=nsum3}
+C {devices/lab_pin.sym} 3320 1200 0 1 {name=l90015 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 1200 0 0 {name=Nsum5 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3540 1170 0 1 {name=l90016 sig_type=std_logic lab=nsum5}
+C {devices/lab_pin.sym} 3500 1200 0 0 {name=l90017 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3540 1230 0 1 {name=l90018 sig_type=std_logic lab=nsum4}
+C {devices/lab_pin.sym} 3540 1200 0 1 {name=l90019 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 1200 0 0 {name=Nsum6 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3760 1170 0 1 {name=l90020 sig_type=std_logic lab=nsum6}
+C {devices/lab_pin.sym} 3720 1200 0 0 {name=l90021 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3760 1230 0 1 {name=l90022 sig_type=std_logic lab=nsum5}
+C {devices/lab_pin.sym} 3760 1200 0 1 {name=l90023 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 1200 0 0 {name=Nsum7 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 3980 1170 0 1 {name=l90024 sig_type=std_logic lab=nsum7}
+C {devices/lab_pin.sym} 3940 1200 0 0 {name=l90025 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3980 1230 0 1 {name=l90026 sig_type=std_logic lab=nsum6}
+C {devices/lab_pin.sym} 3980 1200 0 1 {name=l90027 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 1200 0 0 {name=Nsum8 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4200 1170 0 1 {name=l90028 sig_type=std_logic lab=nsum8}
+C {devices/lab_pin.sym} 4160 1200 0 0 {name=l90029 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4200 1230 0 1 {name=l90030 sig_type=std_logic lab=nsum7}
+C {devices/lab_pin.sym} 4200 1200 0 1 {name=l90031 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=Nsum9 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4420 1170 0 1 {name=l90032 sig_type=std_logic lab=nsum9}
+C {devices/lab_pin.sym} 4380 1200 0 0 {name=l90033 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4420 1230 0 1 {name=l90034 sig_type=std_logic lab=nsum8}
+C {devices/lab_pin.sym} 4420 1200 0 1 {name=l90035 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 1200 0 0 {name=Nsum10 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4640 1170 0 1 {name=l90036 sig_type=std_logic lab=nsum10}
+C {devices/lab_pin.sym} 4600 1200 0 0 {name=l90037 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4640 1230 0 1 {name=l90038 sig_type=std_logic lab=nsum9}
+C {devices/lab_pin.sym} 4640 1200 0 1 {name=l90039 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4840 1200 0 0 {name=Nsum11 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 4860 1170 0 1 {name=l90040 sig_type=std_logic lab=nsum11}
+C {devices/lab_pin.sym} 4820 1200 0 0 {name=l90041 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4860 1230 0 1 {name=l90042 sig_type=std_logic lab=nsum10}
+C {devices/lab_pin.sym} 4860 1200 0 1 {name=l90043 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5060 1200 0 0 {name=Nsum12 W=6.85 L=0.35 nf=1}
+C {devices/lab_pin.sym} 5080 1170 0 1 {name=l90044 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 5040 1200 0 0 {name=l90045 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 5080 1230 0 1 {name=l90046 sig_type=std_logic lab=nsum11}
+C {devices/lab_pin.sym} 5080 1200 0 1 {name=l90047 sig_type=std_logic lab=vss}
 T {RING, STARVED ON THE NMOS SIDE} -40 1490 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 1600 0 0 {name=Pswitch1 W=1.68 L=0.15 nf=1}
 T {unstarved pull-up, fast rising edge} 260 1645 0 0 0.15 0.15 {}
@@ -234,7 +291,7 @@ C {devices/lab_pin.sym} 680 1570 0 1 {name=l190 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 1600 0 0 {name=l191 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 680 1630 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 1600 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {16x Nsum, times the falling edge} 700 1645 0 0 0.15 0.15 {}
+T {12x the Nsum stack, times the falling edge} 700 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 1600 0 0 {name=Pswitch2 W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1340 1570 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 1600 0 0 {name=l201 sig_type=std_logic lab=r1}

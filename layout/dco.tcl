@@ -31,15 +31,15 @@ set devices {
     Ipre4p    p  1.68  0.15  1  {lo_pre pre3 vdd}
     Ipre4n    n  0.84  0.15  1  {lo_pre pre3 vss}
 
-    Nref      n  28    1     3  {nref nref vss}
-    Nbase     n  17    1     2  {vbp nref vss}
-    Nleg0     n  1     1     1  {leg0 nref vss}
-    Nleg1     n  2     1     1  {leg1 nref vss}
-    Nleg2     n  4     1     1  {leg2 nref vss}
-    Nleg3     n  7.72  1     1  {leg3 nref vss}
-    Nleg4     n  15.25 1     2  {leg4 nref vss}
-    Nleg5     n  30.33 1     4  {leg5 nref vss}
-    Ndac      n  15.2  1     2  {vss vss vss}
+    Nref      n  28    2     3  {nref nref vss}
+    Nbase     n  17    2     2  {vbp nref vss}
+    Nleg0     n  1     2     1  {leg0 nref vss}
+    Nleg1     n  2     2     1  {leg1 nref vss}
+    Nleg2     n  4     2     1  {leg2 nref vss}
+    Nleg3     n  7.72  2     1  {leg3 nref vss}
+    Nleg4     n  15.25 2     2  {leg4 nref vss}
+    Nleg5     n  30.33 2     4  {leg5 nref vss}
+    Ndac      n  15.2  2     2  {vss vss vss}
 
     Nunit0    n  0.67  0.15  1  {fine_c0 bank fine_c0}
     Nunit1    n  1.34  0.15  2  {fine_c1 bank fine_c1}
@@ -48,9 +48,20 @@ set devices {
     Nunit4    n  10.75 0.15  16 {fine_c4 bank fine_c4}
     Nfine     n  1.34  0.15  2  {vss vss vss}
 
-    Pdiode    p  0.84  0.35  1  {vbp vbp vdd}
-    Pmirror2  p  0.84  0.35  1  {vbn vbp vdd}
-    Nsum      n  0.42  0.35  1  {vbn vbn vss}
+    Pdiode    p  6     2.5   1  {vbp vbp vdd}
+    Pmirror2  p  6     2.5   1  {vbn vbp vdd}
+    Nsum1     n  6.85  0.35  1  {nsum1 vbn vss}
+    Nsum2     n  6.85  0.35  1  {nsum2 vbn nsum1}
+    Nsum3     n  6.85  0.35  1  {nsum3 vbn nsum2}
+    Nsum4     n  6.85  0.35  1  {nsum4 vbn nsum3}
+    Nsum5     n  6.85  0.35  1  {nsum5 vbn nsum4}
+    Nsum6     n  6.85  0.35  1  {nsum6 vbn nsum5}
+    Nsum7     n  6.85  0.35  1  {nsum7 vbn nsum6}
+    Nsum8     n  6.85  0.35  1  {nsum8 vbn nsum7}
+    Nsum9     n  6.85  0.35  1  {nsum9 vbn nsum8}
+    Nsum10    n  6.85  0.35  1  {nsum10 vbn nsum9}
+    Nsum11    n  6.85  0.35  1  {nsum11 vbn nsum10}
+    Nsum12    n  6.85  0.35  1  {vbn vbn nsum11}
     Mib       n  2     2     1  {ibias ibias vss}
     Mcopy     n  2     2     1  {pmirror ibias vss}
     Pmirror   p  2     2     1  {pmirror pmirror vdd}
@@ -129,7 +140,7 @@ set rows [list \
     [list fine n [list [list vss $finebank]]] \
     [list resbank r [list [list {} {Rbank}]]] \
     [list refp p [list [list vdd {Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
-    [list refn n [list [list vss {Nsum Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
+    [list refn n [list [list vss {Nsum1 Nsum2 Nsum3 Nsum4 Nsum5 Nsum6 Nsum7 Nsum8 Nsum9 Nsum10 Nsum11 Nsum12 Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
     [list resref r [list [list {} {Rref}]]] \
     [list logicp p [list [list vdd {Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
                         Ifa0p Ifb0p Ifa1p Ifb1p Ifa2p Ifb2p Ifa3p Ifb3p Ifa4p Ifb4p}]]] \
