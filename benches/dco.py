@@ -14,7 +14,7 @@ SCOUT = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # coarse codes at fine 0 that locate
 REACH_MARGIN = 1.3  # on the fine range taken from the top code
 COARSE_SETTLE = 40e-9  # after a coarse change, which settles in about 40 ns a code
 COARSE_WINDOW = 32e-9  # three cycles at the slowest code
-SWING_SETTLE = 150e-9  # after a full fine swing, from which the bank's bias recovers in about 100 ns
+SWING_SETTLE = 150e-9  # after a fine swing, from which the bank's bias recovers in about 100 ns
 FINE_SETTLE = 4e-9
 FINE_WINDOW = 12e-9
 FINE_MARGIN = 3  # fine codes swept past each band edge
@@ -113,10 +113,11 @@ def main():
     wanted = {code: fine_span(*ends[code], *BAND) for code in touching}
     sweeps = 0
     while wanted:
-        # Every other code runs down its fine codes, so that the fine code jumps little between codes.
+        # Every other code runs down its fine codes, so that the fine code jumps little between codes. The first
+        # fine code of a coarse code still reads up to 1 MHz low 40 ns after the change at ff_hot, so it waits longer.
         codes = [(code, value) for order, (code, values) in enumerate(sorted(wanted.items()))
                  for value in (values if order % 2 == 0 else reversed(values))]
-        settles = [COARSE_SETTLE if index == 0 or codes[index - 1][0] != code else FINE_SETTLE
+        settles = [SWING_SETTLE if index == 0 or codes[index - 1][0] != code else FINE_SETTLE
                    for index, (code, _) in enumerate(codes)]
         found = tuning.tuning_curve(codes, settle=settles, window=FINE_WINDOW, name=f"fine{sweeps}", folder=folder)
         for (code, value), f in zip(codes, found):
