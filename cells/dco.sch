@@ -177,7 +177,8 @@ C {devices/lab_pin.sym} 900 1170 0 1 {name=l142 sig_type=std_logic lab=coarse_b4
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l143 sig_type=std_logic lab=coarse4}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 1200 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=30.33 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=36.4 L=2 nf=1}
+T {MSB 20% heavy: lifts the top half for ss_cold, carry gap above the band} 1140 1245 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l146 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l147 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l148 sig_type=std_logic lab=vss}

@@ -38,7 +38,7 @@ set devices {
     Nleg2     n  4     2     1  {leg2 nref vss}
     Nleg3     n  7.72  2     1  {leg3 nref vss}
     Nleg4     n  15.25 2     2  {leg4 nref vss}
-    Nleg5     n  30.33 2     4  {leg5 nref vss}
+    Nleg5     n  36.4  2     4  {leg5 nref vss}
     Ndac      n  15.2  2     2  {vss vss vss}
 
     Nunit0    n  0.67  0.15  1  {fine_c0 bank fine_c0}
