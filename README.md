@@ -15,35 +15,38 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-Every figure below is from the schematic (leaf cells with estimated wire loads), simulated in ngspice with the SKY130 models through `signoff`. None is from an extracted layout yet. The figures come from the `bash .ci/run` of commit c8a00b0 in a clean clone on 2026-12-20 (8 cores), read from its run folders. That run ended in SIGNOFF FAIL: the dco bench at ff_hot ran past its 20-minute limit on the loaded machine, and the open rows for conversion gain, quiet and wake in mismatch were listed only after it. The limit is now 60 minutes and the rows are listed, and CI has not been run again since. The DCO's ff_hot figures come from `signoff sim signoff/codawake.toml dco --corner ff_hot --samples 0` on the same circuit (commit a3c37bd).
+The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, from the `bash .ci/run` of commit @COMMIT@ in a clean clone on 2026-12-21 (8 cores), read from its run folders. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver.
 
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Status |
-|---|---|---|---|---|---|---|
-| Supply power at 1.8 V, 27 C (uW) | at most 450 | 327 | 400 | 300 | | met |
-| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 45.3 | 47.4 | 44.9 | | open: the receiver runs damp the board's resonator by about 13 dB |
-| S11 at 403.5 MHz (dB) | at most -8 | -10.4 | -11.0 | -9.7 | | met |
-| DCO lowest frequency (MHz) | at most 396 | 256.9 | 193.7 | 244.9 | 142 to 381 | met |
-| DCO highest frequency (MHz) | at least 408 | 773.6 | 509.0 | 784.6 | 603 to 903 | met |
-| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.66 | 0.36 | 0.69 | 0.52 to 0.77 | met |
-| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | none in samples 2, 3 and 4 | met at the corners, open in mismatch |
-| Wake edges with no input, from cal_done | 0 | 0 | 2 | 0 | 0 | open at ss_cold |
-| Quiet margin, threshold minus envelope (mV) | | 23.2 | 15.9 | 32.3 | 2.5 to 25.5 | printed |
-| Bias settling after the supply ramp (us) | at most 50 | 1.6 | 1.9 | 1.4 | | met |
-| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | met |
-| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | 0.358 to 0.369 (signoff sim loop --samples 8) | met |
-| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 3.2 | 12.0 | 6.2 | | unmet, printed |
+@TABLE@
 
-The sensitivity, the calibration rows, the model's agreement and the logic rows wait for the model and the calibration logic.
+The ifchain bench (IF chain, detector and slicer from the bias cell, with a mixer stand-in) gives the recovery after a strong burst. No locked row uses it, so CI does not run it; the figures come from `signoff sim signoff/codawake.toml ifchain --corner CORNER` at commit da351dc.
 
-Rows that the transistors do not meet yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+| Figure | tt | ss_cold | ff_hot | 8 samples at tt |
+|---|---|---|---|---|
+| Chain gain at 1.5 / 2.5 / 3.5 MHz (dB) | 40.6 / 40.9 / 40.9 | 40.5 / 40.7 / 40.6 | 40.2 / 40.7 / 40.8 | 40.4 to 42.0 at 2.5 MHz |
+| High-pass / low-pass corner (MHz) | 0.60 / 12.7 | 0.49 / 11.1 | 0.76 / 14.8 | 0.60 to 0.64 |
+| Slicer fall after a -20 dBm burst at the mixer's IF level, 2 us budget (us) | 2.26 | 2.87 | 1.77 | 2.12 to 2.41 |
+| The same with the mixer's mean shift at -20 dBm (us) | over 5 | 4.66 | 2.80 | 3.4 to over 5 |
+
+The sensitivity, the calibration rows, the model's agreement and the logic rows wait for the model and the calibration logic. Rows that are not met yet, budgets of the plan that are not met, and parts that are not built yet are listed in `signoff/pending`, which CI prints.
+
+## Receiver integration
+
+The receiver benches run ngspice with fixed 40 ps trapezoidal steps (`trtol=1e9` turns the step control off). Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator into a false IF. Gear steps of the same size damp that resonator (loaded Q about 550) by 13 dB, while the trapezoidal rule loses nothing and only detunes every reactance by tan(wh/2)/(wh/2). The benches therefore prewarp the board: they scale every L and C of `board/frontend.spice` by p = (wh/2)/tan(wh/2) at 403.5 MHz for their own step (0.99914 at 40 ps), through the subcircuit's `prewarp` parameter, and leave its loss resistors at their true values. Each receiver bench first runs the board alone, loaded as the mixer's gate (3 kOhm and 30 fF), in AC and in its own fixed steps, and prints the difference as `board_loss_db` (0.007 dB). The RF stays at 403.5 MHz in every bench. With these steps the LO of a gain run held within 5 kHz over 0.25 us windows, and the quiet margin at tt (23.3 mV) did not move from the Gear runs.
+
+The calibration search runs each trial that it asks for as a short run of the whole receiver deck, with `settle` and `div_en` high, and times the LO over whole cycles. A deck of the DCO alone would not serve in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw. The logic and the benches release `settle` at 0.5 us and lower `div_en` and raise `cal_done` 64 `lo_div8` cycles later (1.28 us at 401 MHz).
 
 ## Simulation cost
 
-The whole receiver holds about 250 devices. With the receiver's integration settings (Gear, fixed 40 ps steps) it costs about 140 s of CPU per simulated microsecond on one thread (the power bench at tt in this session: 568 s for 4 us). Error-controlled steps were tried first: they are cheaper, but the LO they give wanders by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator and fills the IF with false signal that wakes the slicer. The CI run above took about 78 minutes on 8 cores, 75 of them in the sign-off's specification check.
+The whole receiver holds about 260 devices and runs at about 65 s of CPU per simulated microsecond on one thread with the settings above. The table gives each bench's CPU time in the CI run above, as the command benches print it (`cpu_s`, the CPU of their ngspice runs); the plain decks take a few seconds.
+
+@CPU@
+
+@CITIME@
 
 ## Tools
 
-The sign-off tool `signoff` must be installed on the machine (it is part of the `chip` machine image, with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`). Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+The sign-off tool `signoff` must be installed on the machine (it is part of the `chip` machine image, with ngspice, xschem, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`). Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -51,10 +54,17 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make wake` | Builds the netlists from the xschem sources, runs the calibration search on the transistor DCO at the typical corner, then the whole receiver, quiet and under a 4 us burst at -50 dBm, and prints the result |
-| `bash .ci/run` | Installs what the tests use and runs `make check`: the unit tests, then `signoff run signoff/codawake.toml` whole |
+| `make wake` | Builds the netlists and the DCO's layout, runs the calibration search on the receiver at the typical corner, then the whole receiver quiet and under a 4 us burst at -50 dBm, and prints the result. It takes about 8 minutes on one core and prints nothing until the result; its run folder is `build/signoff/codawake.sim.wake/spec/wake/tt` |
+| `bash .ci/run` | Installs what the tests use and runs `make check`: the unit tests, then `signoff run` whole on `signoff/dco.toml` and `signoff/codawake.toml` |
 
-`signoff sim signoff/codawake.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+While designing:
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/codawake.toml BENCH --corner CORNER` | One bench at one corner (`--samples 8` adds the mismatch samples) |
+| `make layout` | Draws the DCO from `layout/dco.tcl` into `build/layout/dco.gds` |
+| `make picture` | Writes `doc/dco_layout.png` from the drawn DCO |
+| `make crossings` | Each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (`doc/crossings.md`) |
 
 ## Layout of the repository
 
@@ -62,12 +72,14 @@ Two commands do all the set-up on a fresh machine and run the work:
 |---|---|
 | `cells/` | xschem leaf cells: `bias`, `mixer`, `ifcouple`, `ifamp_split`, `ifamp`, `envdet`, `slicer`, `dco`, `prescaler` |
 | `spice/` | Hand-written SPICE above the leaves: the IF chain and the top level `codawake` |
+| `layout/` | The Magic script that draws the DCO, and the script for its picture |
 | `board/` | The board model between the antenna port and `rf_in` |
 | `benches/` | ngspice decks and the Python command benches |
 | `codawake/` | Python: running ngspice, waveform measurements, the calibration search, the DCO tuning sweeps |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review, design notes |
+| `signoff/` | The sign-off configurations, the locked limits and the list of open items |
+| `crossings/` | The configuration of the crossing runs |
+| `doc/` | Design review, design notes, crossings, the drawn DCO |
 
 ## Top-level ports
 
@@ -78,7 +90,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `wake` | digital out | Comparator output, high while a carrier is detected |
 | `coarse5` to `coarse0`, `fine4` to `fine0` | digital in | DCO code from the calibration logic, MSB first |
 | `div_en` | digital in | Runs the prescaler during calibration |
-| `settle` | digital in | Closes the IF chain's settle switches; released 64 `lo_div8` cycles (1.28 us at 401 MHz) before `div_en` falls |
+| `settle` | digital in | Holds the IF chain settled (shorts each split stage's outputs and the input coupling's bias resistors); released 64 `lo_div8` cycles (1.28 us at 401 MHz) before `div_en` falls |
 | `lo_div8` | digital out | LO divided by eight, the calibration logic's clock |
 | `ifp`, `ifn` | analog, probed | Differential IF output, where conversion gain is measured |
 
