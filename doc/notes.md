@@ -53,6 +53,8 @@ Each design failure met while building Codawake, with its cause and its fix.
 
 ## DCO layout
 
+- **Drawn DCO short of 408 MHz at ss_cold.** With the matched starving mirror and the DAC at L = 2, the extracted DCO topped out at 407.0 MHz at ss_cold, where its wiring (about 12 to 21 fF on each ring node and 5 to 7 fF on each buffer node) slows the ring by about 18% against the schematic's wire-load estimates. The MSB leg is now 20% heavier than binary, which lifts only the upper half of the coarse range. The carry gap that this leaves at code 32 lies near 290 MHz at ss_cold, 460 MHz at tt and 490 MHz at ff_hot, away from 396 to 408 MHz at every corner, and at ss_cold the fine range of about 9 coarse steps closes it.
+
 - **Empty device cells.** The layout script first defined a helper named `snap`, which replaced the Magic command of that name that the kit's generators call, and every generated device came out empty. The helper is now `ongrid`.
 - **Source and drain pins drawn at the gate.** Tcl's `expr` divides integers as integers, so half of the table's L = 1 gave 0 and the stubs of every L = 1 device landed on its gate. The table's sizes are read as doubles.
 - **Missing via3 cuts.** A via centred off the 10 nm grid left Magic's GDS writer no room for its cuts, and one dummy MIM plate floated. Via centres are snapped to 10 nm.
@@ -72,4 +74,6 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **IF off target in the gain bench.** With different settings for the search and the receiver run, the receiver's LO sat 0.7% away from the swept one, which put the IF 0.2 to 0.6 MHz off. Both now use the same settings, the bench aims at 1.7, 2.5 and 3.3 MHz, and it prints the IF it measured.
 - **Conversion gain 10 dB low in transient.** The gain bench read 45 to 51 dB where the AC front end, the mixer and the chain add up to about 58 dB. Fixed 40 ps Gear steps damp the board's resonator: the board alone, driven at 403.5 MHz, gives 0.65 mV at the gate in such a run against 2.88 mV in AC and in a 5 ps trapezoidal run. Gear needs 10 ps steps to come within 0.4 dB, which CI cannot afford. The trapezoidal rule loses no energy and only detunes every reactance by tan(wh/2)/(wh/2), so the receiver runs now take fixed 40 ps trapezoidal steps and the bench scales every L and C of the board by the inverse of that factor at 403.5 MHz (0.99914). The board alone then reads within 0.01 dB of AC, which every receiver bench checks and prints as `board_loss_db`.
 - **Gain measured off the carrier and inside the band.** The gain bench moved the RF with the LO's residual, up to 0.18 MHz above 403.5 MHz, where the resonator's slope toward its parallel resonance costs 0.9 dB, and it aimed at 1.7 and 3.3 MHz. The RF now stays at 403.5 MHz, and the bench steps the codes whose IF lies at or just beyond 1.5 and 3.5 MHz, and the one nearest 2.5 MHz, in one transient, from a sweep of the listening DCO (prescaler stopped).
+- **Search and receiver on different mismatch draws.** Mismatch sample 4 at tt never woke: the search had found code (17, 2) on a deck of the DCO alone, while the receiver's DCO ran at 594 MHz at that code. A sample draws its devices in netlist order, so the DCO of a separate tuning deck is another draw of the same sample. The search's trials now run on the receiver's own deck, with `settle` and `div_en` high, and sample 4 calibrates to (0, 4) and wakes with a 30 mV quiet margin.
+- **Listening sweep read off the receiver's LO.** Codes picked from a sweep with 6 ns after each code change read up to 0.24 MHz away from the receiver's own LO at the same code, because the DCO's bias takes tens of nanoseconds to follow a code change. The gain bench sweeps with 40 ns after each change and takes its codes 0.15 MHz beyond each band edge.
 - **Whole curves swept for a search of 12 trials.** The search ahead of each receiver run swept all 64 coarse codes and a whole fine curve, 3.6 us of DCO simulation at about 60 s of CPU per microsecond. It now simulates each trial that the search asks for in its own short run, about 0.15 us each.
