@@ -36,12 +36,13 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Noisy fine steps from loose integration.** With reltol = 3e-3 and trtol = 20 the same code read up to 1.4 MHz apart in repeated slots, while a 10 ps trapezoidal run read within 0.01 MHz. Sweeps that judge the DCO's rows use Gear at reltol = 1e-3 and a 50 ps step, which stays within 0.05 MHz of that reference.
 - **Supply pushing of 455 MHz/V with a supply-over-R reference.** With unstarved pull-ups the falling edge only has to reach the next stage's trip point, about a PMOS threshold below vdd, so its swing does not follow vdd and a vdd/R current pushes the frequency up with the supply. The reference is now a PMOS threshold over R, whose current follows the ring's trip point, which also brought ff_hot down to the typical frequency.
 - **Reference loop railed.** The first PMOS follower had its body at vdd, so its gate sat at 40 mV and the 1 uA sink under the sensing PMOS ran in triode, which made the reference current move 55%/V. The follower is now W = 8, L = 0.5 with its own well tied to its source, and the reference moves 0.3%/V.
-- **Range moved by up to 40% between mismatch samples.** In the eight samples at tt the lowest frequency ran from 142 to 381 MHz. Most of it came from Nsum (W = 0.42, L = 0.35), the diode of the 16x starving mirror, which carries 1.4 to 6.6 uA in weak inversion and holds about 22 mV of threshold mismatch, since the kit scales a narrow device's mismatch up by 2.5. Alone it moved f_low by 82% over the samples, and the 0.84/0.35 PMOS mirror above it by 49%. Nsum is now twelve copies of the starving device in series, and Pdiode and Pmirror2 are W = 6, L = 2.5. The samples now spread f_low by 11.6% and f_high by 6.7%. The starving devices, the DAC and the ring switches make most of what is left.
+- **Range moved by up to 40% between mismatch samples.** In the eight samples at tt the lowest frequency ran from 142 to 381 MHz. Most of it came from Nsum (W = 0.42, L = 0.35), the diode of the 16x starving mirror, which carries 1.4 to 6.6 uA in weak inversion and holds about 22 mV of threshold mismatch, since the kit scales a narrow device's mismatch up by 2.5. Alone it moved f_low by 82% over the samples, and the 0.84/0.35 PMOS mirror above it by 49%. Nsum is now twelve copies of the starving device in series, and Pdiode and Pmirror2 are W = 6, L = 2.5. The eight samples now spread f_low by 12.0% and f_high by 6.7% of the typical value. The starving devices, the DAC and the ring switches make most of what is left.
 - **A long Nsum moved the ring with the process.** A single Nsum of L = 4 matched well, but its threshold does not follow the L = 0.35 starving devices over the corners, and the range fell to 0.42 times tt at ss_cold and rose to 1.4 times at ff_hot. A series stack of the starving device itself keeps the mirror's ratio over the corners.
-- **The narrow Nsum had been compensating the corners.** The kit also moves a 0.42/0.35 device's threshold 2.1 times as far at a process corner as the 6.85-wide starving devices, which gave the ring about 20 mV of extra drive at ss and 20 mV less at ff. With a matched mirror the range spreads to 0.53 (ss_cold) and 1.25 (ff_hot) times tt, against 0.75 and 0.95 before. The twelve-device stack splits it: ss_cold's top code lies 6.6% above 408 MHz, and at ff_hot 401 MHz sits at coarse code 5, where the coarse step is 13 MHz and the fine LSB 0.8 MHz.
+- **The narrow Nsum had been compensating the corners.** The kit also moves a 0.42/0.35 device's threshold 2.1 times as far at a process corner as the 6.85-wide starving devices, which gave the ring about 20 mV of extra drive at ss and 20 mV less at ff. With a matched mirror the range spreads to 0.53 (ss_cold) and 1.25 (ff_hot) times tt, against 0.75 and 0.95 before. The twelve-device stack splits it: ss_cold's top code reaches 433 MHz, 6% above 408 MHz, and at ff_hot 401 MHz sits at coarse code 5, where the coarse step is 11 to 13 MHz and the fine LSB 0.75 MHz.
 - **Slow bias after a code change.** The larger mirrors settle a one-code step in about 40 ns, and the lowest and highest codes take about 100 ns to reach each other at ff_hot. Every tuning sweep now waits 40 ns after a code change, and the dco bench waits 150 ns after a full fine swing, from which the bank's bias recovers in about 100 ns.
 - **First slot of a sweep read up to 2% high.** The bias mirrors take about 250 ns after the ring starts to come within 0.1%, in the old circuit as in the new one, so a slot 126 ns into a sweep read 1.5% (tt) to 2.5% (ff_hot) high. Fine curves that each began a sweep were lifted at their low end by up to 1.6 MHz, which hid a 2 MHz hole in one mismatch sample. Sweeps now start their first slot 270 ns after the ring starts.
 - **Coarse carry step twice the nominal in one sample.** In mismatch sample 7 at tt the step from coarse code 15 to 16 was 19 MHz against 9 MHz nominal, more than the fine range, because the DAC legs in weak inversion carry about 0.7 unit of mismatch at that carry. With the matched mirror every sample puts 401 MHz between codes 11 and 17 at tt, where this carry lies. The DAC legs, base and reference are now at L = 2, which takes the legs' mismatch down by 1.4 at the cost of a slower tail after large code jumps.
+- **Sweeping fewer codes saved little time.** The dco bench now sweeps a sparse scout, both ends of the codes near the band and only the fine codes near the band, which cuts the simulated time from 5.55 to 4.74 us at tt and from 5.56 to 4.16 us at ff_hot. The settles that the slower mirrors and the start-up need take back most of it, and ss_cold, where nine coarse codes touch the band, went from 7.50 to 7.88 us.
 - **div8 counted 7 and 9 at ff_hot.** Once the lowest code ran near 330 MHz, the prescaler's delay put each div8 edge on an LO edge, and timing noise moved LO edges across the counting boundary. The count now places its boundaries half an LO period away from the LO edges.
 
 ## Whole receiver
