@@ -44,11 +44,15 @@ wake: netlists layout
 clean:
 	rm -rf build
 
-# CI's command: tests, the whole sign-off of both configurations, and the open items
+# CI's command: tests, the whole sign-off of both configurations, and the open items.
+# The drawn DCO's sign-off runs beside the receiver's, since it holds only three simulations.
 check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	signoff run signoff/dco.toml; dco=$$?; signoff run signoff/codawake.toml; top=$$?; test $$dco -eq 0 -a $$top -eq 0
+	signoff run signoff/dco.toml >build/signoff-dco.log 2>&1 & drawn=$$!; \
+	signoff run signoff/codawake.toml; top=$$?; \
+	wait $$drawn; dco=$$?; cat build/signoff-dco.log; \
+	test $$dco -eq 0 -a $$top -eq 0
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md)
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high

@@ -179,7 +179,9 @@ design or the benches; the figures come from the runs named in the README.
        receiver run can afford.
      - serious
      - The logic and the wake bench use the same interval of 64 ``lo_div8`` cycles (1.28 us at 401 MHz)
-       from the fall of ``settle`` to the fall of ``div_en``, and the chain recovers within it.
+       from the fall of ``settle`` to the fall of ``div_en``. The chain recovers within it because each split
+       stage now shorts its own outputs while ``settle`` is high, so Cz settles to its pair's offset behind
+       the short and the release leaves only switch charge.
      - ``quiet``, ``quiet_mismatch``
    * - V4
      - The start-up bench measured settling against the final current, so a bias that never starts read
@@ -206,7 +208,13 @@ design or the benches; the figures come from the runs named in the README.
        back at about I_tail/Cz (0.13 V/us) while the two split stages rang, so ``wake`` never fell in 5 us
        with no input. A 0 bit after a 1 bit at 100 kb/s would read as 1.
      - serious
-     - The chain must leave saturation within 2 us of a burst's end at any input up to -20 dBm.
-     - the ``ifchain`` bench's ``recovery_us`` at three corners (run by ``signoff sim``, since no locked row
-       uses that bench)
+     - Partly fixed. The coupling's settle switches no longer rectify the burst (two pfets in series with
+       their wells on the middle node), the coupling's high-pass moved to 60 kHz, and Cz to 7.7 pF, so the
+       slicer now falls 1.8 (ff_hot), 2.3 (tt) and 2.9 us (ss_cold) after a burst at the mixer's -20 dBm IF
+       level, against 2 us. Each split stage's corner follows gm over Cz, so the 0.8 MHz high-pass limit at
+       ff_hot holds ss_cold back. The mixer's own mean output also falls by 0.32 to 0.44 V at -20 dBm while
+       its replica's does not, which stretches the recovery to 2.8 us or more. Both stay open in
+       ``signoff/pending``; a replica gate driven in part from the RF is the proposed mixer fix.
+     - the ``ifchain`` bench's ``recovery_us`` and ``recovery_shift_us`` at three corners and at the crossings
+       (run by ``signoff sim``, since no locked row uses that bench)
 
