@@ -38,7 +38,7 @@ signoff: netlists layout
 
 wake: netlists layout
 	@echo "Calibration search, then the whole receiver quiet and under a -50 dBm burst, at tt."
-	@echo "About 5 minutes on one core; runs in build/signoff/codawake.sim.wake/spec/wake/tt"
+	@echo "About 10 to 15 minutes on one core; runs in build/signoff/codawake.sim.wake/spec/wake/tt"
 	signoff sim signoff/codawake.toml wake --corner tt --samples 0 -j 1
 
 clean:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from receiver import RF_HZ, TuningTable, band_codes, calibrate, deck, measure, print_board_loss, spice
+from receiver import BREAKPOINTS, RF_HZ, TuningTable, band_codes, calibrate, deck, measure, print_board_loss, spice
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
 BAND = (1.5e6, 3.5e6)
@@ -49,7 +49,8 @@ codes = [(starts[label], chosen[label]) for label in chosen]
 settle = [change for label in chosen for change in ((starts[label], 1), (starts[label] + SETTLE_PULSE, 0))]
 
 text = deck("gain bench", codes, time, settle, [(0, 1), (SETTLE_PULSE, 0)], rf_dbm=RF_DBM,
-            saves=("v(ifp)", "v(ifn)", "v(xcore.lo)"), after="wrdata gain.txt v(ifp) v(ifn) v(xcore.lo)")
+            saves=("v(ifp)", "v(ifn)", "v(xcore.lo)"), after="wrdata gain.txt v(ifp) v(ifn) v(xcore.lo)",
+            extra=BREAKPOINTS)
 spice.run(text, "gain", folder)
 wave = spice.read_table(folder / "gain.txt")
 t, lo, output = wave["time"], wave["v(xcore.lo)"], wave["v(ifp)"] - wave["v(ifn)"]

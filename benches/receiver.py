@@ -13,6 +13,8 @@ CODE_PINS = [f"coarse{bit}" for bit in reversed(range(6))] + [f"fine{bit}" for b
 EDGE = 100e-12  # digital edges from the logic
 DRIVE_OHMS = 1000  # output resistance of a logic driver
 RF_HZ = 403.5e6  # the carrier stays here in every run; the LO moves instead
+# Code edges of neighbouring slots meet the time grid exactly; a finer minbreak keeps the step control out of trouble
+BREAKPOINTS = (".option minbreak=1e-14",)
 
 # CALIBRATION PHASES, AS THE LOGIC RUNS THEM
 SETTLE_FALLS = 0.5e-6  # settle and div_en are high from the start, as calibration leaves them
@@ -99,7 +101,7 @@ class TuningTable:
             slots = tuning.plan(missing, self.div_en, settle, window)
             text = deck(f"tuning run {name}", [(slot.start, slot.code) for slot in slots], slots[-1].stop,
                         settle=[(0, 1)], div_en=[(0, int(self.div_en))], saves=("v(xcore.lo)",),
-                        after=f"wrdata {name}.txt v(xcore.lo)")
+                        after=f"wrdata {name}.txt v(xcore.lo)", extra=BREAKPOINTS)
             folder = spice.run_folder()
             spice.run(text, name, folder)
             wave = spice.read_table(folder / f"{name}.txt")

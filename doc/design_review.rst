@@ -194,8 +194,10 @@ design or the benches; the figures come from the runs named in the README.
      - The first CI took 78 minutes on 8 cores, and a 2-core machine would not finish within 120 minutes.
      - serious against the CI aim
      - Prewarped 40 ps steps instead of shorter ones, one gain transient per corner, wake runs of about
-       3.4 us, the search simulating only the trials it asks for, the dco bench sweeping the codes its rows
-       use. Every command bench prints its CPU seconds.
+       3.3 us, the search simulating only the trials it asks for, the dco bench sweeping the codes its rows
+       use, and the drawn DCO's sign-off beside the receiver's. Every command bench prints its CPU seconds.
+       Still open: the search's trials now run on the whole receiver, each with the 270 ns that the DCO's
+       bias needs after start-up, and the check needs about 400 CPU-minutes (near 55 minutes on 8 cores).
      - the CPU table and CI time in the README
    * - V6
      - A configuration of kind analog for the drawn DCO must include a locked limits file of its own name.

@@ -15,9 +15,28 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, from the `bash .ci/run` of commit @COMMIT@ in a clean clone on 2026-12-21 (8 cores), read from its run folders. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver.
+The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, from the `bash .ci/run` of commit 2d421ce in a clean clone on 2026-12-21 (8 cores), read from its run folders, except the gain and drift rows, which come from `signoff sim signoff/codawake.toml gain drift --corner tt,ss_cold,ff_hot --samples 0` on the mended gain and drift benches (see Simulation cost). Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver.
 
-@TABLE@
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Supply power at 1.8 V, 27 C (uW) | at most 450 | 400.1 | 465.0 | 380.1 | | DCO drawn | open at ss: the drawn DCO's wiring adds about 70 uW |
+| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 59.67 | 63.17 | 55.13 | | DCO drawn | met |
+| IF measured at the low edge, middle and high edge (MHz) | | 0.88, 2.43, 3.50 | 1.23, 2.74, 3.76 | 0.91, 2.57, 4.15 | | | printed |
+| S11 at 403.5 MHz (dB) | at most -8 | -10.39 | -10.99 | -9.68 | | schematic | met |
+| DCO lowest frequency (MHz) | at most 396 | 227.5 | 133.6 | 252.2 | 210.5 to 236.2 | extracted | met |
+| DCO highest frequency (MHz) | at least 408 | 660.6 | 424.3 | 717.9 | 633.1 to 671.3 | extracted | met |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.667 | 0.330 | 0.941 | 0.678 to 1.094 | extracted | met at the corners, open in samples 4 to 7 |
+| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | met |
+| Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | met |
+| Quiet margin, threshold minus envelope (mV) | | 23.3 | 15.1 | 32.5 | 19.6 to 34.0 | DCO drawn | printed |
+| Board loss at the gate against AC (dB) | | 0.0066 | 0.0066 | 0.0066 | 0.0066 | | printed |
+| Bias settling after a 1 us supply ramp (us) | at most 50 | 1.64 | 1.92 | 1.38 | | schematic | met |
+| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic | met |
+| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic | met |
+| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.66 | 13.13 | 6.80 | | DCO drawn | unmet, printed |
+
+"DCO drawn" marks the receiver runs, in which the DCO is its extraction and every other block its schematic. The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn) reads 0.667, 0.330 and 0.941 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1260 fF of extracted wiring on a cell of 24,400 um2 (`doc/dco_layout.png`). Against the schematic with its 10 fF wire-load estimates, the drawn DCO runs about 13% slower at the top of its range, with a fine LSB of 0.57 MHz at tt. Between the eight samples at tt the drawn DCO's lowest frequency spreads by 11% and its highest by 6%, against 40% before the starving mirror was matched.
+
 
 The ifchain bench (IF chain, detector and slicer from the bias cell, with a mixer stand-in) gives the recovery after a strong burst. No locked row uses it, so CI does not run it; the figures come from `signoff sim signoff/codawake.toml ifchain --corner CORNER` at commit da351dc.
 
@@ -40,9 +59,22 @@ The calibration search runs each trial that it asks for as a short run of the wh
 
 The whole receiver holds about 260 devices and runs at about 65 s of CPU per simulated microsecond on one thread with the settings above. The table gives each bench's CPU time in the CI run above, as the command benches print it (`cpu_s`, the CPU of their ngspice runs); the plain decks take a few seconds.
 
-@CPU@
+| Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt |
+|---|---|---|---|---|---|
+| `wake` | search, then about 3.3 us of receiver | 852 | 821 | 836 | 817 to 849 each, 6686 in all |
+| `power` | search, then 2.7 us of receiver | 788 | 795 | 807 | |
+| `gain` | search, listening sweep, then 7.2 us of receiver | 1344 | 1167 | 1225 | |
+| `drift` | search, then the DCO alone at three conditions | 503 | 495 | 491 | |
+| `dco` (receiver configuration) | the DCO alone, the codes its rows use | 444 | 693 | 466 | 348 to 392 each, 2973 in all |
+| `dco` (drawn DCO's configuration) | the same | 332 | 582 | 337 | |
+| `startup`, `loop`, `s11` | plain decks | a few seconds each | | | |
 
-@CITIME@
+The CI run above took 53.5 minutes on 8 cores and 316 minutes of CPU, and it ended in SIGNOFF FAIL because the gain bench's listening sweep stopped on "timestep too small" and the drift bench's search lacked the receiver's cells. Both are mended (a finer breakpoint spacing in the sweep, the receiver's cells for `drift`); the gain and drift figures above come from `signoff sim signoff/codawake.toml gain drift --corner tt,ss_cold,ff_hot --samples 0` on the mended benches, and CI has not been run again since. With gain (3736 s) and drift (1488 s) the whole check needs about 400 CPU-minutes, so it runs near 55 minutes on 8 cores, over the 45 minutes aimed at and within the 120 minutes allowed; on 2 cores it would not finish. Most of the time goes to the calibration search, which runs each trial as a 0.34 us run of the whole receiver (the DCO's bias needs 270 ns after the ring starts), and to the 11 wake runs. The way to 30 minutes (240 CPU-minutes) is planned in these steps:
+
+- Run the search in one ngspice process that pauses at the end of each trial and takes its next code from the search, so that the ring and its bias start once a run instead of eleven times (about 70 CPU-minutes over the 20 runs that search).
+- Fit the gain on 0.8 us windows in a 5.4 us transient (about 8 CPU-minutes).
+- Share one start-up among the dco bench's sweeps at each corner and sample, and time its fine curves on 16 ns windows (about 40 CPU-minutes over its 14 runs).
+- Start each receiver run 0.3 us before the settle release instead of 0.5 us (about 10 CPU-minutes).
 
 ## Tools
 
@@ -54,7 +86,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make wake` | Builds the netlists and the DCO's layout, runs the calibration search on the receiver at the typical corner, then the whole receiver quiet and under a 4 us burst at -50 dBm, and prints the result. It takes about 8 minutes on one core and prints nothing until the result; its run folder is `build/signoff/codawake.sim.wake/spec/wake/tt` |
+| `make wake` | Builds the netlists and the DCO's layout, runs the calibration search on the receiver at the typical corner, then the whole receiver quiet and under a 4 us burst at -50 dBm, and prints the result. It takes 10 to 15 minutes on one core and prints nothing until the result; its run folder is `build/signoff/codawake.sim.wake/spec/wake/tt` |
 | `bash .ci/run` | Installs what the tests use and runs `make check`: the unit tests, then `signoff run` whole on `signoff/dco.toml` and `signoff/codawake.toml` |
 
 While designing:

@@ -38,4 +38,15 @@ Every row of the specification holds at the crossings. Two budgets of the plan d
 
 ## DCO
 
-@DCO@
+These figures come from `signoff sim crossings/crossings.toml dco` on the drawn DCO of commit 2d421ce (heavy MSB leg), with the bias and prescaler schematics around it.
+
+| Figure | Limit | ss_hot_low | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| Lowest frequency (MHz) | at most 396 | 174.3 | 227.8 | 217.1 | 176.2 | 183.1 |
+| Highest frequency (MHz) | at least 408 | 493.4 | 673.9 | 611.9 | 504.5 | 560.4 |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.59 | 0.60 | 0.59 | 0.59 | 14.57 |
+| Fine LSB near 401 MHz (MHz) | plan: 0.4 to 0.6 | 0.54 | 0.56 | 0.57 | 0.55 | 1.10 |
+| Coarse code near 401 MHz | | 36 | 21 | 26 | 34 | 32 |
+| div8 against lo at both ends | exactly 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
+
+The DCO misses its step row at ff, 85 C and 2.0 V with the passives high. There 401 MHz falls at coarse code 32, and the MSB leg, 20% heavier than binary so that the drawn DCO reaches above 408 MHz at ss_cold, leaves a gap at the carry from code 31 (up to 378.7 MHz) to code 32 (from 396.5 MHz). The band loses only 396.0 to 396.5 MHz, and 401 MHz still calibrates, but the row counts the whole gap. The same carry sits just below the band with the transistors slow and hot (376.8 to 397.7 MHz at code 32) and slow and cold with low passives. The fix is to put the extra current into the always-on base leg, which is listed in `signoff/pending` (`dco_carry_gap`).

@@ -54,7 +54,9 @@ Each design failure met while building Codawake, with its cause and its fix.
 
 ## DCO layout
 
+- **Receiver power over 450 uW at ss with the drawn DCO.** The whole receiver at 1.8 V and 27 C read 327 uW at tt and 400 uW with ss transistors on the schematic, and 400 and 465 uW with the drawn DCO in place. The drawn ring carries about 45 fF of wiring against the 30 fF estimate, and each node of the LO buffer and the prescaler feed, which had none in the schematic, carries 5 to 7 fF; at 401 MHz and 1.8 V that is about 70 uW. Not fixed yet. The next layout moves the LO buffer and the prescaler feed next to the ring so that their nodes stay short.
 - **Drawn DCO short of 408 MHz at ss_cold.** With the matched starving mirror and the DAC at L = 2, the extracted DCO topped out at 407.0 MHz at ss_cold, where its wiring (about 12 to 21 fF on each ring node and 5 to 7 fF on each buffer node) slows the ring by about 18% against the schematic's wire-load estimates. The MSB leg is now 20% heavier than binary, which lifts only the upper half of the coarse range. The carry gap that this leaves at code 32 lies near 290 MHz at ss_cold, 460 MHz at tt and 490 MHz at ff_hot, away from 396 to 408 MHz at every corner, and at ss_cold the fine range of about 9 coarse steps closes it.
+- **Heavy MSB left a carry gap at a crossing.** At ff, 85 C and 2.0 V with the passives high, 401 MHz falls at coarse code 32, and the gap that the heavy MSB leaves at the carry from 31 to 32 runs from 378.7 to 396.5 MHz, half a megahertz into the band. The extra current belongs in the always-on base leg, which lifts every code alike and leaves the steps binary: at 401 MHz the base plus the code stays the same, so the coarse step there does not change. Not done yet.
 
 - **Empty device cells.** The layout script first defined a helper named `snap`, which replaced the Magic command of that name that the kit's generators call, and every generated device came out empty. The helper is now `ongrid`.
 - **Source and drain pins drawn at the gate.** Tcl's `expr` divides integers as integers, so half of the table's L = 1 gave 0 and the stubs of every L = 1 device landed on its gate. The table's sizes are read as doubles.
