@@ -79,4 +79,6 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Gain measured off the carrier and inside the band.** The gain bench moved the RF with the LO's residual, up to 0.18 MHz above 403.5 MHz, where the resonator's slope toward its parallel resonance costs 0.9 dB, and it aimed at 1.7 and 3.3 MHz. The RF now stays at 403.5 MHz, and the bench steps the codes whose IF lies at or just beyond 1.5 and 3.5 MHz, and the one nearest 2.5 MHz, in one transient, from a sweep of the listening DCO (prescaler stopped).
 - **Search and receiver on different mismatch draws.** Mismatch sample 4 at tt never woke: the search had found code (17, 2) on a deck of the DCO alone, while the receiver's DCO ran at 594 MHz at that code. A sample draws its devices in netlist order, so the DCO of a separate tuning deck is another draw of the same sample. The search's trials now run on the receiver's own deck, with `settle` and `div_en` high, and sample 4 calibrates to (0, 4) and wakes with a 30 mV quiet margin.
 - **Listening sweep read off the receiver's LO.** Codes picked from a sweep with 6 ns after each code change read up to 0.24 MHz away from the receiver's own LO at the same code, because the DCO's bias takes tens of nanoseconds to follow a code change. The gain bench sweeps with 40 ns after each change and takes its codes 0.15 MHz beyond each band edge.
+- **Listening sweep stopped on "timestep too small".** In CI the gain bench's sweep of the listening DCO, run on the whole receiver, stopped at a code edge that met the time grid exactly. The receiver's tuning runs and the gain transient now set a finer minimum breakpoint spacing, as the DCO's own sweeps already did.
+- **Drift bench without the receiver's cells.** Once the search ran on the receiver's deck, the drift bench, which listed only the bias, DCO and prescaler, had no mixer or IF chain to build it from. It now lists every cell of the receiver.
 - **Whole curves swept for a search of 12 trials.** The search ahead of each receiver run swept all 64 coarse codes and a whole fine curve, 3.6 us of DCO simulation at about 60 s of CPU per microsecond. It now simulates each trial that the search asks for in its own short run, about 0.15 us each.
