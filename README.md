@@ -57,7 +57,7 @@ The calibration search runs each trial that it asks for as a short run of the wh
 
 ## Simulation cost
 
-The whole receiver holds about 260 devices and runs at about 65 s of CPU per simulated microsecond on one thread with the settings above on a quiet machine (`signoff sim` of the gain bench at tt while only the helpers' short runs shared the machine: 573 s for its search and 7.2 us), and at up to twice that when every core is busy, as in CI. The table gives each bench's CPU time in the CI run above, as the command benches print it (`cpu_s`, the CPU of their ngspice runs); the plain decks take a few seconds.
+The whole receiver holds about 260 devices and runs at about 65 s of CPU per simulated microsecond on one thread with the settings above on a quiet machine (`signoff sim` of the gain bench at tt while only the helpers' short runs shared the machine: 573 s for its search and 7.2 us), and at up to twice that when every core is busy, as in CI. The table gives each bench's CPU seconds as the command benches print them (`cpu_s`, the CPU of their ngspice runs), from the CI run above, and for gain and drift from the `signoff sim` run named under Results, which ran six benches at once; the plain decks take a few seconds.
 
 | Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt |
 |---|---|---|---|---|---|
