@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from receiver import BREAKPOINTS, RF_HZ, TuningTable, band_codes, calibrate, deck, measure, print_board_loss, spice
+from receiver import BREAKPOINTS, RF_HZ, band_codes, calibrate, deck, measure, print_board_loss, spice
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
 BAND = (1.5e6, 3.5e6)
@@ -14,20 +14,25 @@ SETTLE_PULSE = 0.25e-6
 FIT = (0.8e-6, 2.0e-6)  # inside a segment
 LEAD = 1.2e-6  # added to the first segment, while the board's resonator builds up (time constant 0.43 us)
 
-result, _ = calibrate()
+result, trials = calibrate()
 print_board_loss()
 vdd = spice.corner()["vdd"]
 folder = spice.run_folder()
 
 # CODES AT THE BAND EDGES AND THE MIDDLE, FROM THE LISTENING DCO (DIV_EN LOW)
 # Short slots read the LO up to 0.2 MHz away from a settled ring, so the codes are taken MARGIN beyond each
-# edge. A neighbouring coarse code is swept only where an edge lies beyond the calibrated one's reach.
-listening = TuningTable(div_en=False, name="listening")
+# edge. A neighbouring coarse code is swept only where an edge lies beyond the calibrated one's reach. The sweep
+# continues the search's own run, with div_en lowered.
+trials.listen()
+listening = {}
 
 
 def sweep(coarse, fines):
-    listening.measure([(coarse, fine) for fine in fines], window=16e-9, settle=40e-9)
-    return {code: RF_HZ - lo for code, lo in listening.frequencies.items()}
+    for fine in fines:
+        # The first code also waits for the prescaler's load to leave the ring
+        settle = 40e-9 if listening else 120e-9
+        listening[(coarse, fine)] = trials.measure((coarse, fine), window=16e-9, settle=settle)
+    return {code: RF_HZ - lo for code, lo in listening.items()}
 
 
 reach = range(max(0, result.fine - NEIGHBOURS), min(31, result.fine + NEIGHBOURS) + 1)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from codawake import measure, search, spice, tuning  # noqa: E402
+from codawake import measure, search, session, spice, tuning  # noqa: E402
 
 ROOT = spice.ROOT
 CODE_PINS = [f"coarse{bit}" for bit in reversed(range(6))] + [f"fine{bit}" for bit in reversed(range(5))]
@@ -83,48 +83,70 @@ def print_board_loss(rf_hz=RF_HZ):
     print(f"board_loss_db = {board_loss_db(rf_hz):.4f}")
 
 
-class TuningTable:
-    """Frequencies of the receiver's own DCO, measured in short runs of the whole receiver as the search asks.
+class TrialRun:
+    """Frequencies of the receiver's own DCO, measured one trial after another in a single run of the whole
+    receiver deck, which pauses at the end of each trial while the search picks the next code.
 
-    A mismatch sample draws its devices in netlist order, so only the receiver's own deck holds the DCO that
-    the receiver runs will use; a deck of the DCO alone would hold another draw of the same sample.
+    The ring and its bias start once, with the first trial's code. A later trial waits for its code to settle:
+    after a coarse change the ring comes within 0.1 MHz of its settled frequency in about 120 ns (a step from
+    code 32 to 22 at tt), after a fine change in about 60 ns.
     """
 
-    def __init__(self, div_en=True, name="trial"):
-        self.frequencies, self.div_en, self.name, self.runs = {}, div_en, name, 0
+    COARSE_SETTLE = 120e-9
+    FINE_SETTLE = 60e-9
 
-    def measure(self, codes, window=24e-9, settle=tuning.SETTLE):
-        missing = [code for code in codes if code not in self.frequencies]
-        if missing:
-            self.runs += 1
-            name = f"{self.name}{self.runs}"
-            slots = tuning.plan(missing, self.div_en, settle, window)
-            text = deck(f"tuning run {name}", [(slot.start, slot.code) for slot in slots], slots[-1].stop,
-                        settle=[(0, 1)], div_en=[(0, int(self.div_en))], saves=("v(xcore.lo)",),
-                        after=f"wrdata {name}.txt v(xcore.lo)", extra=BREAKPOINTS)
-            folder = spice.run_folder()
-            spice.run(text, name, folder)
-            wave = spice.read_table(folder / f"{name}.txt")
-            level = spice.corner()["vdd"] / 2
-            for slot in slots:
-                try:
-                    found = measure.frequency(wave["time"], wave["v(xcore.lo)"], level, *slot.window,
-                                              cycles=tuning.MIN_CYCLES)
-                except measure.MeasurementError as error:
-                    raise tuning.TuningError(f"{name}, code {slot.code}: {error}") from None
-                self.frequencies[slot.code] = found
-        return [self.frequencies[code] for code in codes]
+    def __init__(self, div_en=True, name="search", limit=20e-6):
+        self.frequencies, self.div_en, self.name, self.limit, self.runs = {}, div_en, name, limit, 0
+        self.session, self.time, self.code = None, 0.0, None
+        self.level = spice.corner()["vdd"] / 2
+
+    def _start(self, code):
+        text = deck(f"calibration trials {self.name}", code, self.limit, 1, int(self.div_en),
+                    saves=("v(xcore.lo)",), extra=BREAKPOINTS, control=False)
+        self.session, self.code, self.runs = session.Session(text, self.name), code, 1
+        return tuning.STARTUP + tuning.SETTLE
+
+    def _change(self, code):
+        vdd = 2 * self.level
+        for pin, old, new in zip(CODE_PINS, bits(*self.code), bits(*code)):
+            if old != new:
+                self.session.alter(f"v{pin}", vdd * new)
+        wait = self.COARSE_SETTLE if code[0] != self.code[0] else self.FINE_SETTLE
+        self.code = code
+        return wait
+
+    def listen(self):
+        """Lower div_en, as calibration leaves the DCO, for trials of the listening receiver."""
+        if self.session is None:
+            raise tuning.TuningError("the trial run has not started")
+        self.session.alter("vdiv_en", 0)
+        self.div_en = False
+
+    def measure(self, code, window=24e-9, settle=None):
+        code = tuning.check_code(code)
+        if self.session is None:
+            start = self.time + self._start(code)
+        else:
+            wait = self._change(code)
+            start = self.time + (wait if settle is None else settle)
+        self.session.run_until(start + window)
+        t, lo = self.session.vector("time"), self.session.vector("v(xcore.lo)")
+        self.time = float(t[-1])
+        try:
+            found = measure.frequency(t, lo, self.level, start, self.time, cycles=tuning.MIN_CYCLES)
+        except measure.MeasurementError as error:
+            raise tuning.TuningError(f"{self.name}, code {code} at {start * 1e9:.1f} ns: {error}") from None
+        self.frequencies[code] = found
+        return found
 
     def counter(self, coarse, fine, period):
-        # One short run for each trial, as the logic counts it. Coarse trials get a longer window, because
-        # the lowest codes run near 150 MHz at ss_cold.
-        self.measure([(coarse, fine)], window=32e-9 if fine == 0 else 24e-9)
-        return search.count(self.frequencies[(coarse, fine)])
+        # Coarse trials get a longer window, because the lowest codes run near 150 MHz at ss_cold
+        return search.count(self.measure((coarse, fine), window=32e-9 if fine == 0 else 24e-9))
 
 
 def calibrate():
     """Search the code on this corner's and sample's transistor DCO, and print what it reached."""
-    table = TuningTable()
+    table = TrialRun()
     result = search.calibrate(table.counter)
     lo = table.frequencies[(result.coarse, result.fine)]
     print(f"cal_coarse = {result.coarse}")
@@ -171,10 +193,12 @@ def logic_line(name, node, changes):
 
 
 def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=None,
-         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=()):
+         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=(), control=True):
     """The whole receiver behind the prewarped board, from a 50 Ohm source.
 
     codes is [(time, (coarse, fine)), ...] and settle and div_en are [(time, level), ...], each starting at 0.
+    Without control, the deck holds no .control block, and its code, settle and div_en sources are DC sources
+    that a session changes while the transient is paused; codes is then one (coarse, fine) pair.
     """
     lines = [f"* {title}", spice.includes().rstrip()]
     for path in ("spice/ifchain.spice", "spice/codawake.spice", "board/frontend.spice"):
@@ -195,10 +219,14 @@ def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=Non
               f"bsource src 0 v = {emf:.6e} * v(envelope) * sin(2 * 3.14159265358979 * {rf_hz:.6e} * time)"]
 
     # Code, settle and div_en from the logic
-    schedule = [(time, bits(*code)) for time, code in codes]
-    for index, pin in enumerate(CODE_PINS):
-        lines.append(logic_line(pin, pin, [(time, levels[index]) for time, levels in schedule]))
-    lines += [logic_line("settle", "settle", settle), logic_line("div_en", "div_en", div_en)]
+    if control:
+        schedule = [(time, bits(*code)) for time, code in codes]
+        for index, pin in enumerate(CODE_PINS):
+            lines.append(logic_line(pin, pin, [(time, levels[index]) for time, levels in schedule]))
+        lines += [logic_line("settle", "settle", settle), logic_line("div_en", "div_en", div_en)]
+    else:
+        for pin, level in [*zip(CODE_PINS, bits(*codes)), ("settle", settle), ("div_en", div_en)]:
+            lines.append(f"v{pin} {pin}_drive 0 dc {{vdd * {int(level)}}}\nr{pin} {pin}_drive {pin} {DRIVE_OHMS}")
 
     # Loads: a logic clock pin on lo_div8 and a logic input on wake
     lines += ["xload_div8 lo_div8 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
@@ -206,9 +234,13 @@ def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=Non
 
     lines += list(extra)
     # Start the ring from a defined state rather than its metastable operating point
-    lines += [".ic v(xcore.xdco.r1)=0", spice.RECEIVER[0], f".tran {spice.RECEIVER[1]:.3e} {stop:.4e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
-              "save " + " ".join(saves), before, "run", after, ".endc", ".end"]
+    lines += [".ic v(xcore.xdco.r1)=0", spice.RECEIVER[0], f".tran {spice.RECEIVER[1]:.3e} {stop:.4e}"]
+    if control:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
+                  "save " + " ".join(saves), before, "run", after, ".endc"]
+    else:
+        lines.append(".save " + " ".join(saves))
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 

@@ -91,9 +91,10 @@ def run(deck, name, folder=None, timeout=3600):
 
 
 def cpu_seconds():
-    """User and system CPU seconds of every simulation this process has run and waited for."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """User and system CPU seconds of this bench: its own process, which holds the shared ngspice library of a
+    session, and every simulation that it has run and waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read_table(path):

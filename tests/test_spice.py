@@ -26,12 +26,13 @@ def test_cpu_seconds_ignores_the_time_a_child_sleeps():
     assert spice.cpu_seconds() - before < 0.3
 
 
-def test_cpu_seconds_ignores_our_own_work():
+def test_cpu_seconds_counts_our_own_work():
+    # A session simulates inside the bench's own process
     before = spice.cpu_seconds()
     end = time.process_time() + 0.3
     while time.process_time() < end:
         pass
-    assert spice.cpu_seconds() - before == pytest.approx(0.0, abs=1e-9)
+    assert 0.28 < spice.cpu_seconds() - before < 0.45
 
 
 # NEIGHBOURING CELLS
