@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from receiver import BREAKPOINTS, RF_HZ, band_codes, calibrate, deck, measure, print_board_loss, spice
+from receiver import RF_HZ, band_codes, calibrate, measure, print_board_loss, spice
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
 BAND = (1.5e6, 3.5e6)
@@ -12,12 +12,12 @@ NEIGHBOURS = 8  # fine codes on each side of the calibrated one; 2 MHz is about 
 SEGMENT = 2.0e-6  # one code: settle pulse, recovery, fit
 SETTLE_PULSE = 0.25e-6
 FIT = (0.8e-6, 2.0e-6)  # inside a segment
-LEAD = 1.2e-6  # added to the first segment, while the board's resonator builds up (time constant 0.43 us)
 
-result, trials = calibrate()
+# The carrier is on from the start, so the board's resonator (time constant 0.43 us) has built up long before the
+# first segment; it does not move the search, which counts the LO alone.
+result, trials = calibrate(name="gain", rf_dbm=RF_DBM, saves=("v(ifp)", "v(ifn)"))
 print_board_loss()
 vdd = spice.corner()["vdd"]
-folder = spice.run_folder()
 
 # CODES AT THE BAND EDGES AND THE MIDDLE, FROM THE LISTENING DCO (DIV_EN LOW)
 # Short slots read the LO up to 0.2 MHz away from a settled ring, so the codes are taken MARGIN beyond each
@@ -43,22 +43,18 @@ if min(intermediate.values()) > BAND[0] - MARGIN and result.coarse < 63:
     intermediate = sweep(result.coarse + 1, range(32))
 chosen = band_codes(intermediate, (BAND[0] - MARGIN, BAND[1] + MARGIN), MIDDLE)
 
-# ONE TRANSIENT, ONE SEGMENT A CODE
-# Each code starts with a short settle pulse; the first segment is longer, while the board's resonator builds up.
-starts, ends, time = {}, {}, 0.0
-for label in chosen:
-    starts[label] = time
-    time += SEGMENT + (LEAD if time == 0.0 else 0.0)
-    ends[label] = time
-codes = [(starts[label], chosen[label]) for label in chosen]
-settle = [change for label in chosen for change in ((starts[label], 1), (starts[label] + SETTLE_PULSE, 0))]
+# ONE SEGMENT A CODE, EACH OPENED BY A SETTLE PULSE
+ends = {}
+for label, code in chosen.items():
+    trials.change_code(code)
+    trials.set("settle", 1)
+    start = trials.time
+    trials.run_until(start + SETTLE_PULSE)
+    trials.set("settle", 0)
+    ends[label] = trials.run_until(start + SEGMENT)
 
-text = deck("gain bench", codes, time, settle, [(0, 1), (SETTLE_PULSE, 0)], rf_dbm=RF_DBM,
-            saves=("v(ifp)", "v(ifn)", "v(xcore.lo)"), after="wrdata gain.txt v(ifp) v(ifn) v(xcore.lo)",
-            extra=BREAKPOINTS)
-spice.run(text, "gain", folder)
-wave = spice.read_table(folder / "gain.txt")
-t, lo, output = wave["time"], wave["v(xcore.lo)"], wave["v(ifp)"] - wave["v(ifn)"]
+t, lo = trials.vector("time"), trials.vector("v(xcore.lo)")
+output = trials.vector("v(ifp)") - trials.vector("v(ifn)")
 emf = measure.dbm_to_emf(RF_DBM)
 
 gains = {}

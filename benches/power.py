@@ -1,23 +1,19 @@
-"""power: calibration, then the receiver listening with the prescaler stopped."""
+"""power: calibration, then the receiver listening with the prescaler stopped, in one run."""
 
 import numpy as np
 
-from receiver import calibrate, deck, print_board_loss, release, spice
+from receiver import calibrate, print_board_loss, spice
 
 WINDOW = (0.1e-6, 0.9e-6)  # after cal_done
 
-result, table = calibrate()
+result, run = calibrate(name="power", saves=("i(vdd)",))
 print_board_loss()
 vdd = spice.corner()["vdd"]
-folder = spice.run_folder()
 
-cal_done, settle, div_en = release(result, table)
+settle_falls, cal_done = run.release()
 start, stop = cal_done + WINDOW[0], cal_done + WINDOW[1]
-text = deck("power bench", [(0, (result.coarse, result.fine))], stop, settle, div_en,
-            saves=("i(vdd)",), after="wrdata power.txt i(vdd)")
-spice.run(text, "power", folder)
-wave = spice.read_table(folder / "power.txt")
-t, current = wave["time"], -wave[[name for name in wave if name != "time"][0]]
+run.run_until(stop)
+t, current = run.vector("time"), -run.vector("i(vdd)")
 
 inside = (t >= start) & (t <= stop)
 average = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])

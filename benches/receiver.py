@@ -84,8 +84,8 @@ def print_board_loss(rf_hz=RF_HZ):
 
 
 class TrialRun:
-    """Frequencies of the receiver's own DCO, measured one trial after another in a single run of the whole
-    receiver deck, which pauses at the end of each trial while the search picks the next code.
+    """The whole receiver in one run that pauses between steps: the search's trials, the release of settle and
+    div_en as the logic gives it, and then the bench's own phases.
 
     The ring and its bias start once, with the first trial's code. A later trial waits for its code to settle:
     after a coarse change the ring comes within 0.1 MHz of its settled frequency in about 120 ns (a step from
@@ -95,18 +95,19 @@ class TrialRun:
     COARSE_SETTLE = 120e-9
     FINE_SETTLE = 60e-9
 
-    def __init__(self, div_en=True, name="search", limit=20e-6):
-        self.frequencies, self.div_en, self.name, self.limit, self.runs = {}, div_en, name, limit, 0
+    def __init__(self, name="search", limit=30e-6, rf_dbm=None, burst=None, saves=(), extra=()):
+        self.frequencies, self.div_en, self.name, self.limit, self.runs = {}, True, name, limit, 0
+        self.rf_dbm, self.burst, self.saves, self.extra = rf_dbm, burst, tuple(saves), tuple(extra)
         self.session, self.time, self.code = None, 0.0, None
         self.level = spice.corner()["vdd"] / 2
 
     def _start(self, code):
-        text = deck(f"calibration trials {self.name}", code, self.limit, 1, int(self.div_en),
-                    saves=("v(xcore.lo)",), extra=BREAKPOINTS, control=False)
+        text = deck(f"receiver run {self.name}", code, self.limit, 1, 1, rf_dbm=self.rf_dbm, burst=self.burst,
+                    saves=("v(xcore.lo)",) + self.saves, extra=BREAKPOINTS + self.extra, control=False)
         self.session, self.code, self.runs = session.Session(text, self.name), code, 1
         return tuning.STARTUP + tuning.SETTLE
 
-    def _change(self, code):
+    def change_code(self, code):
         vdd = 2 * self.level
         for pin, old, new in zip(CODE_PINS, bits(*self.code), bits(*code)):
             if old != new:
@@ -115,23 +116,34 @@ class TrialRun:
         self.code = code
         return wait
 
+    def set(self, pin, level):
+        """Drive settle, div_en or a code pin high or low from now."""
+        if self.session is None:
+            raise tuning.TuningError("the receiver run has not started")
+        self.session.alter(f"v{pin}", 2 * self.level * int(level))
+        if pin == "div_en":
+            self.div_en = bool(level)
+
     def listen(self):
         """Lower div_en, as calibration leaves the DCO, for trials of the listening receiver."""
-        if self.session is None:
-            raise tuning.TuningError("the trial run has not started")
-        self.session.alter("vdiv_en", 0)
-        self.div_en = False
+        self.set("div_en", 0)
+
+    def run_until(self, time, condition=None):
+        self.time = self.session.run_until(time, condition)
+        return self.time
+
+    def vector(self, name):
+        return self.session.vector(name)
 
     def measure(self, code, window=24e-9, settle=None):
         code = tuning.check_code(code)
         if self.session is None:
             start = self.time + self._start(code)
         else:
-            wait = self._change(code)
+            wait = self.change_code(code)
             start = self.time + (wait if settle is None else settle)
-        self.session.run_until(start + window)
-        t, lo = self.session.vector("time"), self.session.vector("v(xcore.lo)")
-        self.time = float(t[-1])
+        self.run_until(start + window)
+        t, lo = self.vector("time"), self.vector("v(xcore.lo)")
         try:
             found = measure.frequency(t, lo, self.level, start, self.time, cycles=tuning.MIN_CYCLES)
         except measure.MeasurementError as error:
@@ -143,10 +155,23 @@ class TrialRun:
         # Coarse trials get a longer window, because the lowest codes run near 150 MHz at ss_cold
         return search.count(self.measure((coarse, fine), window=32e-9 if fine == 0 else 24e-9))
 
+    def release(self):
+        """Lower settle now and div_en CAL_CYCLES lo_div8 cycles later, at the code the search left; returns the
+        times of both, the second being cal_done's."""
+        settle_falls = self.time
+        self.set("settle", 0)
+        cal_done = settle_falls + CAL_CYCLES * search.PRESCALE / self.frequencies[self.code]
+        self.run_until(cal_done)
+        self.set("div_en", 0)
+        return settle_falls, cal_done
 
-def calibrate():
-    """Search the code on this corner's and sample's transistor DCO, and print what it reached."""
-    table = TrialRun()
+
+def calibrate(**run):
+    """Search the code on this corner's and sample's transistor DCO, and print what it reached.
+
+    The search is the start of a receiver run, which the bench may continue; run takes TrialRun's options.
+    """
+    table = TrialRun(**run)
     result = search.calibrate(table.counter)
     lo = table.frequencies[(result.coarse, result.fine)]
     print(f"cal_coarse = {result.coarse}")
@@ -198,7 +223,8 @@ def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=Non
 
     codes is [(time, (coarse, fine)), ...] and settle and div_en are [(time, level), ...], each starting at 0.
     Without control, the deck holds no .control block, and its code, settle and div_en sources are DC sources
-    that a session changes while the transient is paused; codes is then one (coarse, fine) pair.
+    that a session changes while the transient is paused. codes is then one (coarse, fine) pair, settle and div_en
+    are levels, and burst is the burst's length, its start set later through vburst_at.
     """
     lines = [f"* {title}", spice.includes().rstrip()]
     for path in ("spice/ifchain.spice", "spice/codawake.spice", "board/frontend.spice"):
@@ -212,6 +238,11 @@ def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=Non
     emf = measure.dbm_to_emf(rf_dbm) if rf_dbm is not None else 0.0
     if burst is None:
         envelope = "venvelope envelope 0 1"
+    elif not control:
+        # A session sets the burst's start through vburst_at while the transient is paused
+        length = float(burst)
+        points = f"-100, 0, 0, 0, 100e-9, 1, {length:.4e}, 1, {length + 100e-9:.4e}, 0, 100, 0"
+        envelope = f"vburst_at burst_at 0 dc 1\nbenvelope envelope 0 v = pwl(time - v(burst_at), {points})"
     else:
         start, end = burst
         envelope = f"venvelope envelope 0 pwl(0 0 {start:.4e} 0 {start + 100e-9:.4e} 1 {end:.4e} 1 {end + 100e-9:.4e} 0)"

@@ -105,16 +105,22 @@ class Session:
             raise spice.SimulationError(f"ngspice refused '{text}'; see {self.log_path}")
         self._check(text)
 
-    def run_until(self, time):
-        """Run the transient, or resume it, until it passes the given time."""
+    def run_until(self, time, condition=None):
+        """Run the transient, or resume it, until it passes the given time or, sooner, meets the condition.
+
+        Returns the time reached. Without a condition, a transient that ends before the time raises.
+        """
         self.command("delete all")
         self.command(f"stop when time > {time:.6e}")
+        if condition:
+            self.command(f"stop when {condition}")
         self.command("resume" if self.started else "run")
         self.started = True
         reached = self.vector("time")
-        if not len(reached) or reached[-1] < time:
-            raise spice.SimulationError(f"the transient ended at {reached[-1] if len(reached) else 0:.4e} s, "
-                                        f"before {time:.4e} s; see {self.log_path}")
+        end = float(reached[-1]) if len(reached) else 0.0
+        if condition is None and end < time:
+            raise spice.SimulationError(f"the transient ended at {end:.4e} s, before {time:.4e} s; see {self.log_path}")
+        return end
 
     def alter(self, source, value):
         """Set the DC value of a voltage source; a paused transient takes it at its next point."""

@@ -96,3 +96,41 @@ def test_prewarped_board_matches_ac(tmp_path, monkeypatch):
 def test_board_without_prewarp_loses_what_the_trapezoidal_rule_detunes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert receiver.board_loss_db(factor=1.0) == pytest.approx(2.7, abs=0.3)
+
+
+# A RUN THAT PAUSES: SOURCES THAT A SESSION CHANGES
+@pytest.fixture
+def session_deck(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return receiver.deck("paused run", (22, 5), 20e-6, 1, 0, rf_dbm=-50, burst=4e-6, control=False)
+
+
+def test_a_paused_run_drives_code_settle_and_div_en_from_dc_sources(session_deck):
+    assert ".control" not in session_deck
+    high = {name for name, level in re.findall(r"(?m)^v(\w+) \w+_drive 0 dc \{vdd \* ([01])\}", session_deck) if level == "1"}
+    # code 22 is 010110, fine 5 is 00101; settle high and div_en low as asked
+    assert high == {"coarse4", "coarse2", "coarse1", "fine2", "fine0", "settle"}
+
+
+def test_the_paused_run_burst_starts_where_the_session_puts_it(session_deck, tmp_path):
+    from codawake import session
+
+    envelope = [line for line in session_deck.split("\n") if "burst_at" in line]
+    text = "* envelope\n" + "\n".join(envelope) + "\nrload envelope 0 1meg\n.tran 10n 20u\n.save v(envelope)\n.end\n"
+    run = session.Session(text, "envelope", tmp_path)
+    run.run_until(1e-6)
+    run.alter("vburst_at", 2e-6)
+    run.run_until(8e-6)
+    t, value = run.vector("time"), run.vector("v(envelope)")
+    at = lambda time: float(np.interp(time, t, value))  # noqa: E731
+    # 100 ns edges: half way up 50 ns after the start, full for 4 us, down 100 ns after the end
+    assert at(1.9e-6) == pytest.approx(0, abs=1e-9)
+    assert at(2.05e-6) == pytest.approx(0.5, abs=0.05)
+    assert at(4e-6) == pytest.approx(1, abs=1e-9)
+    assert at(6.05e-6) == pytest.approx(0.5, abs=0.05)
+    assert at(7e-6) == pytest.approx(0, abs=1e-9)
+    run.close()
