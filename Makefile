@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture test signoff wake check clean crossings
+.PHONY: all netlists layout picture test signoff wake check clean crossings logic
 
 all: netlists
 
@@ -59,3 +59,13 @@ CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_pass
 JOBS ?= 4
 crossings: netlists layout
 	signoff sim crossings/crossings.toml startup loop s11 ifchain dco --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# CALIBRATION LOGIC
+# The bench reads the logic's own registers, so Verilator keeps them public.
+logic: build/logic/Vcal_fsm
+
+build/logic/Vcal_fsm: rtl/cal_fsm.sv benches/logic/harness.cpp
+	@mkdir -p build/logic
+	verilator --cc --exe --build -j 1 -Wall --public-flat-rw --top-module cal_fsm --Mdir build/logic/obj \
+	    -o ../Vcal_fsm -CFLAGS "-O1 -std=c++17" rtl/cal_fsm.sv benches/logic/harness.cpp >build/logic/build.log 2>&1 \
+	    || { tail -30 build/logic/build.log; exit 1; }

@@ -82,3 +82,8 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Listening sweep stopped on "timestep too small".** In CI the gain bench's sweep of the listening DCO, run on the whole receiver, stopped at a code edge that met the time grid exactly. The receiver's tuning runs and the gain transient now set a finer minimum breakpoint spacing, as the DCO's own sweeps already did.
 - **Drift bench without the receiver's cells.** Once the search ran on the receiver's deck, the drift bench, which listed only the bias, DCO and prescaler, had no mixer or IF chain to build it from. It now lists every cell of the receiver.
 - **Whole curves swept for a search of 12 trials.** The search ahead of each receiver run swept all 64 coarse codes and a whole fine curve, 3.6 us of DCO simulation at about 60 s of CPU per microsecond. It now simulates each trial that the search asks for in its own short run, about 0.15 us each.
+
+## Calibration logic
+
+- **Counts one below floor(N) after a code step.** The first logic bench read 1909 where a trial at code (48, 0) holds N = 1910.4 periods, in about a third of the reference phases, and only in trials that follow a large code step. A trial starts on the edge that changes the code, and the reference edge that opens it has already crossed the synchroniser on two or three cycles of the previous code, while the closing edge crosses it on cycles of the trial's own code. The window therefore moves by about 2 (T_previous / T_trial - 1) periods, so floor(N) or floor(N) + 1 holds only on a steady clock. No logic can count on the new code from the reference edge itself, because the code is not known before the edge has been synchronised. The count check of the bench now takes the range that the synchroniser's cycles at the previous code allow, which is exactly {floor(N), floor(N) + 1} when the code does not change. The logic holds the first trial's code (32, 0) from reset, so the first trial also counts on a steady clock. The search and the logic still agree trial by trial, because the Python search is fed the logic's own counts.
+- **Decision path through two subtractors.** The first logic compared |count - 1530| from the counter on every decision edge, and the flow's repair after the clock tree stopped at -0.49 ns of setup slack at the slow corner before the routing repair closed it. The distance from the target and its side are now kept in registers beside the counter, one step a cycle, so the decisions read a register and one comparator.
