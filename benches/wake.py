@@ -23,6 +23,11 @@ stopped = run.run_until(burst[1] + 0.5e-6, condition="v(wake_in_burst) > 0.5")
 t, wake = run.vector("time"), run.vector("v(wake)")
 env, threshold = run.vector("v(xcore.env)"), run.vector(f"v({THRESHOLD})")
 
+# Waveforms from cal_done on, for the datasheet's figure
+keep = t >= cal_done
+np.savetxt(run.session.folder / "wake.txt", np.column_stack([t[keep], wake[keep], env[keep], threshold[keep]]),
+           header=f"time v(wake) v(xcore.env) v({THRESHOLD})", comments="", fmt="%.6e")
+
 # QUIET WINDOW, FROM CAL_DONE
 open_index = np.searchsorted(t, cal_done)
 wake_at_open = wake[open_index] > vdd / 2

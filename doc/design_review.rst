@@ -205,6 +205,25 @@ design or the benches; the figures come from the runs named in the README.
      - The locked ``signoff/dco.limits.toml`` (three corners, one row ``dco_step_drawn``) is included by
        ``signoff/dco.toml``.
      - ``signoff run signoff/dco.toml`` in CI
+   * - V7
+     - The logic's bench runs at one corner and benches share no results, so it cannot read the tuning curves
+       that other corners' runs make.
+     - serious
+     - The logic bench sweeps its own tt curve of the drawn DCO (the codes that any path of the search can
+       reach, 18 codes in two sweeps) and adds the search's synthetic curves (three linear curves, a wide fine
+       step, the bit order, a settling bias with one restart, a hole that ends in a miss).
+     - ``logic_checks``, ``logic_failures``
+   * - V8
+     - The RTL counts floor(N) or floor(N) + 1 edges in a reference period by phase, while the Python search
+       floors, so a correct RTL may end one fine code away from the Python search on the same curve.
+     - serious
+     - The bench feeds the RTL's own counts, trial by trial, to the Python search and compares every code,
+       flag and period count exactly. Each count is checked against the pair that its phase allows. A trial
+       opens on a reference edge that crossed the synchroniser on cycles of the previous code and closes on
+       one that crossed on cycles of the new code, so after a large code step the window differs from the
+       reference period by about two clock periods' difference; the bench widens the pair by exactly that
+       range and keeps it at floor(N) and floor(N) + 1 wherever the code did not change.
+     - ``logic_failures``; ``tests/test_logiccheck.py``; the planted fault ``cal_fsm_target_slip``
    * - V9
      - A -20 dBm burst saturated the chain, and after it the split-tail capacitors, charged unevenly, slewed
        back at about I_tail/Cz (0.13 V/us) while the two split stages rang, so ``wake`` never fell in 5 us

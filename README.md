@@ -53,7 +53,7 @@ The sensitivity, the calibration rows, the model's agreement and the logic rows 
 
 The receiver benches run ngspice with fixed 40 ps trapezoidal steps (`trtol=1e9` turns the step control off). Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator into a false IF. Gear steps of the same size damp that resonator (loaded Q about 550) by 13 dB, while the trapezoidal rule loses nothing and only detunes every reactance by tan(wh/2)/(wh/2). The benches therefore prewarp the board: they scale every L and C of `board/frontend.spice` by p = (wh/2)/tan(wh/2) at 403.5 MHz for their own step (0.99914 at 40 ps), through the subcircuit's `prewarp` parameter, and leave its loss resistors at their true values. Each receiver bench first runs the board alone, loaded as the mixer's gate (3 kOhm and 30 fF), in AC and in its own fixed steps, and prints the difference as `board_loss_db` (0.007 dB). The RF stays at 403.5 MHz in every bench. With these steps the LO of a gain run held within 5 kHz over 0.25 us windows, and the quiet margin at tt (23.3 mV) did not move from the Gear runs.
 
-The calibration search runs each trial that it asks for as a short run of the whole receiver deck, with `settle` and `div_en` high, and times the LO over whole cycles. A deck of the DCO alone would not serve in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw. The logic and the benches release `settle` at 0.5 us and lower `div_en` and raise `cal_done` 64 `lo_div8` cycles later (1.28 us at 401 MHz).
+Each receiver bench is one run of the whole receiver deck in the shared ngspice library, which the bench pauses and resumes (`codawake/session.py`). The run starts with `settle` and `div_en` high, as calibration holds them, and the calibration search takes its trials in it one after another: the bench stops the transient at the end of each trial, times the LO over whole cycles, and changes the code pins' sources for the next trial. After a coarse change a trial waits 120 ns, after a fine change 60 ns, within which the ring comes within 0.1 MHz of its settled frequency (a step from code 32 to 22 at tt). The first trial waits 310 ns, while the ring starts and its bias settles. When the search ends, the run goes on at the calibrated code as the logic leaves it: `settle` falls, and `div_en` falls and `cal_done` rises 64 `lo_div8` cycles later (1.28 us at 401 MHz). The wake bench's burst and the gain bench's codes follow in the same run. A deck of the DCO alone would not serve the search in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw.
 
 ## Simulation cost
 
