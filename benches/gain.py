@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from receiver import RF_HZ, band_codes, calibrate, measure, print_board_loss, spice
+from receiver import RF_HZ, band_codes, calibrate, last_fine, measure, print_board_loss, spice
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
 BAND = (1.5e6, 3.5e6)
@@ -21,26 +21,33 @@ vdd = spice.corner()["vdd"]
 
 # CODES AT THE BAND EDGES AND THE MIDDLE, FROM THE LISTENING DCO (DIV_EN LOW)
 # Short slots read the LO up to 0.2 MHz away from a settled ring, so the codes are taken MARGIN beyond each
-# edge. A neighbouring coarse code is swept only where an edge lies beyond the calibrated one's reach. The sweep
-# continues the search's own run, with div_en lowered.
+# edge. A neighbouring coarse code is searched only where an edge lies beyond the calibrated one's reach. The
+# sweep continues the search's own run, with div_en lowered.
 trials.listen()
 listening = {}
 
 
-def sweep(coarse, fines):
+def sweep(coarse, fines, settle=40e-9):
     for fine in fines:
         # The first code also waits for the prescaler's load to leave the ring
-        settle = 40e-9 if listening else 120e-9
-        listening[(coarse, fine)] = trials.measure((coarse, fine), window=16e-9, settle=settle)
+        wait = settle if listening else 120e-9
+        listening[(coarse, fine)] = trials.measure((coarse, fine), window=16e-9, settle=wait)
     return {code: RF_HZ - lo for code, lo in listening.items()}
 
 
+def if_of(coarse, fine):
+    # Bisection jumps by several fine codes, so each of its codes waits the full fine settle
+    return sweep(coarse, [fine], settle=trials.FINE_SETTLE)[(coarse, fine)]
+
+
+# A neighbouring coarse code is bisected for the code just beyond the edge that the calibrated one cannot reach
 reach = range(max(0, result.fine - NEIGHBOURS), min(31, result.fine + NEIGHBOURS) + 1)
 intermediate = sweep(result.coarse, reach)
 if max(intermediate.values()) < BAND[1] + MARGIN and result.coarse > 0:
-    intermediate = sweep(result.coarse - 1, range(32))
+    last_fine(lambda fine: if_of(result.coarse - 1, fine), lambda value: value >= BAND[1] + MARGIN)
 if min(intermediate.values()) > BAND[0] - MARGIN and result.coarse < 63:
-    intermediate = sweep(result.coarse + 1, range(32))
+    last_fine(lambda fine: if_of(result.coarse + 1, fine), lambda value: value > BAND[0] - MARGIN)
+intermediate = {code: RF_HZ - lo for code, lo in listening.items()}
 chosen = band_codes(intermediate, (BAND[0] - MARGIN, BAND[1] + MARGIN), MIDDLE)
 
 # ONE SEGMENT A CODE, EACH OPENED BY A SETTLE PULSE

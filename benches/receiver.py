@@ -202,6 +202,22 @@ def band_codes(intermediate, band, middle):
     return {label: chosen[label] for label in ("low", "mid", "high")}
 
 
+def last_fine(if_of, holds):
+    """By bisection, the largest fine code whose IF satisfies holds, on a coarse code where holds is true for every
+    fine code below it and false for every one above; -1 where it holds for none. if_of(fine) gives a code's IF.
+
+    Both codes around the boundary are measured on the way, so the code just beyond an edge is always known.
+    """
+    low, high = -1, 32
+    while high - low > 1:
+        middle = (low + high) // 2
+        if holds(if_of(middle)):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def bits(coarse, fine):
     return [(coarse >> bit) & 1 for bit in reversed(range(6))] + [(fine >> bit) & 1 for bit in reversed(range(5))]
 

@@ -134,3 +134,27 @@ def test_the_paused_run_burst_starts_where_the_session_puts_it(session_deck, tmp
     assert at(6.05e-6) == pytest.approx(0.5, abs=0.05)
     assert at(7e-6) == pytest.approx(0, abs=1e-9)
     run.close()
+
+
+# BISECTION FOR THE CODE BEYOND A BAND EDGE
+def falling_if(fine):
+    return 6.0e6 - 0.5e6 * fine  # IF falls as the fine code raises the LO
+
+
+@pytest.mark.parametrize("edge, expected", [(3.65e6, 4), (1.35e6, 9)])
+def test_last_fine_finds_the_boundary_and_measures_both_sides(edge, expected):
+    asked = []
+
+    def if_of(fine):
+        asked.append(fine)
+        return falling_if(fine)
+
+    found = receiver.last_fine(if_of, lambda value: value >= edge)
+    assert found == expected
+    assert falling_if(found) >= edge > falling_if(found + 1)
+    assert {found, found + 1} <= set(asked) and len(asked) <= 6
+
+
+def test_last_fine_at_the_ends_of_the_range():
+    assert receiver.last_fine(falling_if, lambda value: value >= 7e6) == -1
+    assert receiver.last_fine(falling_if, lambda value: value >= -20e6) == 31
