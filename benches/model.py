@@ -1,0 +1,86 @@
+"""model: the chain's sensitivity from its block runs, and calibration on the corner's DCO."""
+
+import numpy as np
+
+import blocks
+from blocks import db, emf, model, spice
+
+LARGEST_DBM = -20  # the strongest input the chain must recover from
+MISMATCH_COPIES = 8
+RAMP = 20e-6  # slicer input ramp of the offset runs, 5 mV/us
+IF_POINTS = (1.5e6, 2.0e6, 2.5e6, 3.0e6, 3.5e6)
+BER_POINTS = (-75, -70, -65, -60, -55)
+
+# CALIBRATION ON THE CORNER'S TRANSISTOR DCO
+result, trials, listening = blocks.calibrate()
+cal_if = blocks.RF_HZ - listening
+print(f"cal_coarse = {result.coarse}")
+print(f"cal_fine = {result.fine}")
+print(f"cal_count = {result.count}")
+print(f"cal_trials = {len(result.trials)}")
+print(f"cal_lo_mhz = {listening / 1e6:.4f}")
+if not result.done:
+    raise SystemExit(f"the search missed its target: code ({result.coarse}, {result.fine}) counts {result.count}")
+print(f"cal_if_mhz = {cal_if / 1e6:.4f}")
+print(f"cal_time_ms = {result.time_s * 1e3:.4f}")
+
+# FRONT END, MIXER AND CHAIN
+front_end, rf_hz, gate_density, gate_parts = blocks.front_end()
+mixer = blocks.mixer(listening, large=emf(LARGEST_DBM) * front_end)
+if_hz, mixer_out, detector_in, if_density, if_parts = blocks.if_chain()
+conversion = mixer["gain"] / float(np.interp(cal_if, if_hz, mixer_out))
+print(f"front_end_db = {db(front_end):.3f}")
+print(f"mixer_db = {db(mixer['gain']):.3f}")
+print(f"conversion_us = {conversion * 1e6:.2f}")
+print(f"chain_db = {db(float(np.interp(2.5e6, if_hz, detector_in / mixer_out))):.3f}")
+print(f"largest_if_mv = {mixer['if_large'] * 1e3:.1f}")
+print(f"largest_shift_mv = {mixer['shift'] * 1e3:.1f}")
+for part, density in gate_parts.items():
+    print(f"gate_noise_{part}_nv = {np.sqrt(density) * 1e9:.3f}")
+
+# DETECTOR, THRESHOLD AND OFFSETS
+linear, amplitude, detected = blocks.law()
+compression = model.Table(linear, model.monotonic(amplitude, 1e-3), "compression")
+law = model.Table(amplitude, model.monotonic(detected, 1e-3), "detector law")
+# The samples are ramped, and each is taken against the nominal copy ramped alike
+threshold = blocks.offsets()[0]
+ramped = blocks.offsets(ramp=RAMP)[0]
+samples = np.array(blocks.offsets(copies=MISMATCH_COPIES, mismatch=True, ramp=RAMP)) - ramped
+offset_sigma = float(np.sqrt(np.mean(samples**2)))
+print(f"threshold_mv = {threshold * 1e3:.3f}")
+print(f"offset_low_mv = {samples.min() * 1e3:.3f}")
+print(f"offset_high_mv = {samples.max() * 1e3:.3f}")
+print(f"offset_sigma_mv = {offset_sigma * 1e3:.3f}")
+
+# RECOVERY AFTER A 1 AT THE LARGEST IF LEVEL
+# As the ifchain bench measures it; the mixer's mean shift is run and printed, not counted (see the notes)
+residual, fall = blocks.recovery(mixer["if_large"], 0.0)
+residual_shift, fall_shift = blocks.recovery(mixer["if_large"], mixer["shift"], name="recovery_shift")
+print(f"recovery_us = {fall * 1e6:.3f}")
+print(f"residual_mv = {residual * 1e3:.3f}")
+print(f"recovery_shift_us = {fall_shift * 1e6:.3f}")
+print(f"residual_shift_mv = {residual_shift * 1e3:.3f}")
+
+# THE MODEL
+slicing = model.Slicing(law, threshold, offset_sigma, max(residual, 0.0))
+chain = model.Chain(front_end, conversion, if_hz, detector_in, if_density, rf_hz, gate_density, compression, slicing)
+sensitivities = {}
+for intermediate in IF_POINTS:
+    label = f"{intermediate / 1e6:.1f}".replace(".", "p")
+    sensitivities[label] = chain.sensitivity(intermediate)
+    value = sensitivities[label]
+    print(f"noise_mv_{label} = {chain.noise(intermediate) * 1e3:.3f}")
+    if value is not None:
+        print(f"sensitivity_dbm_{label} = {value:.3f}")
+    else:
+        print(f"* no input up to -10 dBm reaches a bit error rate of {model.TARGET_BER:g} at {label} MHz")
+label, worst = model.worst(sensitivities)
+print(f"* worst IF {label} MHz")
+if worst is not None:
+    print(f"sensitivity_dbm = {worst:.3f}")
+worst_if = float(label.replace("p", ".")) * 1e6
+for dbm in BER_POINTS:
+    print(f"ber_{-dbm}dbm = {chain.ber(dbm, worst_if):.4e}")
+if worst is not None:
+    print(f"if_mv_at_sensitivity = {chain.amplitude(worst, worst_if) * 1e3:.2f}")
+print(f"cpu_s = {spice.cpu_seconds():.1f}")

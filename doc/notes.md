@@ -82,3 +82,9 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Listening sweep stopped on "timestep too small".** In CI the gain bench's sweep of the listening DCO, run on the whole receiver, stopped at a code edge that met the time grid exactly. The receiver's tuning runs and the gain transient now set a finer minimum breakpoint spacing, as the DCO's own sweeps already did.
 - **Drift bench without the receiver's cells.** Once the search ran on the receiver's deck, the drift bench, which listed only the bias, DCO and prescaler, had no mixer or IF chain to build it from. It now lists every cell of the receiver.
 - **Whole curves swept for a search of 12 trials.** The search ahead of each receiver run swept all 64 coarse codes and a whole fine curve, 3.6 us of DCO simulation at about 60 s of CPU per microsecond. It now simulates each trial that the search asks for in its own short run, about 0.15 us each.
+
+## Model
+
+- **Seeded mismatch behind the corner header.** The header that signoff writes holds `MC_MM_SWITCH=0` and `.option seed=1`. A later `.param MC_MM_SWITCH=1` turns the kit's mismatch on, but a second `.option seed` is refused with a warning ("Multiple 'option seed' found") and the first one stands, so two seeds gave the same draw. The model's offset run therefore keeps the header's seed and places eight separate copies of bias, chain, detector and slicer in one deck, each of which is its own draw.
+- **Noise and AC grids apart.** ngspice steps a `noise dec` sweep slightly differently from an `ac dec` sweep over the same range (29.92 MHz against 30 MHz at the top), so the IF run reads its AC transimpedance on the noise grid by log interpolation.
+- **A 0 after a strong 1 with the mixer's mean shift.** In the model's recovery run at tt, a one-bit burst at the mixer's -20 dBm IF level (0.66 V) with its measured mean shift (-0.37 V) left the detected level 23 mV above quiet half a bit after the burst, which is the whole threshold, and the slicer was still high 5.4 us after the burst. Without the shift the residual was 0.04 mV and the slicer fell after 2.1 us. The model counts the recovery as the ifchain bench measures it, without the shift, and prints the shifted case beside it; the mixer's mean shift stays open until the replica follows it.
