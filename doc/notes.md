@@ -86,5 +86,6 @@ Each design failure met while building Codawake, with its cause and its fix.
 ## Model
 
 - **Seeded mismatch behind the corner header.** The header that signoff writes holds `MC_MM_SWITCH=0` and `.option seed=1`. A later `.param MC_MM_SWITCH=1` turns the kit's mismatch on, but a second `.option seed` is refused with a warning ("Multiple 'option seed' found") and the first one stands, so two seeds gave the same draw. The model's offset run therefore keeps the header's seed and places eight separate copies of bias, chain, detector and slicer in one deck, each of which is its own draw.
+- **Offset sweep stuck in gmin stepping.** Under signoff's `ngbehavior=hsa` and with mismatch on, a DC sweep of the slicer's input through its trip point needed gmin stepping at every point, and eight copies took over 10 minutes of CPU. The mismatch copies now take their trip from a slow transient ramp (5 mV/us), which reads about 6 mV high by the comparator's delay in every copy alike, so only their differences from the nominal copy, ramped the same way, are used. The nominal threshold still comes from a DC sweep.
 - **Noise and AC grids apart.** ngspice steps a `noise dec` sweep slightly differently from an `ac dec` sweep over the same range (29.92 MHz against 30 MHz at the top), so the IF run reads its AC transimpedance on the noise grid by log interpolation.
-- **A 0 after a strong 1 with the mixer's mean shift.** In the model's recovery run at tt, a one-bit burst at the mixer's -20 dBm IF level (0.66 V) with its measured mean shift (-0.37 V) left the detected level 23 mV above quiet half a bit after the burst, which is the whole threshold, and the slicer was still high 5.4 us after the burst. Without the shift the residual was 0.04 mV and the slicer fell after 2.1 us. The model counts the recovery as the ifchain bench measures it, without the shift, and prints the shifted case beside it; the mixer's mean shift stays open until the replica follows it.
+- **A 0 after a strong 1 with the mixer's mean shift.** In the model's recovery run at tt, a one-bit burst at the mixer's -20 dBm IF level (0.66 V) with its measured mean shift (-0.37 V) left the detected level 23 mV above quiet half a bit after the burst, which is the whole threshold, and the slicer was still high 5.4 us after the burst. Without the shift the residual was 0.04 mV and the slicer fell after 2.1 us. The model counts the recovery as the ifchain bench measures it, without the shift, and prints the shifted case beside it. The mixer's mean shift stays open until the replica follows it.
