@@ -87,3 +87,10 @@ Each design failure met while building Codawake, with its cause and its fix.
 
 - **Counts one below floor(N) after a code step.** The first logic bench read 1909 where a trial at code (48, 0) holds N = 1910.4 periods, in about a third of the reference phases, and only in trials that follow a large code step. A trial starts on the edge that changes the code, and the reference edge that opens it has already crossed the synchroniser on two or three cycles of the previous code, while the closing edge crosses it on cycles of the trial's own code. The window therefore moves by about 2 (T_previous / T_trial - 1) periods, so floor(N) or floor(N) + 1 holds only on a steady clock. No logic can count on the new code from the reference edge itself, because the code is not known before the edge has been synchronised. The count check of the bench now takes the range that the synchroniser's cycles at the previous code allow, which is exactly {floor(N), floor(N) + 1} when the code does not change. The logic holds the first trial's code (32, 0) from reset, so the first trial also counts on a steady clock. The search and the logic still agree trial by trial, because the Python search is fed the logic's own counts.
 - **Decision path through two subtractors.** The first logic compared |count - 1530| from the counter on every decision edge, and the flow's repair after the clock tree stopped at -0.49 ns of setup slack at the slow corner before the routing repair closed it. The distance from the target and its side are now kept in registers beside the counter, one step a cycle, so the decisions read a register and one comparator.
+
+## Model
+
+- **Seeded mismatch behind the corner header.** The header that signoff writes holds `MC_MM_SWITCH=0` and `.option seed=1`. A later `.param MC_MM_SWITCH=1` turns the kit's mismatch on, but a second `.option seed` is refused with a warning ("Multiple 'option seed' found") and the first one stands, so two seeds gave the same draw. The model's offset run therefore keeps the header's seed and places eight separate copies of bias, chain, detector and slicer in one deck, each of which is its own draw.
+- **Offset sweep stuck in gmin stepping.** Under signoff's `ngbehavior=hsa` and with mismatch on, a DC sweep of the slicer's input through its trip point needed gmin stepping at every point, and eight copies took over 10 minutes of CPU. The mismatch copies now take their trip from a slow transient ramp (5 mV/us), which reads about 6 mV high by the comparator's delay in every copy alike, so only their differences from the nominal copy, ramped the same way, are used. The nominal threshold still comes from a DC sweep.
+- **Noise and AC grids apart.** ngspice steps a `noise dec` sweep slightly differently from an `ac dec` sweep over the same range (29.92 MHz against 30 MHz at the top), so the IF run reads its AC transimpedance on the noise grid by log interpolation.
+- **A 0 after a strong 1 with the mixer's mean shift.** In the model's recovery run at tt, a one-bit burst at the mixer's -20 dBm IF level (0.66 V) with its measured mean shift (-0.37 V) left the detected level 23 mV above quiet half a bit after the burst, which is the whole threshold, and the slicer was still high 5.4 us after the burst. Without the shift the residual was 0.04 mV and the slicer fell after 2.1 us. The model counts the recovery as the ifchain bench measures it, without the shift, and prints the shifted case beside it. The mixer's mean shift stays open until the replica follows it.
