@@ -272,6 +272,10 @@ def if_chain():
     vectors = _only_plot(folder / "ifchain_noise.raw")
     devices = rawfile.contributions(vectors)
     _check_poly(devices, "IF")
+    # Halving M1's width halves its channel noise, but a noise current chopped at half duty keeps only a quarter
+    # of its power at the IF, so M1's own sources count half again. Its thermal noise near the LO's harmonics
+    # reaches the IF as well; the RF run counts that part around the fundamental.
+    devices = {name: values * (M1_CHANNEL if "xmixer.xm1." in name else 1.0) for name, values in devices.items()}
     density = sum(devices.values())
     # ngspice steps its noise sweep a little differently from its AC sweep, so AC is read on the noise grid
     if_hz = np.real(vectors["frequency"])
@@ -287,6 +291,9 @@ def if_chain():
                else "chain" if "xchain" in name else "other")
         parts[key] = parts.get(key, 0.0) + float(values[index])
     return if_hz, mixer_out, detector_in, density, parts
+
+
+M1_CHANNEL = 0.5  # on the half-width M1's own noise: a quarter at the IF against the half that half width gives
 
 
 # DETECTOR LAW AND THE CHAIN'S COMPRESSION
@@ -443,16 +450,20 @@ def recovery(amplitude, shift, if_hz=2.5e6, release=0.2e-6, quiet=2.0e-6, bit=1 
 
 # CALIBRATION ON THE CORNER'S DCO
 class Trials:
-    """Frequencies of the DCO and prescaler alone, one short run for each code that the search asks for."""
+    """Frequencies of the DCO and prescaler alone, in one run that takes each code the search asks for in turn."""
+
+    COARSE_SETTLE = 120e-9  # as the receiver's own search waits
+    FINE_SETTLE = 60e-9
 
     def __init__(self):
-        self.frequencies, self.runs = {}, 0
+        self.frequencies, self.code = {}, None
+        self.live = tuning.LiveSweep(name="trials", numerics=spice.RECEIVER)
+        self.live.JOIN = 0.0
 
     def lo(self, code, div_en, window):
-        self.runs += 1
-        sweep = tuning.run_sweep([code], div_en=div_en, window=window, name=f"trial{self.runs}",
-                                 numerics=spice.RECEIVER)
-        return sweep.lo_frequency(0)
+        settle = self.FINE_SETTLE if self.code is not None and self.code[0] == code[0] else self.COARSE_SETTLE
+        self.code = code
+        return self.live.curve([code], div_en=div_en, settle=settle, window=window)[0]
 
     def counter(self, coarse, fine, period):
         if (coarse, fine) not in self.frequencies:
@@ -465,6 +476,8 @@ def calibrate():
     """The search on the corner's DCO with div_en high, then the LO at its code with div_en low."""
     trials = Trials()
     result = search.calibrate(trials.counter)
+    # The prescaler's load leaves the ring when div_en falls, so the listening LO waits a coarse settle
+    trials.code = None
     listening = trials.lo((result.coarse, result.fine), False, 48e-9)
     return result, trials, listening
 

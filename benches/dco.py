@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 
@@ -73,7 +72,7 @@ def uncovered(curve, low, high, margin=FINE_MARGIN):
     return missing
 
 
-def measure_ends(codes, folder, name):
+def measure_ends(live, codes):
     """Fine 0 of each coarse code going up, then fine 31 coming down.
 
     The bank's bias recovers slowly from a full fine swing, so the sweep makes only one, and gives it a long settle.
@@ -82,27 +81,28 @@ def measure_ends(codes, folder, name):
     slots = [(code, 0) for code in codes] + [(code, 31) for code in reversed(codes)]
     settles = [COARSE_SETTLE] * len(slots)
     settles[len(codes)] = SWING_SETTLE
-    found = tuning.tuning_curve(slots, settle=settles, window=FINE_WINDOW, name=name, folder=folder)
+    found = live.curve(slots, settle=settles, window=FINE_WINDOW)
     return {code: (found[index], found[-1 - index]) for index, code in enumerate(codes)}
 
 
 def main():
-    folder = spice.run_folder()
+    # Every sweep continues one run, so the ring and its bias start once
+    live = tuning.LiveSweep(name="dco")
 
     # SCOUT: SPARSE COARSE CODES AT FINE 0, THEN THE TOP CODE
     scout_slots = [(code, 0) for code in SCOUT] + [(63, 31)]
     settles = [COARSE_SETTLE] * len(SCOUT) + [SWING_SETTLE]
-    found = tuning.tuning_curve(scout_slots, settle=settles, window=COARSE_WINDOW, name="scout", folder=folder)
+    found = live.curve(scout_slots, settle=settles, window=COARSE_WINDOW)
     scout_f, top = np.array(found[:-1]), found[-1]
     reach = top / scout_f[-1] - 1
 
     # BAND EDGES: BOTH ENDS OF EVERY COARSE CODE NEAR THE BAND
     # A second pass adds the codes on either side when the scout's estimate missed them.
-    ends = measure_ends(likely_codes(SCOUT, scout_f, reach, *BAND), folder, "band")
+    ends = measure_ends(live, likely_codes(SCOUT, scout_f, reach, *BAND))
     touching = touching_codes(ends, *BAND)
     extra = missing_neighbours(ends, touching)
     while extra:
-        ends.update(measure_ends(extra, folder, f"band{min(extra)}"))
+        ends.update(measure_ends(live, extra))
         touching = touching_codes(ends, *BAND)
         extra = missing_neighbours(ends, touching)
 
@@ -119,7 +119,7 @@ def main():
                  for value in (values if order % 2 == 0 else reversed(values))]
         settles = [SWING_SETTLE if index == 0 or codes[index - 1][0] != code else FINE_SETTLE
                    for index, (code, _) in enumerate(codes)]
-        found = tuning.tuning_curve(codes, settle=settles, window=FINE_WINDOW, name=f"fine{sweeps}", folder=folder)
+        found = live.curve(codes, settle=settles, window=FINE_WINDOW)
         for (code, value), f in zip(codes, found):
             fine.setdefault(code, {})[value] = f
         wanted = {code: values for code in touching if (values := uncovered(fine[code], *BAND))}
@@ -147,18 +147,24 @@ def main():
     slow = 8 * DIV8_PERIODS / scout_f[0] + 4e-9
     fast = 8 * DIV8_PERIODS / top + 4e-9
     # The pulling pair comes first, so that only div_en changes between its slots.
-    sweep = tuning.run_sweep(
+    sweep = live.sweep(
         [fine_code, fine_code, (0, 0), (63, 31)],
         div_en=[True, False, True, True],
         settle=[tuning.SETTLE, tuning.SETTLE, COARSE_SETTLE, COARSE_SETTLE],
         window=[20e-9, 20e-9, slow, fast],
-        name="prescaler",
-        folder=folder,
     )
     shift = sweep.lo_frequency(0) - sweep.lo_frequency(1)
     off = sweep.prescaler_current(1)
     ratios = [sweep.lo_per_div8(2), sweep.lo_per_div8(3)]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Every code measured, for the datasheet's tuning curves
+    points = {(code, 0): f for code, f in zip(SCOUT, scout_f)}
+    points[(63, 31)] = top
+    points.update({(code, value): f for code, pair in ends.items() for value, f in zip((0, 31), pair)})
+    points.update({(code, value): f for code, curve in fine.items() for value, f in curve.items()})
+    with open(spice.run_folder() / "tuning.csv", "w") as table:
+        table.write("coarse,fine,lo_mhz\n")
+        table.writelines(f"{code},{value},{f / 1e6:.4f}\n" for (code, value), f in sorted(points.items()))
 
     print(f"f_low_mhz = {f_low / 1e6:.3f}")
     print(f"f_high_mhz = {f_high / 1e6:.3f}")
@@ -169,7 +175,8 @@ def main():
     print(f"div8_ratio_high = {np.mean(ratios[1]):.4f}")
     print(f"prescaler_off_ua = {off * 1e6:.5f}")
     print(f"lo_shift_mhz = {shift / 1e6:.4f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"simulated_us = {live.time * 1e6:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"* coarse code near 401 MHz {nearest}, fine code {fine_code[1]}, codes touching the band {touching}, "
           f"fine codes swept {sum(len(curve) for curve in fine.values())}")
     print("* scout MHz: " + " ".join(f"{code}:{f / 1e6:.1f}" for code, f in zip(SCOUT, scout_f)) + f" top:{top / 1e6:.1f}")

@@ -81,6 +81,16 @@ if worst is not None:
 worst_if = float(label.replace("p", ".")) * 1e6
 for dbm in BER_POINTS:
     print(f"ber_{-dbm}dbm = {chain.ber(dbm, worst_if):.4e}")
+# Curves for the datasheet: conversion gain from EMF to the detector's input against IF, and the bit error
+# rate against input at the worst IF
+folder = spice.run_folder()
+with open(folder / "gain_if.csv", "w") as table:
+    table.write("if_mhz,gain_db\n")
+    for intermediate in if_hz[(if_hz >= 0.2e6) & (if_hz <= 20e6)]:
+        table.write(f"{intermediate / 1e6:.4f},{db(front_end * conversion * chain.transimpedance_at(intermediate)):.3f}\n")
+with open(folder / "ber.csv", "w") as table:
+    table.write("input_dbm,ber\n")
+    table.writelines(f"{dbm},{chain.ber(float(dbm), worst_if):.4e}\n" for dbm in range(-90, -44))
 if worst is not None:
     print(f"if_mv_at_sensitivity = {chain.amplitude(worst, worst_if) * 1e3:.2f}")
 print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -43,11 +43,11 @@ C {devices/lab_pin.sym} 280 260 0 0 {name=l20 lab=ibias}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l22 lab=vss}
 T {3 uA tail} 340 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=C1 W=1.6 L=1.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=C1 W=6.5 L=6.5}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l24 lab=vss}
-T {wire-load estimate} 640 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C2 W=1.6 L=1.6}
+T {wire load and an 11 MHz pole that ends the noise bandwidth} 640 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=C2 W=6.5 L=6.5}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l26 lab=vss}
-T {wire-load estimate} 940 305 0 0 0.2 0.2 {}
+T {wire load and an 11 MHz pole that ends the noise bandwidth} 940 305 0 0 0.2 0.2 {}

@@ -32,12 +32,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CIF W=25 L=25 MF=1 model=ca
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l12 sig_type=std_logic lab=ifo}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {IF filter, 10 MHz pole with RL} 240 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=6 L=0.15 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=36 L=0.9 nf=2}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l14 sig_type=std_logic lab=tailq}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {replica, half of M1, always on} 440 -50 0 0 0.2 0.2 {}
+T {replica, half of M1's mean current, always on; long channel keeps its flicker out of the IF} 440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M4 W=4 L=0.15 nf=1}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l18 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l19 sig_type=std_logic lab=vdd}

@@ -82,6 +82,10 @@ class Session:
         self.command(f"cd {self.folder}")
         self.command(f"source {deck_path.name}")
 
+        # The deck's .save lines do not reach a run that a command starts, so they are given again as commands.
+        # ngspice keeps saves and stops in one list, which run_until clears, so it gives them once more each time.
+        self.saves = [line.split(None, 1)[1] for line in deck.split("\n") if line.lower().startswith(".save ")]
+
     def _on_print(self, text, ident, user):
         line = text.decode(errors="replace")
         self.lines.append(re.sub(r"^(stdout|stderr) ", "", line))
@@ -111,6 +115,8 @@ class Session:
         Returns the time reached. Without a condition, a transient that ends before the time raises.
         """
         self.command("delete all")
+        for vectors in self.saves:
+            self.command(f"save {vectors}")
         self.command(f"stop when time > {time:.6e}")
         if condition:
             self.command(f"stop when {condition}")

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from codawake import measure, spice
+from codawake import measure, session, spice
 
 COARSE_BITS = 6
 FINE_BITS = 5
@@ -156,13 +156,18 @@ def plan(codes, div_en=False, settle=SETTLE, window=WINDOW, startup=STARTUP):
     return slots
 
 
-def deck(slots, vdd, title="dco tuning sweep", numerics=spice.ACCURATE, temp=None):
-    """An ngspice deck that runs the dco and prescaler through the slots in one transient."""
+def deck(slots, vdd, title="dco tuning sweep", numerics=spice.ACCURATE, temp=None, live=False):
+    """An ngspice deck that runs the dco and prescaler through the slots in one transient.
+
+    A live deck drives the code pins and div_en from DC sources at the first slot's levels, which a session
+    changes while the transient is paused, and holds no .control block.
+    """
     starts = [slot.start for slot in slots]
     codes = [slot.code for slot in slots]
     levels = bit_levels(codes)
     levels["div_en"] = [int(slot.div_en) for slot in slots]
     stop = slots[-1].stop
+    drive = (lambda port: f"dc {levels[port][0] * vdd:g}") if live else (lambda port: pwl(levels[port], starts, vdd, stop))
 
     lines = [title, spice.includes(("bias", "prescaler")).rstrip(), ""]
     lines += [
@@ -174,7 +179,7 @@ def deck(slots, vdd, title="dco tuning sweep", numerics=spice.ACCURATE, temp=Non
         "* CODES FROM THE LOGIC",
     ]
     for port in CODE_PORTS + ["div_en"]:
-        lines.append(f"v{port} {port}_drive 0 {pwl(levels[port], starts, vdd, stop)}")
+        lines.append(f"v{port} {port}_drive 0 {drive(port)}")
         lines.append(f"r{port} {port}_drive {port} {SOURCE_RESISTANCE:g}")
     lines += [
         "",
@@ -198,6 +203,10 @@ def deck(slots, vdd, title="dco tuning sweep", numerics=spice.ACCURATE, temp=Non
         *([f".temp {temp:g}"] if temp is not None else []),
         f".tran {numerics[1]:g} {stop:.6g}",
         ".save v(lo) v(div8) i(vpre)",
+    ]
+    if live:
+        return "\n".join(lines + [".end"]) + "\n"
+    lines += [
         ".control",
         "run",
         "set wr_singlescale",
@@ -224,3 +233,56 @@ def run_sweep(codes, div_en=False, settle=SETTLE, window=WINDOW, name="tuning", 
 def tuning_curve(codes, div_en=False, **options):
     """LO frequency in Hz at each (coarse, fine) code, in code order."""
     return run_sweep(codes, div_en, **options).lo_frequencies()
+
+
+class LiveSweep:
+    """The dco and prescaler in one run that pauses at the end of every slot while the next code is set, so that
+    the ring and its bias start once for all the sweeps of a bench.
+
+    The first slot of a later sweep waits at least JOIN, because it may follow a full fine swing, from which the
+    bank's bias recovers in about 100 ns.
+    """
+
+    JOIN = 150e-9
+    VECTORS = ("v(lo)", "v(div8)", "i(vpre)")
+
+    def __init__(self, name="tuning", vdd=None, numerics=spice.ACCURATE, temp=None, limit=50e-6):
+        self.vdd = spice.corner()["vdd"] if vdd is None else float(vdd)
+        self.name, self.numerics, self.temp, self.limit = name, numerics, temp, limit
+        self.session, self.time, self.levels = None, 0.0, None
+
+    def _set(self, code, div_en):
+        levels = {port: values[0] for port, values in bit_levels([code]).items()}
+        levels["div_en"] = int(div_en)
+        if self.session is None:
+            first = Slot(code, div_en, 0.0, self.limit, 0.0)
+            text = deck([first], self.vdd, title=f"dco live sweep {self.name}", numerics=self.numerics,
+                        temp=self.temp, live=True)
+            self.session = session.Session(text, self.name)
+        else:
+            for port, level in levels.items():
+                if level != self.levels[port]:
+                    self.session.alter(f"v{port}", level * self.vdd)
+        self.levels = levels
+
+    def sweep(self, codes, div_en=False, settle=SETTLE, window=WINDOW):
+        """Run the slots that plan() would give, from where the run stands, and return them as a Sweep."""
+        planned = plan(codes, div_en, settle, window, startup=0.0)
+        first = self.session is None
+        slots = []
+        for index, slot in enumerate(planned):
+            self._set(slot.code, slot.div_en)
+            lead = slot.settle
+            if index == 0:
+                lead += STARTUP if first else 0.0
+                lead = lead if first else max(lead, self.JOIN)
+            length = slot.stop - slot.start - slot.settle
+            start = self.time
+            self.time = self.session.run_until(start + lead + length)
+            slots.append(Slot(slot.code, slot.div_en, start, self.time, lead))
+        table = {name: self.session.vector(name) for name in ("time",) + self.VECTORS}
+        return Sweep(slots, self.vdd, table)
+
+    def curve(self, codes, div_en=False, **options):
+        """LO frequency in Hz at each code, in code order."""
+        return self.sweep(codes, div_en, **options).lo_frequencies()

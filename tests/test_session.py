@@ -61,3 +61,13 @@ def test_a_transient_that_ends_early_fails(tmp_path):
     run = session.Session(RC, "short", tmp_path)
     with pytest.raises(spice.SimulationError):
         run.run_until(50e-9)
+
+
+def test_only_the_saved_vectors_are_kept_across_pauses(tmp_path):
+    run = session.Session(RC, "saves", tmp_path)
+    run.run_until(1e-9)
+    run.run_until(2e-9)
+    assert len(run.vector("v(out)")) == len(run.vector("time"))
+    with pytest.raises(spice.SimulationError):
+        run.vector("v(in)")
+    run.close()
