@@ -4,37 +4,32 @@ import numpy as np
 
 import blocks
 from blocks import db, emf, model, spice
-from receiver import calibrate, deck, measure, print_board_loss, release
+from receiver import calibrate, measure, print_board_loss
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
-SETTLE_FALLS = 0.5e-6
-SIGNAL = 1.6e-6  # after settle falls; the board's resonator has been building up from time 0
-QUIET = (0.3e-6, 0.5e-6)  # settle still high, the chain held
+SIGNAL = 1.6e-6  # from the fall of settle to the fit
+QUIET = 0.2e-6  # the last of the search, settle still high and the chain held
 
-result, table = calibrate()
+# ONE RECEIVER RUN: THE SEARCH, THEN THE CALIBRATED CODE
+# The carrier runs from time 0, while settle holds the chain, so that the resonator has built up by the fit.
+saves = ("v(xcore.env)", "v(xcore.envref)", "v(ifp)", "v(ifn)")
+result, run = calibrate(name="agreement", rf_dbm=RF_DBM, saves=saves)
 print_board_loss()
 vdd = spice.corner()["vdd"]
-folder = spice.run_folder()
-
-# ONE RECEIVER RUN AT THE CALIBRATED CODE
-# The carrier runs from time 0, while settle holds the chain, so that the resonator has built up by the fit.
-cal_done, settle, div_en = release(result, table)
-stop = SETTLE_FALLS + SIGNAL
-saves = ("v(xcore.env)", "v(xcore.envref)", "v(xcore.lo)", "v(ifp)", "v(ifn)")
-text = deck("agreement bench", [(0, (result.coarse, result.fine))], stop, settle, div_en, rf_dbm=RF_DBM,
-            saves=saves, after="wrdata agreement.txt " + " ".join(saves))
-spice.run(text, "agreement", folder)
-wave = spice.read_table(folder / "agreement.txt")
-t = wave["time"]
-f_lo = measure.frequency(t, wave["v(xcore.lo)"], vdd / 2, stop - 0.4e-6, stop)
+quiet = (run.time - QUIET, run.time)
+settle_falls, cal_done = run.release()
+stop = run.run_until(settle_falls + SIGNAL)
+t = run.vector("time")
+f_lo = measure.frequency(t, run.vector("v(xcore.lo)"), vdd / 2, stop - 0.4e-6, stop)
 intermediate = blocks.RF_HZ - f_lo
 cycle = 1 / intermediate
 window = (stop - cycle, stop)
 earlier = (stop - 2 * cycle, stop - cycle)
-measured = model.envelope_step(t, wave["v(xcore.env)"], wave["v(xcore.envref)"], QUIET, window)
-drift = measured - model.envelope_step(t, wave["v(xcore.env)"], wave["v(xcore.envref)"], QUIET, earlier)
+env, envref = run.vector("v(xcore.env)"), run.vector("v(xcore.envref)")
+measured = model.envelope_step(t, env, envref, quiet, window)
+drift = measured - model.envelope_step(t, env, envref, quiet, earlier)
 # The phasor fit needs a little more than one whole cycle
-if_measured, _ = measure.phasor(t, wave["v(ifp)"] - wave["v(ifn)"], intermediate, stop - 1.5 * cycle, stop)
+if_measured, _ = measure.phasor(t, run.vector("v(ifp)") - run.vector("v(ifn)"), intermediate, stop - 1.5 * cycle, stop)
 
 # THE MODEL'S BLOCK RUNS AT THE RECEIVER'S LO
 front_end, *_ = blocks.front_end()

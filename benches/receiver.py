@@ -10,14 +10,12 @@ from codawake import measure, search, session, spice, tuning  # noqa: E402
 
 ROOT = spice.ROOT
 CODE_PINS = [f"coarse{bit}" for bit in reversed(range(6))] + [f"fine{bit}" for bit in reversed(range(5))]
-EDGE = 100e-12  # digital edges from the logic
 DRIVE_OHMS = 1000  # output resistance of a logic driver
 RF_HZ = 403.5e6  # the carrier stays here in every run; the LO moves instead
 # Code edges of neighbouring slots meet the time grid exactly; a finer minbreak keeps the step control out of trouble
 BREAKPOINTS = (".option minbreak=1e-14",)
 
 # CALIBRATION PHASES, AS THE LOGIC RUNS THEM
-SETTLE_FALLS = 0.5e-6  # settle and div_en are high from the start, as calibration leaves them
 CAL_CYCLES = 64  # lo_div8 cycles from the fall of settle to the fall of div_en and the rise of cal_done
 
 # BOARD LOAD FOR THE LOSS CHECK
@@ -35,7 +33,7 @@ def prewarp(step=None, frequency=RF_HZ):
     return half / math.tan(half)
 
 
-def cal_done_time(lo_hz, settle_falls=SETTLE_FALLS):
+def cal_done_time(lo_hz, settle_falls):
     """Time at which div_en falls and cal_done rises, CAL_CYCLES lo_div8 cycles after settle falls."""
     return settle_falls + CAL_CYCLES * search.PRESCALE / lo_hz
 
@@ -103,7 +101,7 @@ class TrialRun:
 
     def _start(self, code):
         text = deck(f"receiver run {self.name}", code, self.limit, 1, 1, rf_dbm=self.rf_dbm, burst=self.burst,
-                    saves=("v(xcore.lo)",) + self.saves, extra=BREAKPOINTS + self.extra, control=False)
+                    saves=("v(xcore.lo)",) + self.saves, extra=BREAKPOINTS + self.extra)
         self.session, self.code, self.runs = session.Session(text, self.name), code, 1
         return tuning.STARTUP + tuning.SETTLE
 
@@ -160,7 +158,7 @@ class TrialRun:
         times of both, the second being cal_done's."""
         settle_falls = self.time
         self.set("settle", 0)
-        cal_done = settle_falls + CAL_CYCLES * search.PRESCALE / self.frequencies[self.code]
+        cal_done = cal_done_time(self.frequencies[self.code], settle_falls)
         self.run_until(cal_done)
         self.set("div_en", 0)
         return settle_falls, cal_done
@@ -222,25 +220,11 @@ def bits(coarse, fine):
     return [(coarse >> bit) & 1 for bit in reversed(range(6))] + [(fine >> bit) & 1 for bit in reversed(range(5))]
 
 
-def logic_line(name, node, changes):
-    """A logic output driven through its resistance, from [(time, 0 or 1), ...] with the first change at 0."""
-    if not changes or changes[0][0] != 0:
-        raise ValueError(f"{name}: the first level must be given at time 0")
-    points = [f"0 {{vdd * {changes[0][1]}}}"]
-    for (time, level), (_, previous) in zip(changes[1:], changes):
-        if level != previous:
-            points += [f"{time:.4e} {{vdd * {previous}}}", f"{time + EDGE:.4e} {{vdd * {level}}}"]
-    return f"v{name} {name}_drive 0 pwl({' '.join(points)})\nr{name} {name}_drive {node} {DRIVE_OHMS}"
+def deck(title, code, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=None, saves=(), extra=()):
+    """The whole receiver behind the prewarped board, from a 50 Ohm source, as a run that a session pauses.
 
-
-def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=None,
-         saves=("v(wake)", "v(ifp)", "v(ifn)"), before="", after="", extra=(), control=True):
-    """The whole receiver behind the prewarped board, from a 50 Ohm source.
-
-    codes is [(time, (coarse, fine)), ...] and settle and div_en are [(time, level), ...], each starting at 0.
-    Without control, the deck holds no .control block, and its code, settle and div_en sources are DC sources
-    that a session changes while the transient is paused. codes is then one (coarse, fine) pair, settle and div_en
-    are levels, and burst is the burst's length, its start set later through vburst_at.
+    The code pins, settle and div_en come from DC sources at the given code and levels, which the session changes
+    while the transient is paused. burst is a burst's length, its start set later through vburst_at.
     """
     lines = [f"* {title}", spice.includes().rstrip()]
     for path in ("spice/ifchain.spice", "spice/codawake.spice", "board/frontend.spice"):
@@ -254,26 +238,16 @@ def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=Non
     emf = measure.dbm_to_emf(rf_dbm) if rf_dbm is not None else 0.0
     if burst is None:
         envelope = "venvelope envelope 0 1"
-    elif not control:
-        # A session sets the burst's start through vburst_at while the transient is paused
+    else:
         length = float(burst)
         points = f"-100, 0, 0, 0, 100e-9, 1, {length:.4e}, 1, {length + 100e-9:.4e}, 0, 100, 0"
         envelope = f"vburst_at burst_at 0 dc 1\nbenvelope envelope 0 v = pwl(time - v(burst_at), {points})"
-    else:
-        start, end = burst
-        envelope = f"venvelope envelope 0 pwl(0 0 {start:.4e} 0 {start + 100e-9:.4e} 1 {end:.4e} 1 {end + 100e-9:.4e} 0)"
     lines += [envelope, "renvelope envelope 0 1meg",
               f"bsource src 0 v = {emf:.6e} * v(envelope) * sin(2 * 3.14159265358979 * {rf_hz:.6e} * time)"]
 
     # Code, settle and div_en from the logic
-    if control:
-        schedule = [(time, bits(*code)) for time, code in codes]
-        for index, pin in enumerate(CODE_PINS):
-            lines.append(logic_line(pin, pin, [(time, levels[index]) for time, levels in schedule]))
-        lines += [logic_line("settle", "settle", settle), logic_line("div_en", "div_en", div_en)]
-    else:
-        for pin, level in [*zip(CODE_PINS, bits(*codes)), ("settle", settle), ("div_en", div_en)]:
-            lines.append(f"v{pin} {pin}_drive 0 dc {{vdd * {int(level)}}}\nr{pin} {pin}_drive {pin} {DRIVE_OHMS}")
+    for pin, level in [*zip(CODE_PINS, bits(*code)), ("settle", settle), ("div_en", div_en)]:
+        lines.append(f"v{pin} {pin}_drive 0 dc {{vdd * {int(level)}}}\nr{pin} {pin}_drive {pin} {DRIVE_OHMS}")
 
     # Loads: a logic clock pin on lo_div8 and a logic input on wake
     lines += ["xload_div8 lo_div8 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2",
@@ -281,17 +255,6 @@ def deck(title, codes, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=Non
 
     lines += list(extra)
     # Start the ring from a defined state rather than its metastable operating point
-    lines += [".ic v(xcore.xdco.r1)=0", spice.RECEIVER[0], f".tran {spice.RECEIVER[1]:.3e} {stop:.4e}"]
-    if control:
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
-                  "save " + " ".join(saves), before, "run", after, ".endc"]
-    else:
-        lines.append(".save " + " ".join(saves))
-    lines.append(".end")
+    lines += [".ic v(xcore.xdco.r1)=0", spice.RECEIVER[0], f".tran {spice.RECEIVER[1]:.3e} {stop:.4e}",
+              ".save " + " ".join(saves), ".end"]
     return "\n".join(lines) + "\n"
-
-
-def release(result, table):
-    """cal_done's time and the settle and div_en lines that the logic gives at the calibrated code."""
-    cal_done = cal_done_time(table.frequencies[(result.coarse, result.fine)])
-    return cal_done, [(0, 1), (SETTLE_FALLS, 0)], [(0, 1), (cal_done, 0)]

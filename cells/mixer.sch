@@ -28,16 +28,16 @@ C {devices/lab_pin.sym} 0 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l10 sig_type=std_logic lab=ifo}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {12 kOhm load, 0.3 V mean drop} 40 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CIF W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CIF W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l12 sig_type=std_logic lab=ifo}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {IF filter, 10 MHz pole with RL} 240 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=36 L=0.9 nf=2}
+T {IF filter, 5 MHz pole with RL, ends the noise bandwidth} 240 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=8 L=2 nf=1}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l14 sig_type=std_logic lab=tailq}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {replica, half of M1's mean current, always on; long channel keeps its flicker out of the IF} 440 -50 0 0 0.2 0.2 {}
+T {quiet reference, 12 uA, long channel keeps its flicker out of the IF} 440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M4 W=4 L=0.15 nf=1}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l18 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l19 sig_type=std_logic lab=vdd}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 400 -430 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l23 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {same load as RL} 440 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CQ W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CQ W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l25 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {same filter as CIF} 640 -350 0 0 0.2 0.2 {}
@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l28 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {bias diode, 1 uA, sets M1 at about 48x} 840 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=RB L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=RB L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 0 0 {name=l31 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 800 -170 0 0 {name=l32 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {isolates the diode from the RF decoupling} 840 -250 0 0 0.2 0.2 {}
+T {with CB, a 160 kHz pole that keeps the diode's flicker off the gates} 840 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CB W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l34 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1000 -70 0 0 {name=l35 sig_type=std_logic lab=vss}

@@ -11,14 +11,6 @@ receiver = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(receiver)
 
 
-def levels(line, vdd=1.8):
-    """(times, values) of a logic line's PWL with {vdd * x} levels."""
-    text = line.split("pwl(")[1].split(")")[0]
-    text = re.sub(r"\{vdd \* ([01])\}", lambda match: str(vdd * int(match.group(1))), text)
-    numbers = [float(word) for word in text.split()]
-    return numbers[0::2], numbers[1::2]
-
-
 # PREWARPING
 def test_prewarp_matches_the_known_factors():
     assert receiver.prewarp(40e-12) == pytest.approx(0.999143, abs=2e-6)
@@ -32,33 +24,12 @@ def test_prewarp_shrinks_with_the_step_and_vanishes_for_tiny_steps():
 
 # CALIBRATION PHASES
 def test_cal_done_follows_64_prescaled_cycles_after_settle():
-    assert receiver.cal_done_time(401e6) == pytest.approx(0.5e-6 + 64 * 8 / 401e6, abs=1e-12)
-    assert receiver.cal_done_time(401e6) - receiver.SETTLE_FALLS == pytest.approx(1.2768e-6, abs=1e-9)
+    assert receiver.cal_done_time(401e6, 0.5e-6) == pytest.approx(0.5e-6 + 64 * 8 / 401e6, abs=1e-12)
+    assert receiver.cal_done_time(401e6, 2e-6) - 2e-6 == pytest.approx(1.2768e-6, abs=1e-9)
 
 
 def test_slower_lo_gives_a_later_cal_done():
-    assert receiver.cal_done_time(300e6) > receiver.cal_done_time(500e6)
-
-
-def test_logic_line_falls_at_its_time_and_not_before():
-    times, values = levels(receiver.logic_line("settle", "settle", [(0, 1), (0.5e-6, 0)]))
-    assert np.interp(0.49e-6, times, values) == pytest.approx(1.8)
-    assert np.interp(0.5e-6 + receiver.EDGE, times, values) == pytest.approx(0.0)
-    assert np.interp(0.5e-6 + receiver.EDGE / 2, times, values) == pytest.approx(0.9)
-
-
-def test_logic_line_rises_for_a_rising_change():
-    times, values = levels(receiver.logic_line("settle", "settle", [(0, 0), (1e-6, 1), (2e-6, 0)]))
-    assert np.interp(0.5e-6, times, values) == pytest.approx(0.0)
-    assert np.interp(1.5e-6, times, values) == pytest.approx(1.8)
-    assert np.interp(2.5e-6, times, values) == pytest.approx(0.0)
-
-
-def test_logic_line_without_a_start_level_raises():
-    with pytest.raises(ValueError):
-        receiver.logic_line("settle", "settle", [(1e-6, 1)])
-    with pytest.raises(ValueError):
-        receiver.logic_line("settle", "settle", [])
+    assert receiver.cal_done_time(300e6, 1e-6) > receiver.cal_done_time(500e6, 1e-6)
 
 
 # CODES FOR THE GAIN ROW
@@ -106,7 +77,7 @@ def session_deck(tmp_path, monkeypatch):
     netlist.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    return receiver.deck("paused run", (22, 5), 20e-6, 1, 0, rf_dbm=-50, burst=4e-6, control=False)
+    return receiver.deck("paused run", (22, 5), 20e-6, 1, 0, rf_dbm=-50, burst=4e-6)
 
 
 def test_a_paused_run_drives_code_settle_and_div_en_from_dc_sources(session_deck):
