@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture test signoff wake check clean crossings logic
+.PHONY: all netlists layout picture plots test signoff wake check clean crossings logic
 
 all: netlists
 
@@ -29,6 +29,10 @@ build/layout/dco.gds: layout/dco.tcl
 
 picture: build/layout/dco.gds layout/picture.py
 	klayout -zz -r layout/picture.py
+
+# The datasheet's curves, from the run folders that `signoff run signoff/codawake.toml` leaves
+plots:
+	$(PYTHON) doc/plots.py build/signoff/codawake
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

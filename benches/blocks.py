@@ -190,7 +190,8 @@ def mixer(lo_hz, small=1e-3, large=None):
         raise spice.SimulationError(f"IF {f_if / 1e6:.3f} MHz is outside the chain's band")
     vdd = corner()["vdd"]
     period = 1 / lo_hz
-    lead, small_window = 0.1e-6, 1.2 / f_if
+    # The output's mean settles with RL and the IF and coupling capacitors (about 50 ns) once the LO starts
+    lead, small_window = 0.35e-6, 1.2 / f_if
     large_lead, large_window = 0.15e-6, 1.2 / f_if
     switch = lead + small_window
     stop = switch + (large_lead + large_window if large else 0.0) + 10e-9

@@ -11,27 +11,27 @@ C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=lo}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=ifo}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=ifref}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=12 L=0.15 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=24 L=0.3 nf=8}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {RF gm, 50 uA when LO high, gm near 1 mS} 40 -50 0 0 0.2 0.2 {}
+T {RF gm, 50 uA when LO high, gm near 1 mS; L=0.3 for a quarter of the flicker of L=0.15} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 W=4 L=0.15 nf=1}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=ifo}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {LO switch, under 10 fF of gate} 40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 0 0 {name=RL L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 0 0 {name=RL L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l10 sig_type=std_logic lab=ifo}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {12 kOhm load, 0.3 V mean drop} 40 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CIF W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {16 kOhm load, 0.25 V mean drop} 40 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CIF W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l12 sig_type=std_logic lab=ifo}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {IF filter, 5 MHz pole with RL, ends the noise bandwidth} 240 -350 0 0 0.2 0.2 {}
+T {IF filter, 10 MHz pole with RL} 240 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=8 L=2 nf=1}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l14 sig_type=std_logic lab=tailq}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=vb}
@@ -44,16 +44,16 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l20 sig_type=std_logic lab=tailq}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {replica switch, held on} 440 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -400 0 0 {name=RQ L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -400 0 0 {name=RQ L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l23 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {same load as RL} 440 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CQ W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CQ W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l25 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {same filter as CIF} 640 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 W=0.84 L=0.3 nf=1}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l27 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l28 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l29 sig_type=std_logic lab=vss}
