@@ -7,7 +7,8 @@ from blocks import db, emf, model, spice
 from receiver import calibrate, measure, print_board_loss
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
-SIGNAL = 1.6e-6  # from the fall of settle to the fit
+SIGNAL = 3.2e-6  # from the fall of settle to the end of the fit; the chain recovers from the release in about 2.3 us
+FIT_CYCLES = 3
 QUIET = 0.2e-6  # the last of the search, settle still high and the chain held
 
 # ONE RECEIVER RUN: THE SEARCH, THEN THE CALIBRATED CODE
@@ -23,13 +24,12 @@ t = run.vector("time")
 f_lo = measure.frequency(t, run.vector("v(xcore.lo)"), vdd / 2, stop - 0.4e-6, stop)
 intermediate = blocks.RF_HZ - f_lo
 cycle = 1 / intermediate
-window = (stop - cycle, stop)
-earlier = (stop - 2 * cycle, stop - cycle)
+window = (stop - FIT_CYCLES * cycle, stop)
+earlier = (stop - 2 * FIT_CYCLES * cycle, stop - FIT_CYCLES * cycle)
 env, envref = run.vector("v(xcore.env)"), run.vector("v(xcore.envref)")
 measured = model.envelope_step(t, env, envref, quiet, window)
 drift = measured - model.envelope_step(t, env, envref, quiet, earlier)
-# The phasor fit needs a little more than one whole cycle
-if_measured, _ = measure.phasor(t, run.vector("v(ifp)") - run.vector("v(ifn)"), intermediate, stop - 1.5 * cycle, stop)
+if_measured, _ = measure.phasor(t, run.vector("v(ifp)") - run.vector("v(ifn)"), intermediate, *window)
 
 # THE MODEL'S BLOCK RUNS AT THE RECEIVER'S LO
 front_end, *_ = blocks.front_end()

@@ -190,9 +190,11 @@ def mixer(lo_hz, small=1e-3, large=None):
         raise spice.SimulationError(f"IF {f_if / 1e6:.3f} MHz is outside the chain's band")
     vdd = corner()["vdd"]
     period = 1 / lo_hz
-    # The output's mean settles with RL and the IF and coupling capacitors (about 50 ns) once the LO starts
-    lead, small_window = 0.35e-6, 1.2 / f_if
-    large_lead, large_window = 0.15e-6, 1.2 / f_if
+    # The output's mean settles with RL and the IF and coupling capacitors (about 50 ns) once the LO starts. The
+    # LO reaches the gate through M1's capacitances, 2.5 MHz from the carrier, so the gate's fit takes whole cycles
+    # of that beat, which is the IF
+    lead, small_window = 0.35e-6, 3 / f_if
+    large_lead, large_window = 0.15e-6, 3 / f_if
     switch = lead + small_window
     stop = switch + (large_lead + large_window if large else 0.0) + 10e-9
     amplitude = (f"{small:.6e} + {(large or small) - small:.6e} * min(max((time - {switch:.6e}) / 20n, 0), 1)")

@@ -12,6 +12,9 @@ NEIGHBOURS = 8  # fine codes on each side of the calibrated one; 2 MHz is about 
 SEGMENT = 2.0e-6  # one code: settle pulse, recovery, fit
 SETTLE_PULSE = 0.25e-6
 FIT = (0.8e-6, 2.0e-6)  # inside a segment
+# The chain recovers from a settle pulse in up to 2.6 us (ss_cold), and its last slow tail upsets a fit of one
+# cycle at the low edge, so that segment runs longer
+LOW_LEAD = 1.2e-6
 
 # The carrier is on from the start, so the board's resonator (time constant 0.43 us) has built up long before the
 # first segment; it does not move the search, which counts the LO alone.
@@ -58,7 +61,7 @@ for label, code in chosen.items():
     start = trials.time
     trials.run_until(start + SETTLE_PULSE)
     trials.set("settle", 0)
-    ends[label] = trials.run_until(start + SEGMENT)
+    ends[label] = trials.run_until(start + SEGMENT + (LOW_LEAD if label == "low" else 0.0))
 
 t, lo = trials.vector("time"), trials.vector("v(xcore.lo)")
 output = trials.vector("v(ifp)") - trials.vector("v(ifn)")

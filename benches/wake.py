@@ -12,7 +12,7 @@ vdd = spice.corner()["vdd"]
 # A flag for the stop at the first wake edge inside the burst; it drives nothing
 flag = (f"bflag wake_in_burst 0 v = (time > v(burst_at)) * (v(wake) > {vdd / 2:.4f})", "rflag wake_in_burst 0 1meg")
 result, run = calibrate(name="wake", rf_dbm=-50, burst=BURST, extra=flag,
-                        saves=("v(wake)", "v(xcore.env)", f"v({THRESHOLD})"))
+                        saves=("v(wake)", "v(xcore.env)", f"v({THRESHOLD})", "v(wake_in_burst)"))
 print_board_loss()
 
 # RELEASE, QUIET WINDOW, BURST

@@ -94,3 +94,15 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Offset sweep stuck in gmin stepping.** Under signoff's `ngbehavior=hsa` and with mismatch on, a DC sweep of the slicer's input through its trip point needed gmin stepping at every point, and eight copies took over 10 minutes of CPU. The mismatch copies now take their trip from a slow transient ramp (5 mV/us), which reads about 6 mV high by the comparator's delay in every copy alike, so only their differences from the nominal copy, ramped the same way, are used. The nominal threshold still comes from a DC sweep.
 - **Noise and AC grids apart.** ngspice steps a `noise dec` sweep slightly differently from an `ac dec` sweep over the same range (29.92 MHz against 30 MHz at the top), so the IF run reads its AC transimpedance on the noise grid by log interpolation.
 - **A 0 after a strong 1 with the mixer's mean shift.** In the model's recovery run at tt, a one-bit burst at the mixer's -20 dBm IF level (0.66 V) with its measured mean shift (-0.37 V) left the detected level 23 mV above quiet half a bit after the burst, which is the whole threshold, and the slicer was still high 5.4 us after the burst. Without the shift the residual was 0.04 mV and the slicer fell after 2.1 us. The model counts the recovery as the ifchain bench measures it, without the shift, and prints the shifted case beside it. The mixer's mean shift stays open until the replica follows it.
+- **Bit error rate floor of 8% from mixer flicker.** The first model at tt found 64.7 mV rms of noise at the detector's input against a threshold that a 124 mV IF amplitude reaches at its low offset, so noise alone fired the slicer and the bit error rate stopped at 0.08 for any input. Two thirds of it was the flicker of M1 and of the replica M3, both nfet_01v8 at L = 0.15 with under 2 um2 of gate. Three changes brought it to 24.4 mV and a sensitivity of -62.6 dBm at tt: the model counts M1's chopped channel noise at a quarter of its power (half width alone gave a half); M3 became a quiet reference of 12 uA at W = 8, L = 2, with its gate behind a 160 kHz filter (RB from 100 to 600 squares' length), so the bias diode's flicker reaches neither gate; and M1 moved to L = 0.3 at the same W/L, a quarter of the flicker for the same area ratio.
+- **Long-channel replica at the short one's W/L.** M3 at W = 36, L = 0.9 drew 88 uA where the L = 0.15 device drew 28 uA at the same gate voltage, pulled `ifref` to 0.76 V and, no longer matching half of M1, let the bias diode's flicker through the replica's gate (40 mV at the detector). A replica needs the same length as the device it copies, so M3 is now a low-current reference instead.
+- **M1 at L = 0.3 drew half its current.** At the same W/L and bias diode ratio, M1 at L = 0.3 drew 27 uA with the LO gate held on where the L = 0.15 device drew 53 uA, because the short device's drain-induced barrier lowering had doubled its current. The conversion gain fell 4 dB. The loads RL and RQ went from 12 to 16 kOhm, which gives back 2.2 dB; the receiver's power at ss, 1.8 V fell from 465 to 345 uW with the lower mixer and replica currents.
+- **IF filter capacitor with the coupling's.** Raising CIF to 2.6 pF for a 5 MHz pole left a 2.5 MHz pole at the mixer's output, because the input coupling's 2.6 pF hangs on the same node. It went back to 1.25 pF; the even IF stages' 85 fF loads (an 11 MHz pole each) end the noise bandwidth instead (chain low-pass 7.4 MHz at tt, 6.2 at ss_cold).
+- **Mixer gain read off by the LO at the gate.** The model's mixer run fitted the gate's 403.5 MHz phasor over 1.2 IF cycles, and the 401 MHz LO that reaches the gate through M1's capacitances, one IF away, moved the result between 7.6 and 8.9 dB from window to window. Whole beat cycles reject it: three IF cycles give 8.2 dB in every window. The fit also waits 0.35 us for the output's mean.
+
+## Simulation cost
+
+- **Search trials each from a cold start.** Every trial of the search was its own run of the whole receiver, 0.34 us of which 0.31 us waited for the ring and its bias to start. The receiver benches now run the search in one ngspice process through the shared library, paused at the end of each trial while the search picks the next code, and continue with the bench's own phases in the same run. A trial waiting 40 ns after a coarse change read up to 4 MHz off (code 16 after code 32 at tt), so it waits 120 ns after a coarse change and 60 ns after a fine one; the codes then agree within 0.2 MHz with cold-start trials.
+- **Every vector kept in a paused run.** The first paused runs held 1 to 1.5 GB each, because ngspice keeps saves and stops in one list, so clearing the last stop also dropped the deck's saves. The session gives the saves again before each stop.
+- **Low-edge gain 8 dB low at ff_hot.** With no lead before the first of its three segments, the gain bench fitted one cycle of the 0.9 MHz low-edge IF while the chain was still recovering from its settle pulse, and read 46.8 dB against 57.9 at mid-band. That segment runs 1.2 us longer, as the first segment did when each bench started its own run.
+- **Agreement measured on a settling chain.** The agreement bench fitted 1.5 IF cycles 1.6 us after settle fell, while the chain needs about 2.3 us to recover from the release, and read the receiver 2.3 dB above the model. It now fits three cycles ending 3.2 us after the release.
