@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 2180 400 0 0 {name=l39 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l41 sig_type=std_logic lab=vss}
 T {COARSE DAC} -40 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=17 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Nbase W=24 L=2 nf=1}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {base current, bottom of the coarse range, L = 2 for the carry steps} 40 845 0 0 0.15 0.15 {}
+T {always on, bottom of the range, carries the top's extra current for ss_cold} 40 845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=Nleg0 W=1 L=2 nf=1}
 C {devices/lab_pin.sym} 240 770 0 1 {name=l46 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 200 800 0 0 {name=l47 sig_type=std_logic lab=nref}
@@ -177,8 +177,7 @@ C {devices/lab_pin.sym} 900 1170 0 1 {name=l142 sig_type=std_logic lab=coarse_b4
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l143 sig_type=std_logic lab=coarse4}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 1200 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=36.4 L=2 nf=1}
-T {MSB 20% heavy: lifts the top half for ss_cold, carry gap above the band} 1140 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=Nleg5 W=30.33 L=2 nf=1}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l146 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l147 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l148 sig_type=std_logic lab=vss}
@@ -328,10 +327,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=Ccouple W=6.10 L=6.10 MF=1}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l232 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l233 sig_type=std_logic lab=bank}
 T {about 90 fF with its drawn units and wiring, bank swing about half the ring} 40 2045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=2.44 L=2.44 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2000 0 0 {name=Cshunt W=3.1 L=3.1 MF=1}
 C {devices/lab_pin.sym} 220 1970 0 1 {name=l234 sig_type=std_logic lab=bank}
 C {devices/lab_pin.sym} 220 2030 0 1 {name=l235 sig_type=std_logic lab=vss}
-T {with 30 fF of drawn bank wiring, keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
+T {with about 25 fF of drawn bank wiring, keeps the division within 10% over the code} 260 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 2000 0 0 {name=Rbank L=108 model=res_high_po_0p35}
 C {devices/lab_pin.sym} 440 1970 0 1 {name=l236 sig_type=std_logic lab=bankbias}
 C {devices/lab_pin.sym} 440 2030 0 1 {name=l237 sig_type=std_logic lab=bank}
@@ -491,23 +490,23 @@ C {devices/lab_pin.sym} 240 2770 0 1 {name=l355 sig_type=std_logic lab=lo1}
 C {devices/lab_pin.sym} 200 2800 0 0 {name=l356 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 240 2830 0 1 {name=l357 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 2800 0 1 {name=l358 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 440 2800 0 0 {name=Ilo2p W=2 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 440 2800 0 0 {name=Ilo2p W=0.84 L=0.15 nf=1}
 C {devices/lab_pin.sym} 460 2770 0 1 {name=l359 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 2800 0 0 {name=l360 sig_type=std_logic lab=lo1}
 C {devices/lab_pin.sym} 460 2830 0 1 {name=l361 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 460 2800 0 1 {name=l362 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 2800 0 0 {name=Ilo2n W=1 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 660 2800 0 0 {name=Ilo2n W=0.42 L=0.15 nf=1}
 C {devices/lab_pin.sym} 680 2770 0 1 {name=l363 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 640 2800 0 0 {name=l364 sig_type=std_logic lab=lo1}
 C {devices/lab_pin.sym} 680 2830 0 1 {name=l365 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 2800 0 1 {name=l366 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2800 0 0 {name=Ilo3p W=5 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2800 0 0 {name=Ilo3p W=2 L=0.15 nf=1}
 C {devices/lab_pin.sym} 900 2770 0 1 {name=l367 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 2800 0 0 {name=l368 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 900 2830 0 1 {name=l369 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 900 2800 0 1 {name=l370 sig_type=std_logic lab=vdd}
-T {30 fF mixer gate} 920 2845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2800 0 0 {name=Ilo3n W=2.5 L=0.15 nf=1}
+T {mixer LO gate, under 30 fF} 920 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2800 0 0 {name=Ilo3n W=1 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1120 2770 0 1 {name=l371 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 1080 2800 0 0 {name=l372 sig_type=std_logic lab=lo2}
 C {devices/lab_pin.sym} 1120 2830 0 1 {name=l373 sig_type=std_logic lab=vss}
@@ -524,30 +523,20 @@ C {devices/lab_pin.sym} 240 3170 0 1 {name=l379 sig_type=std_logic lab=pre1}
 C {devices/lab_pin.sym} 200 3200 0 0 {name=l380 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 240 3230 0 1 {name=l381 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 3200 0 1 {name=l382 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 440 3200 0 0 {name=Ipre2p W=0.84 L=0.15 nf=1}
-C {devices/lab_pin.sym} 460 3170 0 1 {name=l383 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 3200 0 0 {name=l384 sig_type=std_logic lab=pre1}
-C {devices/lab_pin.sym} 460 3230 0 1 {name=l385 sig_type=std_logic lab=pre2}
-C {devices/lab_pin.sym} 460 3200 0 1 {name=l386 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 3200 0 0 {name=Ipre2n W=0.42 L=0.15 nf=1}
-C {devices/lab_pin.sym} 680 3170 0 1 {name=l387 sig_type=std_logic lab=pre2}
-C {devices/lab_pin.sym} 640 3200 0 0 {name=l388 sig_type=std_logic lab=pre1}
-C {devices/lab_pin.sym} 680 3230 0 1 {name=l389 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 3200 0 1 {name=l390 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 880 3200 0 0 {name=Pnand1 W=0.84 L=0.15 nf=1}
 C {devices/lab_pin.sym} 900 3170 0 1 {name=l391 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 3200 0 0 {name=l392 sig_type=std_logic lab=pre2}
-C {devices/lab_pin.sym} 900 3230 0 1 {name=l393 sig_type=std_logic lab=pre3}
+C {devices/lab_pin.sym} 860 3200 0 0 {name=l392 sig_type=std_logic lab=pre1}
+C {devices/lab_pin.sym} 900 3230 0 1 {name=l393 sig_type=std_logic lab=pre2}
 C {devices/lab_pin.sym} 900 3200 0 1 {name=l394 sig_type=std_logic lab=vdd}
-T {gate after the buffers, lo_pre low when disabled} 920 3245 0 0 0.15 0.15 {}
+T {gates the feed at its second stage, lo_pre low when disabled} 920 3245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 3200 0 0 {name=Pnand2 W=0.84 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1120 3170 0 1 {name=l395 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 3200 0 0 {name=l396 sig_type=std_logic lab=div_en}
-C {devices/lab_pin.sym} 1120 3230 0 1 {name=l397 sig_type=std_logic lab=pre3}
+C {devices/lab_pin.sym} 1120 3230 0 1 {name=l397 sig_type=std_logic lab=pre2}
 C {devices/lab_pin.sym} 1120 3200 0 1 {name=l398 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 3200 0 0 {name=Nnand1 W=0.84 L=0.15 nf=1}
-C {devices/lab_pin.sym} 1340 3170 0 1 {name=l399 sig_type=std_logic lab=pre3}
-C {devices/lab_pin.sym} 1300 3200 0 0 {name=l400 sig_type=std_logic lab=pre2}
+C {devices/lab_pin.sym} 1340 3170 0 1 {name=l399 sig_type=std_logic lab=pre2}
+C {devices/lab_pin.sym} 1300 3200 0 0 {name=l400 sig_type=std_logic lab=pre1}
 C {devices/lab_pin.sym} 1340 3230 0 1 {name=l401 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 1340 3200 0 1 {name=l402 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 3200 0 0 {name=Nnand2 W=0.84 L=0.15 nf=1}
@@ -555,14 +544,14 @@ C {devices/lab_pin.sym} 1560 3170 0 1 {name=l403 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 1520 3200 0 0 {name=l404 sig_type=std_logic lab=div_en}
 C {devices/lab_pin.sym} 1560 3230 0 1 {name=l405 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1560 3200 0 1 {name=l406 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 3200 0 0 {name=Ipre4p W=1.68 L=0.15 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 3200 0 0 {name=Ipre3p W=1.68 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1780 3170 0 1 {name=l407 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1740 3200 0 0 {name=l408 sig_type=std_logic lab=pre3}
+C {devices/lab_pin.sym} 1740 3200 0 0 {name=l408 sig_type=std_logic lab=pre2}
 C {devices/lab_pin.sym} 1780 3230 0 1 {name=l409 sig_type=std_logic lab=lo_pre}
 C {devices/lab_pin.sym} 1780 3200 0 1 {name=l410 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 3200 0 0 {name=Ipre4n W=0.84 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 3200 0 0 {name=Ipre3n W=0.84 L=0.15 nf=1}
 C {devices/lab_pin.sym} 2000 3170 0 1 {name=l411 sig_type=std_logic lab=lo_pre}
-C {devices/lab_pin.sym} 1960 3200 0 0 {name=l412 sig_type=std_logic lab=pre3}
+C {devices/lab_pin.sym} 1960 3200 0 0 {name=l412 sig_type=std_logic lab=pre2}
 C {devices/lab_pin.sym} 2000 3230 0 1 {name=l413 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 3200 0 1 {name=l414 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 660 400 0 0 {name=Rref L=240 model=res_high_po_0p35}

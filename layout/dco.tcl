@@ -2,7 +2,9 @@
 # name  kind  W  L  fingers  terminals (MOS: drain gate source; cap: top bottom; res: a b)
 # A finger count above one folds the device into equal parallel gates.  The DAC's fingers stay at 7 um
 # or more, in the model bin of the schematic's single devices, and nothing else is folded.
-# Fine-bank bits are drawn as units of Nunit0's width, and the MIM pairs as units too.
+# Fine-bank bits 2 to 4 are drawn in fingers of Nunit2's width, and the MIM pairs as units.  The kit's
+# threshold mismatch grows steeply below about 1 um of width, and units of Nunit0's width doubled the
+# fine steps' spread.
 set devices {
     Pswitch1  p  1.68  0.15  1  {r1 r3 vdd}
     Pswitch2  p  1.68  0.15  1  {r2 r1 vdd}
@@ -16,37 +18,35 @@ set devices {
 
     Ilo1p     p  0.84  0.15  1  {lo1 r1 vdd}
     Ilo1n     n  0.42  0.15  1  {lo1 r1 vss}
-    Ilo2p     p  2     0.15  1  {lo2 lo1 vdd}
-    Ilo2n     n  1     0.15  1  {lo2 lo1 vss}
-    Ilo3p     p  5     0.15  1  {lo lo2 vdd}
-    Ilo3n     n  2.5   0.15  1  {lo lo2 vss}
+    Ilo2p     p  0.84  0.15  1  {lo2 lo1 vdd}
+    Ilo2n     n  0.42  0.15  1  {lo2 lo1 vss}
+    Ilo3p     p  2     0.15  1  {lo lo2 vdd}
+    Ilo3n     n  1     0.15  1  {lo lo2 vss}
     Ipre1p    p  1.68  0.15  1  {pre1 r2 vdd}
     Ipre1n    n  0.42  0.15  1  {pre1 r2 vss}
-    Ipre2p    p  0.84  0.15  1  {pre2 pre1 vdd}
-    Ipre2n    n  0.42  0.15  1  {pre2 pre1 vss}
-    Pnand1    p  0.84  0.15  1  {pre3 pre2 vdd}
-    Pnand2    p  0.84  0.15  1  {pre3 div_en vdd}
-    Nnand1    n  0.84  0.15  1  {pre3 pre2 nand}
+    Pnand1    p  0.84  0.15  1  {pre2 pre1 vdd}
+    Pnand2    p  0.84  0.15  1  {pre2 div_en vdd}
+    Nnand1    n  0.84  0.15  1  {pre2 pre1 nand}
     Nnand2    n  0.84  0.15  1  {nand div_en vss}
-    Ipre4p    p  1.68  0.15  1  {lo_pre pre3 vdd}
-    Ipre4n    n  0.84  0.15  1  {lo_pre pre3 vss}
+    Ipre3p    p  1.68  0.15  1  {lo_pre pre2 vdd}
+    Ipre3n    n  0.84  0.15  1  {lo_pre pre2 vss}
 
     Nref      n  28    2     3  {nref nref vss}
-    Nbase     n  17    2     2  {vbp nref vss}
+    Nbase     n  24    2     2  {vbp nref vss}
     Nleg0     n  1     2     1  {leg0 nref vss}
     Nleg1     n  2     2     1  {leg1 nref vss}
     Nleg2     n  4     2     1  {leg2 nref vss}
     Nleg3     n  7.72  2     1  {leg3 nref vss}
     Nleg4     n  15.25 2     2  {leg4 nref vss}
-    Nleg5     n  36.4  2     4  {leg5 nref vss}
+    Nleg5     n  30.33 2     4  {leg5 nref vss}
     Ndac      n  15.2  2     2  {vss vss vss}
 
     Nunit0    n  0.67  0.15  1  {fine_c0 bank fine_c0}
-    Nunit1    n  1.34  0.15  2  {fine_c1 bank fine_c1}
-    Nunit2    n  2.69  0.15  4  {fine_c2 bank fine_c2}
-    Nunit3    n  5.38  0.15  8  {fine_c3 bank fine_c3}
-    Nunit4    n  10.75 0.15  16 {fine_c4 bank fine_c4}
-    Nfine     n  1.34  0.15  2  {vss vss vss}
+    Nunit1    n  1.34  0.15  1  {fine_c1 bank fine_c1}
+    Nunit2    n  2.69  0.15  1  {fine_c2 bank fine_c2}
+    Nunit3    n  5.38  0.15  2  {fine_c3 bank fine_c3}
+    Nunit4    n  10.75 0.15  4  {fine_c4 bank fine_c4}
+    Nfine     n  5.38  0.15  2  {vss vss vss}
 
     Pdiode    p  6     2.5   1  {vbp vbp vdd}
     Pmirror2  p  6     2.5   1  {vbn vbp vdd}
@@ -119,7 +119,7 @@ set devices {
     Icb5n     n  0.42  0.15  1  {coarse_b5 coarse5 vss}
 
     Ccouple   c  6.10  6.10  4  {r3 bank}
-    Cshunt    c  2.44  2.44  1  {bank vss}
+    Cshunt    c  3.1   3.1   1  {bank vss}
     Ccomp     c  3     3     1  {sense vss}
     Cdummy    c  3.05  3.05  1  {vss vss}
     Rref      r  0.35  240   12 {vsense vdd}
@@ -129,9 +129,7 @@ set devices {
 # PLACEMENT
 # Rows from the top.  A MOS row holds wells, each with its body net and its devices from left to right.
 # A name given once places all of its fingers there; a name given k times places one finger each time.
-set finebank {}
-foreach bit {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4} {lappend finebank Nunit$bit}
-set finebank [concat Nfine [lreverse $finebank] Nunit0 $finebank Nfine]
+set finebank [concat Nfine [lmap bit {4 3 4 2 0 1 4 3 4} {set bit Nunit$bit}] Nfine]
 set dacrow {Ndac Nleg5 Nleg4 Nbase Nleg5 Nref Nleg2 Nleg0 Nref Nleg1 Nleg3 Nref Nleg5 Nbase Nleg4 Nleg5 Ndac}
 
 set rows [list \
@@ -151,12 +149,13 @@ set rows [list \
 ]
 # The ring, the LO buffer and the prescaler feed face each other across one metal4 channel:
 # each column holds a PMOS over an NMOS (- for none), with their gates and drains strapped.
+# The two stages that the ring drives stand next to it, so that the ring tracks end there.
 set corecolumns {
     Pswitch1 Nswitch1  -  Nstarve1
     Pswitch2 Nswitch2  -  Nstarve2
     Pswitch3 Nswitch3  -  Nstarve3
-    Ilo1p Ilo1n  Ilo2p Ilo2n  Ilo3p Ilo3n  Ipre1p Ipre1n
-    Ipre2p Ipre2n  Pnand1 Nnand1  Pnand2 Nnand2  Ipre4p Ipre4n
+    Ilo1p Ilo1n  Ipre1p Ipre1n  Ilo2p Ilo2n  Ilo3p Ilo3n
+    Pnand1 Nnand1  Pnand2 Nnand2  Ipre3p Ipre3n
 }
 
 # MIM columns, each with its number of units: the coupling and shunt units in common centroid,
