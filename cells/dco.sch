@@ -208,6 +208,12 @@ C {devices/lab_pin.sym} 2220 1170 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l167 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 1200 0 0 {name=Pcap W=8 L=12 nf=1}
+T {holds vbp against the ring's kick after a fine code edge} 5340 1245 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 5320 1170 0 1 {name=l90048 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5280 1200 0 0 {name=l90049 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 5320 1230 0 1 {name=l90050 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5320 1200 0 1 {name=l90051 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2420 1200 0 0 {name=Pmirror2 W=6 L=2.5 nf=1}
 C {devices/lab_pin.sym} 2440 1170 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 1200 0 0 {name=l171 sig_type=std_logic lab=vbp}

@@ -50,6 +50,7 @@ set devices {
 
     Pdiode    p  6     2.5   1  {vbp vbp vdd}
     Pmirror2  p  6     2.5   1  {vbn vbp vdd}
+    Pcap      p  8     12    1  {vdd vbp vdd}
     Nsum1     n  6.85  0.35  1  {nsum1 vbn vss}
     Nsum2     n  6.85  0.35  1  {nsum2 vbn nsum1}
     Nsum3     n  6.85  0.35  1  {nsum3 vbn nsum2}
@@ -137,7 +138,7 @@ set rows [list \
     [list caps c {}] \
     [list fine n [list [list vss $finebank]]] \
     [list resbank r [list [list {} {Rbank}]]] \
-    [list refp p [list [list vdd {Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
+    [list refp p [list [list vdd {Pdiode Pmirror2 Pcap Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
     [list refn n [list [list vss {Nsum1 Nsum2 Nsum3 Nsum4 Nsum5 Nsum6 Nsum7 Nsum8 Nsum9 Nsum10 Nsum11 Nsum12 Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
     [list resref r [list [list {} {Rref}]]] \
     [list logicp p [list [list vdd {Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
@@ -397,7 +398,7 @@ proc stackvia {x y {from 1}} {
 }
 
 proc draw_core {y} {
-    global corecolumns dev pinlist sections m4pins m4sections
+    global corecolumns dev pinlist sections m4pins m4sections corewidth
     lassign [core_nets] bottom mid top
     lappend m4sections core.mid
 
@@ -413,6 +414,7 @@ proc draw_core {y} {
         if {$n ne "-"} {set wn [expr {max($wn, [finger_width [lindex $dev($n) 1] [lindex $dev($n) 3]])}]}
     }
     set xend [expr {$x + 1.2}]
+    set corewidth [expr {$xend + 0.2}]
 
     # NMOS sources' channel, tap and row
     set y [stack core.bot [order_tracks $bottom 1] [expr {$y + 0.4}] 0.5]
@@ -427,8 +429,10 @@ proc draw_core {y} {
 
     # metal4 channel
     # The straps span the whole channel, so its tracks sit at the closest pitch that the via stacks allow.
-    # Static nets part the ring tracks, and r2, which feeds the prescaler, stays lightest.
-    set first {r2 div_en r1 vbn r3}
+    # Nets that stand still while the receiver listens part the ring tracks, and r2, which feeds the
+    # prescaler, stays lightest.  vbn keeps away from the ring: beside r1 and r3 it took 1.8 fF from each,
+    # and the kick that a fine code edge gives r3 through the bank moved the ring for 30 ns.
+    set first {vbn lo_pre r2 div_en r1 pre2 r3}
     set y [stack core.mid [concat $first [lsort [lmap net $mid {expr {$net in $first ? [continue] : $net}}]]] [expr {$ntop + 0.8}] 0.8 0]
     set pbase [expr {$y + 0.2}]
     set ptop [expr {$pbase + $wp}]
@@ -644,6 +648,15 @@ foreach rowentry [lreverse $rowinfo] {
 }
 
 # SPINES
+# Right edge of the rows, the core and the MIM array
+proc right_edge {} {
+    global rowinfo corewidth caparray capcolumn
+    set edge [expr {max($corewidth, [llength $caparray] * $capcolumn)}]
+    foreach rowentry $rowinfo {
+        foreach well [lindex $rowentry 3] {set edge [expr {max($edge, [lindex $well 2] + 0.2)}]}
+    }
+    return $edge
+}
 # A net that reaches more than one channel gets a vertical metal3 spine left of the rows.
 set reach [dict create]
 foreach pin $pinlist {
@@ -690,13 +703,20 @@ set ordered [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]
 set calm [lmap net $ordered {expr {$net in $quiet && ![string match fine_c* $net] ? $net : [continue]}}]
 set units [lmap net $ordered {expr {[string match fine_c* $net] ? $net : [continue]}}]
 set busy [lmap net $ordered {expr {$net in $quiet || $net in {vss vdd} ? [continue] : $net}}]
-# The supplies' spines stand between the bias nets and the fine units' nets as a shield.
+# The ring, bias and supply spines stand left of the rows, and the code nets' spines (the fine units' nets
+# too) right of them, so that no code track crosses a bias spine.  Crossing them, every fine bit put 0.1 to
+# 0.2 fF onto vbp, vbn and nref, and each edge of the fine code moved the ring for longer than 4 ns.
 set spined [concat $ring $near $calm vss vdd $units $busy]
 set spinex [dict create]
 set x -1.2
-foreach net $spined {
+foreach net [concat $ring $near $calm vss vdd] {
     dict set spinex $net $x
     set x [expr {$x - ($net in $ring || $net in $quiet ? 2 : 1) * $spinepitch}]
+}
+set x [expr {[right_edge] + 1.2}]
+foreach net [concat $units $busy] {
+    dict set spinex $net $x
+    set x [expr {$x + ($net in $quiet ? 2 : 1) * $spinepitch}]
 }
 
 # TRACKS AND STUBS
@@ -718,7 +738,8 @@ foreach section [dict keys $sections] {
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         if {[dict exists $spinex $net]} {
             set sx [dict get $spinex $net]
-            set x0 [expr {$sx - 0.35}]
+            set x0 [expr {min($x0, $sx - 0.35)}]
+            set x1 [expr {max($x1, $sx + 0.35)}]
             via2 $sx $ty
         }
         if {[dict exists $localx $net]} {
