@@ -49,4 +49,17 @@ These figures come from `signoff sim crossings/crossings.toml dco` on the drawn 
 | Coarse code near 401 MHz | | 36 | 21 | 26 | 34 | 32 |
 | div8 against lo at both ends | exactly 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
 
-The DCO misses its step row at ff, 85 C and 2.0 V with the passives high. There 401 MHz falls at coarse code 32, and the MSB leg, 20% heavier than binary so that the drawn DCO reaches above 408 MHz at ss_cold, leaves a gap at the carry from code 31 (up to 378.7 MHz) to code 32 (from 396.5 MHz). The band loses only 396.0 to 396.5 MHz, and 401 MHz still calibrates, but the row counts the whole gap. The same carry sits just below the band with the transistors slow and hot (376.8 to 397.7 MHz at code 32) and slow and cold with low passives. The fix is to put the extra current into the always-on base leg, which is listed in `signoff/pending` (`dco_carry_gap`).
+At ff, 85 C and 2.0 V with the passives high, this layout missed its step row. There 401 MHz fell at coarse code 32, and the MSB leg, 20% heavier than binary so that the drawn DCO reached above 408 MHz at ss_cold, left a gap at the carry from code 31 (up to 378.7 MHz) to code 32 (from 396.5 MHz). The same carry sat just below the band with the transistors slow and hot (376.8 to 397.7 MHz at code 32) and slow and cold with low passives.
+
+The extra current now flows in the always-on base leg, and the MSB leg is binary again. We reran the DCO at this crossing once, with `signoff sim crossings/crossings.toml dco --corner ff_hot_passives_high --samples 0` on commit d6888ad (491 s of CPU):
+
+| Figure | Limit | ff_hot_passives_high |
+|---|---|---|
+| Lowest frequency (MHz) | at most 396 | 254.9 |
+| Highest frequency (MHz) | at least 408 | 592.5 |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.81 |
+| Fine LSB near 401 MHz, slope of the fine curve (MHz) | plan: 0.4 to 0.6 | 0.56 |
+| Coarse code near 401 MHz | | 22 |
+| div8 against lo at both ends | exactly 8 | 8, 8 |
+
+The band is covered without a gap. Inside a single fine curve that run still read steps of up to 2.2 MHz, which the overlapping curves of neighbouring codes hid. They have the pattern of the bias transient after each fine code edge that commit 71a699a reduces (see the design notes), and this crossing has not been run on that commit.
