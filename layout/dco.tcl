@@ -2,7 +2,9 @@
 # name  kind  W  L  fingers  terminals (MOS: drain gate source; cap: top bottom; res: a b)
 # A finger count above one folds the device into equal parallel gates.  The DAC's fingers stay at 7 um
 # or more, in the model bin of the schematic's single devices, and nothing else is folded.
-# Fine-bank bits are drawn as units of Nunit0's width, and the MIM pairs as units too.
+# Fine-bank bits 2 to 4 are drawn in fingers of Nunit2's width, and the MIM pairs as units.  The kit's
+# threshold mismatch grows steeply below about 1 um of width, and units of Nunit0's width doubled the
+# fine steps' spread.
 set devices {
     Pswitch1  p  1.68  0.15  1  {r1 r3 vdd}
     Pswitch2  p  1.68  0.15  1  {r2 r1 vdd}
@@ -16,40 +18,39 @@ set devices {
 
     Ilo1p     p  0.84  0.15  1  {lo1 r1 vdd}
     Ilo1n     n  0.42  0.15  1  {lo1 r1 vss}
-    Ilo2p     p  2     0.15  1  {lo2 lo1 vdd}
-    Ilo2n     n  1     0.15  1  {lo2 lo1 vss}
-    Ilo3p     p  5     0.15  1  {lo lo2 vdd}
-    Ilo3n     n  2.5   0.15  1  {lo lo2 vss}
+    Ilo2p     p  0.84  0.15  1  {lo2 lo1 vdd}
+    Ilo2n     n  0.42  0.15  1  {lo2 lo1 vss}
+    Ilo3p     p  2     0.15  1  {lo lo2 vdd}
+    Ilo3n     n  1     0.15  1  {lo lo2 vss}
     Ipre1p    p  1.68  0.15  1  {pre1 r2 vdd}
     Ipre1n    n  0.42  0.15  1  {pre1 r2 vss}
-    Ipre2p    p  0.84  0.15  1  {pre2 pre1 vdd}
-    Ipre2n    n  0.42  0.15  1  {pre2 pre1 vss}
-    Pnand1    p  0.84  0.15  1  {pre3 pre2 vdd}
-    Pnand2    p  0.84  0.15  1  {pre3 div_en vdd}
-    Nnand1    n  0.84  0.15  1  {pre3 pre2 nand}
+    Pnand1    p  0.84  0.15  1  {pre2 pre1 vdd}
+    Pnand2    p  0.84  0.15  1  {pre2 div_en vdd}
+    Nnand1    n  0.84  0.15  1  {pre2 pre1 nand}
     Nnand2    n  0.84  0.15  1  {nand div_en vss}
-    Ipre4p    p  1.68  0.15  1  {lo_pre pre3 vdd}
-    Ipre4n    n  0.84  0.15  1  {lo_pre pre3 vss}
+    Ipre3p    p  1.68  0.15  1  {lo_pre pre2 vdd}
+    Ipre3n    n  0.84  0.15  1  {lo_pre pre2 vss}
 
     Nref      n  28    2     3  {nref nref vss}
-    Nbase     n  17    2     2  {vbp nref vss}
+    Nbase     n  24    2     2  {vbp nref vss}
     Nleg0     n  1     2     1  {leg0 nref vss}
     Nleg1     n  2     2     1  {leg1 nref vss}
     Nleg2     n  4     2     1  {leg2 nref vss}
     Nleg3     n  7.72  2     1  {leg3 nref vss}
     Nleg4     n  15.25 2     2  {leg4 nref vss}
-    Nleg5     n  36.4  2     4  {leg5 nref vss}
+    Nleg5     n  30.33 2     4  {leg5 nref vss}
     Ndac      n  15.2  2     2  {vss vss vss}
 
     Nunit0    n  0.67  0.15  1  {fine_c0 bank fine_c0}
-    Nunit1    n  1.34  0.15  2  {fine_c1 bank fine_c1}
-    Nunit2    n  2.69  0.15  4  {fine_c2 bank fine_c2}
-    Nunit3    n  5.38  0.15  8  {fine_c3 bank fine_c3}
-    Nunit4    n  10.75 0.15  16 {fine_c4 bank fine_c4}
-    Nfine     n  1.34  0.15  2  {vss vss vss}
+    Nunit1    n  1.34  0.15  1  {fine_c1 bank fine_c1}
+    Nunit2    n  2.69  0.15  1  {fine_c2 bank fine_c2}
+    Nunit3    n  5.38  0.15  2  {fine_c3 bank fine_c3}
+    Nunit4    n  10.75 0.15  4  {fine_c4 bank fine_c4}
+    Nfine     n  5.38  0.15  2  {vss vss vss}
 
     Pdiode    p  6     2.5   1  {vbp vbp vdd}
     Pmirror2  p  6     2.5   1  {vbn vbp vdd}
+    Pcap      p  8     12    1  {vdd vbp vdd}
     Nsum1     n  6.85  0.35  1  {nsum1 vbn vss}
     Nsum2     n  6.85  0.35  1  {nsum2 vbn nsum1}
     Nsum3     n  6.85  0.35  1  {nsum3 vbn nsum2}
@@ -119,7 +120,7 @@ set devices {
     Icb5n     n  0.42  0.15  1  {coarse_b5 coarse5 vss}
 
     Ccouple   c  6.10  6.10  4  {r3 bank}
-    Cshunt    c  2.44  2.44  1  {bank vss}
+    Cshunt    c  3.1   3.1   1  {bank vss}
     Ccomp     c  3     3     1  {sense vss}
     Cdummy    c  3.05  3.05  1  {vss vss}
     Rref      r  0.35  240   12 {vsense vdd}
@@ -129,9 +130,7 @@ set devices {
 # PLACEMENT
 # Rows from the top.  A MOS row holds wells, each with its body net and its devices from left to right.
 # A name given once places all of its fingers there; a name given k times places one finger each time.
-set finebank {}
-foreach bit {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4} {lappend finebank Nunit$bit}
-set finebank [concat Nfine [lreverse $finebank] Nunit0 $finebank Nfine]
+set finebank [concat Nfine [lmap bit {4 3 4 2 0 1 4 3 4} {set bit Nunit$bit}] Nfine]
 set dacrow {Ndac Nleg5 Nleg4 Nbase Nleg5 Nref Nleg2 Nleg0 Nref Nleg1 Nleg3 Nref Nleg5 Nbase Nleg4 Nleg5 Ndac}
 
 set rows [list \
@@ -139,7 +138,7 @@ set rows [list \
     [list caps c {}] \
     [list fine n [list [list vss $finebank]]] \
     [list resbank r [list [list {} {Rbank}]]] \
-    [list refp p [list [list vdd {Pdiode Pmirror2 Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
+    [list refp p [list [list vdd {Pdiode Pmirror2 Pcap Pstack Pmirror Psense}] [list vsense {Pfollow}]]] \
     [list refn n [list [list vss {Nsum1 Nsum2 Nsum3 Nsum4 Nsum5 Nsum6 Nsum7 Nsum8 Nsum9 Nsum10 Nsum11 Nsum12 Nstack1 Nstack2 Mib Mcopy Nsense}]]] \
     [list resref r [list [list {} {Rref}]]] \
     [list logicp p [list [list vdd {Icb0p Icb1p Icb2p Icb3p Icb4p Icb5p
@@ -151,12 +150,13 @@ set rows [list \
 ]
 # The ring, the LO buffer and the prescaler feed face each other across one metal4 channel:
 # each column holds a PMOS over an NMOS (- for none), with their gates and drains strapped.
+# The two stages that the ring drives stand next to it, so that the ring tracks end there.
 set corecolumns {
     Pswitch1 Nswitch1  -  Nstarve1
     Pswitch2 Nswitch2  -  Nstarve2
     Pswitch3 Nswitch3  -  Nstarve3
-    Ilo1p Ilo1n  Ilo2p Ilo2n  Ilo3p Ilo3n  Ipre1p Ipre1n
-    Ipre2p Ipre2n  Pnand1 Nnand1  Pnand2 Nnand2  Ipre4p Ipre4n
+    Ilo1p Ilo1n  Ipre1p Ipre1n  Ilo2p Ilo2n  Ilo3p Ilo3n
+    Pnand1 Nnand1  Pnand2 Nnand2  Ipre3p Ipre3n
 }
 
 # MIM columns, each with its number of units: the coupling and shunt units in common centroid,
@@ -398,7 +398,7 @@ proc stackvia {x y {from 1}} {
 }
 
 proc draw_core {y} {
-    global corecolumns dev pinlist sections m4pins m4sections
+    global corecolumns dev pinlist sections m4pins m4sections corewidth
     lassign [core_nets] bottom mid top
     lappend m4sections core.mid
 
@@ -414,6 +414,7 @@ proc draw_core {y} {
         if {$n ne "-"} {set wn [expr {max($wn, [finger_width [lindex $dev($n) 1] [lindex $dev($n) 3]])}]}
     }
     set xend [expr {$x + 1.2}]
+    set corewidth [expr {$xend + 0.2}]
 
     # NMOS sources' channel, tap and row
     set y [stack core.bot [order_tracks $bottom 1] [expr {$y + 0.4}] 0.5]
@@ -428,8 +429,10 @@ proc draw_core {y} {
 
     # metal4 channel
     # The straps span the whole channel, so its tracks sit at the closest pitch that the via stacks allow.
-    # Static nets part the ring tracks, and r2, which feeds the prescaler, stays lightest.
-    set first {r2 div_en r1 vbn r3}
+    # Nets that stand still while the receiver listens part the ring tracks, and r2, which feeds the
+    # prescaler, stays lightest.  vbn keeps away from the ring: beside r1 and r3 it took 1.8 fF from each,
+    # and the kick that a fine code edge gives r3 through the bank moved the ring for 30 ns.
+    set first {vbn lo_pre r2 div_en r1 pre2 r3}
     set y [stack core.mid [concat $first [lsort [lmap net $mid {expr {$net in $first ? [continue] : $net}}]]] [expr {$ntop + 0.8}] 0.8 0]
     set pbase [expr {$y + 0.2}]
     set ptop [expr {$pbase + $wp}]
@@ -645,6 +648,15 @@ foreach rowentry [lreverse $rowinfo] {
 }
 
 # SPINES
+# Right edge of the rows, the core and the MIM array
+proc right_edge {} {
+    global rowinfo corewidth caparray capcolumn
+    set edge [expr {max($corewidth, [llength $caparray] * $capcolumn)}]
+    foreach rowentry $rowinfo {
+        foreach well [lindex $rowentry 3] {set edge [expr {max($edge, [lindex $well 2] + 0.2)}]}
+    }
+    return $edge
+}
 # A net that reaches more than one channel gets a vertical metal3 spine left of the rows.
 set reach [dict create]
 foreach pin $pinlist {
@@ -691,13 +703,20 @@ set ordered [lmap entry [lsort -real -index 1 $spans] {lindex $entry 0}]
 set calm [lmap net $ordered {expr {$net in $quiet && ![string match fine_c* $net] ? $net : [continue]}}]
 set units [lmap net $ordered {expr {[string match fine_c* $net] ? $net : [continue]}}]
 set busy [lmap net $ordered {expr {$net in $quiet || $net in {vss vdd} ? [continue] : $net}}]
-# The supplies' spines stand between the bias nets and the fine units' nets as a shield.
+# The ring, bias and supply spines stand left of the rows, and the code nets' spines (the fine units' nets
+# too) right of them, so that no code track crosses a bias spine.  Crossing them, every fine bit put 0.1 to
+# 0.2 fF onto vbp, vbn and nref, and each edge of the fine code moved the ring for longer than 4 ns.
 set spined [concat $ring $near $calm vss vdd $units $busy]
 set spinex [dict create]
 set x -1.2
-foreach net $spined {
+foreach net [concat $ring $near $calm vss vdd] {
     dict set spinex $net $x
     set x [expr {$x - ($net in $ring || $net in $quiet ? 2 : 1) * $spinepitch}]
+}
+set x [expr {[right_edge] + 1.2}]
+foreach net [concat $units $busy] {
+    dict set spinex $net $x
+    set x [expr {$x + ($net in $quiet ? 2 : 1) * $spinepitch}]
 }
 
 # TRACKS AND STUBS
@@ -719,7 +738,8 @@ foreach section [dict keys $sections] {
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         if {[dict exists $spinex $net]} {
             set sx [dict get $spinex $net]
-            set x0 [expr {$sx - 0.35}]
+            set x0 [expr {min($x0, $sx - 0.35)}]
+            set x1 [expr {max($x1, $sx + 0.35)}]
             via2 $sx $ty
         }
         if {[dict exists $localx $net]} {
