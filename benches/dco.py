@@ -135,7 +135,10 @@ def main():
     if fine:
         nearest = min(fine, key=lambda code: min(abs(f - TARGET) for f in fine[code].values()))
         bottom, top_fine = ends[nearest]
-        lsb = (top_fine - bottom) / 31
+        # The LSB from the fine curve itself; the band ends are read soon after a coarse change, which the bias
+        # capacitor on vbp slows
+        swept = sorted(fine[nearest])
+        lsb = (fine[nearest][swept[-1]] - fine[nearest][swept[0]]) / (swept[-1] - swept[0])
         coarse_steps = [abs(ends[c + 1][0] - ends[c][0]) for c in (nearest - 1, nearest) if c in ends and c + 1 in ends]
         overlap = (top_fine - bottom) / max(coarse_steps)
         fine_code = (nearest, min(fine[nearest], key=lambda value: abs(fine[nearest][value] - TARGET)))

@@ -86,11 +86,11 @@ class TrialRun:
     div_en as the logic gives it, and then the bench's own phases.
 
     The ring and its bias start once, with the first trial's code. A later trial waits for its code to settle:
-    after a coarse change the ring comes within 0.1 MHz of its settled frequency in about 120 ns (a step from
-    code 32 to 22 at tt), after a fine change in about 60 ns.
+    the drawn DCO, alone at tt, comes within 0.5 MHz of a one-code coarse step and within 2 MHz of a 95 MHz jump
+    150 ns after the change, and within 0.3 MHz of a fine change after 60 ns.
     """
 
-    COARSE_SETTLE = 120e-9
+    COARSE_SETTLE = 150e-9
     FINE_SETTLE = 60e-9
 
     def __init__(self, name="search", limit=30e-6, rf_dbm=None, burst=None, saves=(), extra=()):

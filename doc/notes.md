@@ -70,6 +70,14 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Prescaler feed stuck at ff_hot, code 0.** The starved ring's r2 only falls to about 0.93 V there, and Ipre1 could lift pre1 with its 6.5 fF of drawn wiring to 1.0 V, below Ipre2's threshold, where the schematic reached 1.49 V. The ring channel's tracks were packed closer, r2 was given static neighbours so that it stays the lightest ring node, and Ipre1p went from 0.84 um to 1.68 um, which lifts pre1 to 1.6 V.
 - **Fine LSB of no weight at tt.** The spines of fine_c0 and fine_c1 ran side by side with 28 fF between them, so an edge of the LSB glitched bit 1's units, whose kick on the bank took the 15 ns of Rbank to leave, and alternate fine codes read alike (largest step 0.94 MHz at tt). The fine units' channel nets keep empty tracks beside them and have a spine group of their own beyond the supplies, which leaves 12 fF between neighbours and brings the step at tt to 0.57 MHz.
 
+## Drawn DCO, second layout
+
+- **Carry gap from the heavy MSB leg.** At ff, 85 C and 2.0 V with the passives high, the MSB leg, 20% heavier than binary, left a 17.8 MHz gap at the carry from code 31 to 32. The extra current is now in the always-on base leg (Nbase 24 um, Nleg5 back to 30.33 um), so every carry is one unit. The same crossing then read a largest step of 0.81 MHz, and ss_cold tops out at 436.9 MHz (commit d6888ad) and 431.3 MHz (commit 71a699a).
+- **DCO current at ss over the budget.** The DCO alone drew 147.3 uA at 401.5 MHz with the ss transistors at 1.8 V and 27 C. The LO buffer was sized for 30 fF of mixer gate behind 7 fF of its own drain, and the prescaler feed's second inverter and its 6.6 fF of wiring toggled while the prescaler was disabled. The buffer is now 0.84/0.42 and 2/1 um, the feed gates at the NAND in its second stage, and the two stages that the ring drives stand next to it. The same run gives 124.5 uA at 401.8 MHz on commit d6888ad and 128.2 uA at 401.6 MHz on commit 71a699a, whose ring runs about 2% slower for its current once vbn left the ring tracks. The LO edge at the dco bench's load (about 22 fF) slowed from 126/101 ps to 244/178 ps (rise/fall, 10 to 90%), which by the fundamental of a trapezoid costs about 0.2 dB of conversion gain at 401 MHz.
+- **Fine steps read on a bias transient.** At tt the drawn DCO's fine steps alternated between about 0.1 and 1 MHz when read 4 ns after each fine code edge, as the dco bench reads them, but read 0.36 to 0.67 MHz 40 ns after the edge. Every fine edge moved vbp and vbn, and vbn, at about 5 MHz/mV, took 20 to 30 ns to come back. The code nets' spines crossed the bias spines (0.1 to 0.2 fF from every code net onto vbp, vbn and nref), and vbn ran between r1 and r3 in the ring channel (1.8 fF to each). The code spines now stand right of the rows, vbn sits beside nets that are quiet while the receiver listens, and a gate capacitor Pcap (8/12 um) holds vbp. The steps read 4 ns after the edge are now 0.46 to 0.60 MHz. Pcap slows a coarse step: 32 to 48 ns after a one-code step of about 6 MHz at tt the DCO still sits 5.5 MHz short of it, against 2 MHz without Pcap. The dco bench's band sweeps, which wait 40 ns, therefore read the ends of each code's range early, and its fine LSB and coarse overlap figures, taken from those ends, move with that error (0.67 MHz at tt and 0.37 MHz at ff_hot, and 0.41 to 1.00 MHz over the eight samples at tt), while the slopes of the fine curves near 401 MHz give 0.51 MHz at tt and 0.57 MHz at ff_hot. The eight samples at tt read largest steps of 0.49 to 0.67 MHz.
+- **Narrow fine units.** The kit scales a device's threshold mismatch with 1/W and 1/(WL) terms beyond Pelgrom, so a 0.67/0.15 unit holds 31 mV, and sixteen of them spread bit 4 twice as far as the schematic's single 10.75 um device. Bits 2 to 4 are now drawn in 2.69 um fingers, which brings the spread of the bit-4 transition to that of the schematic. Cshunt went from 2.44 to 3.1 um because the shorter row carries 6 fF less bank wiring.
+- **Tried and dropped.** An empty track and spine between all code nets cut their coupling by 40% but made the alternation worse (-0.88 and +2.17 MHz), and a bank resistor three times smaller left it as it was.
+
 ## Whole receiver
 
 - **Simulation rate of 540 s per microsecond.** The first receiver runs used trapezoidal integration at reltol = 1e-3 with a 25 ps step, and a third of their time points were rejected. Most of the extra steps come from the board's high-Q resonator, which the LO leaking through the mixer keeps ringing.
@@ -106,11 +114,3 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Every vector kept in a paused run.** The first paused runs held 1 to 1.5 GB each, because ngspice keeps saves and stops in one list, so clearing the last stop also dropped the deck's saves. The session gives the saves again before each stop.
 - **Low-edge gain 8 dB low at ff_hot.** With no lead before the first of its three segments, the gain bench fitted one cycle of the 0.9 MHz low-edge IF while the chain was still recovering from its settle pulse, and read 46.8 dB against 57.9 at mid-band. That segment runs 1.2 us longer, as the first segment did when each bench started its own run.
 - **Agreement measured on a settling chain.** The agreement bench fitted 1.5 IF cycles 1.6 us after settle fell, while the chain needs about 2.3 us to recover from the release, and read the receiver 2.3 dB above the model. It now fits three cycles ending 3.2 us after the release.
-
-## Drawn DCO, second layout
-
-- **Carry gap from the heavy MSB leg.** At ff, 85 C and 2.0 V with the passives high, the MSB leg, 20% heavier than binary, left a 17.8 MHz gap at the carry from code 31 to 32. The extra current is now in the always-on base leg (Nbase 24 um, Nleg5 back to 30.33 um), so every carry is one unit. The same crossing then read a largest step of 0.81 MHz, and ss_cold tops out at 436.9 MHz (commit d6888ad) and 431.3 MHz (commit 71a699a).
-- **DCO current at ss over the budget.** The DCO alone drew 147.3 uA at 401.5 MHz with the ss transistors at 1.8 V and 27 C. The LO buffer was sized for 30 fF of mixer gate behind 7 fF of its own drain, and the prescaler feed's second inverter and its 6.6 fF of wiring toggled while the prescaler was disabled. The buffer is now 0.84/0.42 and 2/1 um, the feed gates at the NAND in its second stage, and the two stages that the ring drives stand next to it. The same run gives 124.5 uA at 401.8 MHz on commit d6888ad and 128.2 uA at 401.6 MHz on commit 71a699a, whose ring runs about 2% slower for its current once vbn left the ring tracks. The LO edge at the dco bench's load (about 22 fF) slowed from 126/101 ps to 244/178 ps (rise/fall, 10 to 90%), which by the fundamental of a trapezoid costs about 0.2 dB of conversion gain at 401 MHz.
-- **Fine steps read on a bias transient.** At tt the drawn DCO's fine steps alternated between about 0.1 and 1 MHz when read 4 ns after each fine code edge, as the dco bench reads them, but read 0.36 to 0.67 MHz 40 ns after the edge. Every fine edge moved vbp and vbn, and vbn, at about 5 MHz/mV, took 20 to 30 ns to come back. The code nets' spines crossed the bias spines (0.1 to 0.2 fF from every code net onto vbp, vbn and nref), and vbn ran between r1 and r3 in the ring channel (1.8 fF to each). The code spines now stand right of the rows, vbn sits beside nets that are quiet while the receiver listens, and a gate capacitor Pcap (8/12 um) holds vbp. The steps read 4 ns after the edge are now 0.46 to 0.60 MHz. Pcap slows a coarse step: 32 to 48 ns after a one-code step of about 6 MHz at tt the DCO still sits 5.5 MHz short of it, against 2 MHz without Pcap. The dco bench's band sweeps, which wait 40 ns, therefore read the ends of each code's range early, and its fine LSB and coarse overlap figures, taken from those ends, move with that error (0.67 MHz at tt and 0.37 MHz at ff_hot, and 0.41 to 1.00 MHz over the eight samples at tt), while the slopes of the fine curves near 401 MHz give 0.51 MHz at tt and 0.57 MHz at ff_hot. The eight samples at tt read largest steps of 0.49 to 0.67 MHz.
-- **Narrow fine units.** The kit scales a device's threshold mismatch with 1/W and 1/(WL) terms beyond Pelgrom, so a 0.67/0.15 unit holds 31 mV, and sixteen of them spread bit 4 twice as far as the schematic's single 10.75 um device. Bits 2 to 4 are now drawn in 2.69 um fingers, which brings the spread of the bit-4 transition to that of the schematic. Cshunt went from 2.44 to 3.1 um because the shorter row carries 6 fF less bank wiring.
-- **Tried and dropped.** An empty track and spine between all code nets cut their coupling by 40% but made the alternation worse (-0.88 and +2.17 MHz), and a bank resistor three times smaller left it as it was.
