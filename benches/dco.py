@@ -138,7 +138,10 @@ def main():
         # The LSB from the fine curve itself; the band ends are read soon after a coarse change, which the bias
         # capacitor on vbp slows
         swept = sorted(fine[nearest])
-        lsb = (fine[nearest][swept[-1]] - fine[nearest][swept[0]]) / (swept[-1] - swept[0])
+        if len(swept) > 1:
+            lsb = (fine[nearest][swept[-1]] - fine[nearest][swept[0]]) / (swept[-1] - swept[0])
+        else:
+            lsb = (top_fine - bottom) / 31
         coarse_steps = [abs(ends[c + 1][0] - ends[c][0]) for c in (nearest - 1, nearest) if c in ends and c + 1 in ends]
         overlap = (top_fine - bottom) / max(coarse_steps)
         fine_code = (nearest, min(fine[nearest], key=lambda value: abs(fine[nearest][value] - TARGET)))
