@@ -300,6 +300,24 @@ M1_CHANNEL = 0.5  # on the half-width M1's own noise: a quarter at the IF agains
 
 
 # DETECTOR LAW AND THE CHAIN'S COMPRESSION
+def chain_behind_mixer(release, signal):
+    """The chain, detector and slicer driven through the mixer's output impedance by the mixer's mean level plus
+    signal (an expression in volts), with a reference of the same impedance, and settle released at release."""
+    return [
+        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
+        f"rsettle settle_drive settle {DRIVE_OHMS}",
+        f"bif source 0 v = {{vdd - 0.3}} + {signal}",
+        f"rsource source in {MIXER_OHMS}",
+        f"csource in 0 {MIXER_FARADS}",
+        "vreference reference 0 {vdd - 0.3}",
+        f"rreference reference inref {MIXER_OHMS}",
+        f"creference inref 0 {MIXER_FARADS}",
+        "xchain vdd 0 in inref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
+        "xdet vdd 0 ifp ifn env envref ib5 envdet",
+        "xslice vdd 0 env envref wake ib6 slicer",
+    ]
+
+
 LAW_LEVELS = (0.0, 0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.35e-3, 0.5e-3, 0.7e-3, 1.0e-3, 1.5e-3, 2.2e-3, 3.2e-3, 5e-3)
 
 
@@ -320,18 +338,8 @@ def law(if_hz=2.5e6, levels=LAW_LEVELS, step=1.4e-6, release=0.2e-6, quiet=2.0e-
         f'.include "{ROOT / "spice/ifchain.spice"}"',
         *bias_lines(),
         *_diodes(("ib_mix",)),
-        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
-        f"rsettle settle_drive settle {DRIVE_OHMS}",
         f"vamplitude amplitude 0 pwl({' '.join(points)})",
-        "bif source 0 v = {vdd - 0.3} + v(amplitude) * sin(2 * 3.14159265358979 * " + f"{if_hz:.6e} * time)",
-        f"rsource source in {MIXER_OHMS}",
-        f"csource in 0 {MIXER_FARADS}",
-        "vreference reference 0 {vdd - 0.3}",
-        f"rreference reference inref {MIXER_OHMS}",
-        f"creference inref 0 {MIXER_FARADS}",
-        "xchain vdd 0 in inref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
-        "xdet vdd 0 ifp ifn env envref ib5 envdet",
-        "xslice vdd 0 env envref wake ib6 slicer",
+        *chain_behind_mixer(release, "v(amplitude) * sin(2 * 3.14159265358979 * " + f"{if_hz:.6e} * time)"),
         f".tran 2n {stop:.6e} 0 2n",
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(ifp) v(ifn) v(env) v(envref)", "run",
         "wrdata law.txt v(ifp) v(ifn) v(env) v(envref)", ".endc", ".end"])
@@ -417,20 +425,10 @@ def recovery(amplitude, shift, if_hz=2.5e6, release=0.2e-6, quiet=2.0e-6, bit=1 
         f'.include "{ROOT / "spice/ifchain.spice"}"',
         *bias_lines(),
         *_diodes(("ib_mix",)),
-        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
-        f"rsettle settle_drive settle {DRIVE_OHMS}",
         f"bramp ramp 0 v = {ramp}",
         "rramp ramp 0 1meg",
-        f"bif source 0 v = {{vdd - 0.3}} + v(ramp) * ({shift:.6e} + {amplitude:.6e} * "
-        f"sin(2 * 3.14159265358979 * {if_hz:.6e} * time))",
-        f"rsource source in {MIXER_OHMS}",
-        f"csource in 0 {MIXER_FARADS}",
-        "vreference reference 0 {vdd - 0.3}",
-        f"rreference reference inref {MIXER_OHMS}",
-        f"creference inref 0 {MIXER_FARADS}",
-        "xchain vdd 0 in inref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
-        "xdet vdd 0 ifp ifn env envref ib5 envdet",
-        "xslice vdd 0 env envref wake ib6 slicer",
+        *chain_behind_mixer(release, f"v(ramp) * ({shift:.6e} + {amplitude:.6e} * "
+                                     f"sin(2 * 3.14159265358979 * {if_hz:.6e} * time))"),
         f".tran 2n {stop:.6e} 0 2n",
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(env) v(envref) v(wake)", "run",
         f"wrdata {name}.txt v(env) v(envref) v(wake)", ".endc", ".end"])

@@ -3,7 +3,7 @@
 import numpy as np
 
 import blocks
-from blocks import db, emf, model, spice
+from blocks import db, emf, model, search, spice
 
 LARGEST_DBM = -20  # the strongest input the chain must recover from
 MISMATCH_COPIES = 8
@@ -14,13 +14,8 @@ BER_POINTS = (-75, -70, -65, -60, -55)
 # CALIBRATION ON THE CORNER'S TRANSISTOR DCO
 result, trials, listening = blocks.calibrate()
 cal_if = blocks.RF_HZ - listening
-print(f"cal_coarse = {result.coarse}")
-print(f"cal_fine = {result.fine}")
-print(f"cal_count = {result.count}")
-print(f"cal_trials = {len(result.trials)}")
-print(f"cal_lo_mhz = {listening / 1e6:.4f}")
-if not result.done:
-    raise SystemExit(f"the search missed its target: code ({result.coarse}, {result.fine}) counts {result.count}")
+print("\n".join(search.report(result, listening)))
+search.require_done(result)
 print(f"cal_if_mhz = {cal_if / 1e6:.4f}")
 print(f"cal_time_ms = {result.time_s * 1e3:.4f}")
 

@@ -171,14 +171,8 @@ def calibrate(**run):
     """
     table = TrialRun(**run)
     result = search.calibrate(table.counter)
-    lo = table.frequencies[(result.coarse, result.fine)]
-    print(f"cal_coarse = {result.coarse}")
-    print(f"cal_fine = {result.fine}")
-    print(f"cal_count = {result.count}")
-    print(f"cal_lo_mhz = {lo / 1e6:.4f}")
-    print(f"cal_trial_runs = {table.runs}")
-    if not result.done:
-        raise SystemExit(f"the search missed its target: code ({result.coarse}, {result.fine}) counts {result.count}")
+    print("\n".join(search.report(result, table.frequencies[(result.coarse, result.fine)])))
+    search.require_done(result)
     return result, table
 
 

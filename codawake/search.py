@@ -82,6 +82,18 @@ def calibrate(counter, target=TARGET, tolerance=TOLERANCE, max_restarts=MAX_REST
     return Result(coarse, fine, value, False, max_restarts, period, trials)
 
 
+def report(result, lo_hz):
+    """The lines that a bench prints for a search: its code, its last count and the LO at that code."""
+    return [f"cal_coarse = {result.coarse}", f"cal_fine = {result.fine}", f"cal_count = {result.count}",
+            f"cal_trials = {len(result.trials)}", f"cal_lo_mhz = {lo_hz / 1e6:.4f}"]
+
+
+def require_done(result):
+    """Stop a bench whose search ended in a final miss, as the logic would raise cal_error."""
+    if not result.done:
+        raise SystemExit(f"the search missed its target: code ({result.coarse}, {result.fine}) counts {result.count}")
+
+
 def table_counter(frequencies):
     """A counter over a static tuning curve {(coarse, fine): f_lo in Hz}."""
 

@@ -56,31 +56,35 @@ def tuning(run):
     save(figure, "tuning.png")
 
 
-def gain(run):
+def model_curves(run, name, x, y, plot, xlabel, ylabel, shade=None, level=None, edge=None, ylim=None):
+    """One model curve a corner, from each corner's model run."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = columns(run_file(run, "model", corner, "gain_if.csv"))
-        axes.semilogx(table["if_mhz"], table["gain_db"], color=COLOURS[corner], label=corner)
-    axes.axvspan(1.5, 3.5, color="0.85", label="IF band")
-    axes.axhline(50, color="k", lw=0.8, ls="--")
-    axes.set_xlabel("IF (MHz)")
-    axes.set_ylabel("EMF to IF output (dB)")
+        table = columns(run_file(run, "model", corner, f"{name}.csv"))
+        values = np.maximum(table[y], 1e-12) if plot == "semilogy" else table[y]
+        getattr(axes, plot)(table[x], values, color=COLOURS[corner], label=corner)
+    if shade:
+        axes.axvspan(*shade, color="0.85", label="IF band")
+    if level is not None:
+        axes.axhline(level, color="k", lw=0.8, ls="--")
+    if edge is not None:
+        axes.axvline(edge, color="k", lw=0.8, ls=":")
+    if ylim:
+        axes.set_ylim(*ylim)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.legend(fontsize=8)
-    save(figure, "gain_if.png")
+    save(figure, f"{name}.png")
+
+
+def gain(run):
+    model_curves(run, "gain_if", "if_mhz", "gain_db", "semilogx", "IF (MHz)", "EMF to IF output (dB)",
+                 shade=(1.5, 3.5), level=50)
 
 
 def bit_errors(run):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        table = columns(run_file(run, "model", corner, "ber.csv"))
-        axes.semilogy(table["input_dbm"], np.maximum(table["ber"], 1e-12), color=COLOURS[corner], label=corner)
-    axes.axhline(1e-3, color="k", lw=0.8, ls="--")
-    axes.axvline(-55, color="k", lw=0.8, ls=":")
-    axes.set_ylim(1e-9, 1)
-    axes.set_xlabel("input (dBm)")
-    axes.set_ylabel("bit error rate, worst IF")
-    axes.legend(fontsize=8)
-    save(figure, "ber.png")
+    model_curves(run, "ber", "input_dbm", "ber", "semilogy", "input (dBm)", "bit error rate, worst IF",
+                 level=1e-3, edge=-55, ylim=(1e-9, 1))
 
 
 def wake(run):

@@ -85,3 +85,18 @@ def test_garbled_count_fails(bad):
 def test_missing_code_fails():
     with pytest.raises(search.SearchError):
         search.calibrate(search.table_counter({(0, 0): 401e6}))
+
+
+def test_report_prints_the_code_count_and_lo():
+    result = search.calibrate(search.table_counter(linear_curve()))
+    lines = search.report(result, 401.23456e6)
+    assert lines[:3] == [f"cal_coarse = {result.coarse}", f"cal_fine = {result.fine}", f"cal_count = {result.count}"]
+    assert lines[3] == f"cal_trials = {len(result.trials)}" and lines[4] == "cal_lo_mhz = 401.2346"
+
+
+def test_a_final_miss_stops_the_bench():
+    done = search.calibrate(search.table_counter(linear_curve()))
+    search.require_done(done)
+    missed = search.Result(5, 3, 1600, False, 1, 30, [])
+    with pytest.raises(SystemExit, match="missed its target"):
+        search.require_done(missed)
