@@ -41,8 +41,8 @@ def mixer_variant(name, drop_filter=False, half_duty=False, text=None):
     """The corner's mixer cell under a new name, with its IF filter capacitor out or M1 at half width.
 
     Half width stands for the LO's half duty in a run with the LO gate held on: M1's mean transconductance,
-    its channel noise and the path from its gate all halve, as they do on average in use, and the replica
-    (half of M1, always on) then cancels the gate bias noise as it does in use.
+    its channel noise and the path from its gate all halve, as they do on average in use. M1's own noise then
+    needs a further half (M1_CHANNEL), because a chopped noise current keeps a quarter of its power at the IF.
     """
     text = _netlist_text() if text is None else text
     found = re.search(r"(?ims)^\.subckt\s+mixer\s.*?^\.ends\b[^\n]*", text)

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 420 -230 0 0 {name=l18 sig_type=std_logic lab=ifref}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l20 sig_type=std_logic lab=tailq}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {replica switch, held on} 440 -250 0 0 0.2 0.2 {}
+T {reference switch, held on} 440 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -400 0 0 {name=RQ L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l23 sig_type=std_logic lab=ifref}

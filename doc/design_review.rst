@@ -193,12 +193,13 @@ design or the benches; the figures come from the runs named in the README.
    * - V5
      - The first CI took 78 minutes on 8 cores, and a 2-core machine would not finish within 120 minutes.
      - serious against the CI aim
-     - Prewarped 40 ps steps instead of shorter ones, one gain transient per corner, wake runs of about
-       3.3 us, the search simulating only the trials it asks for, the dco bench sweeping the codes its rows
-       use, and the drawn DCO's sign-off beside the receiver's. Every command bench prints its CPU seconds.
-       Still open: the search's trials now run on the whole receiver, each with the 270 ns that the DCO's
-       bias needs after start-up, and the check needs about 400 CPU-minutes (near 55 minutes on 8 cores).
-     - the CPU table and CI time in the README
+     - Prewarped 40 ps steps instead of shorter ones, and every receiver bench is one run of the whole receiver
+       in the shared ngspice library, paused between steps: the search's trials follow each other in it (the
+       ring and its bias start once), then the release of ``settle`` and ``div_en``, then the bench's own
+       phases (one gain transient per corner, wake runs stopped at the first edge). The dco bench's sweeps
+       share one run the same way, and the model's search runs the DCO alone in one run. Every command bench
+       prints its CPU seconds.
+     - CPU table and CI time in the README
    * - V6
      - A configuration of kind analog for the drawn DCO must include a locked limits file of its own name.
      - serious
@@ -233,8 +234,8 @@ design or the benches; the figures come from the runs named in the README.
        their wells on the middle node), the coupling's high-pass moved to 60 kHz, and Cz to 7.7 pF, so the
        slicer now falls 1.8 (ff_hot), 2.3 (tt) and 2.9 us (ss_cold) after a burst at the mixer's -20 dBm IF
        level, against 2 us. Each split stage's corner follows gm over Cz, so the 0.8 MHz high-pass limit at
-       ff_hot holds ss_cold back. The mixer's own mean output also falls by 0.32 to 0.44 V at -20 dBm while
-       its replica's does not, which stretches the recovery to 2.8 us or more. Both stay open in
+       ff_hot holds ss_cold back. The mixer's own mean output also falls by 0.36 to 0.51 V at -20 dBm while
+       its quiet reference's does not, which stretches the recovery to 2.6 us or more. Both stay open in
        ``signoff/pending``; a replica gate driven in part from the RF is the proposed mixer fix.
      - the ``ifchain`` bench's ``recovery_us`` and ``recovery_shift_us`` at three corners and at the crossings
        (run by ``signoff sim``, since no locked row uses that bench)
