@@ -39,8 +39,10 @@ def sweep(coarse, fines, settle=40e-9):
 
 
 def if_of(coarse, fine):
-    # Bisection jumps by several fine codes, so each of its codes waits the full fine settle
-    return sweep(coarse, [fine], settle=trials.FINE_SETTLE)[(coarse, fine)]
+    # Bisection jumps by several fine codes, and its first code changes the coarse code as well, so each of its
+    # codes waits the settle of the change it makes
+    listening[(coarse, fine)] = trials.measure((coarse, fine), window=16e-9)
+    return RF_HZ - listening[(coarse, fine)]
 
 
 # A neighbouring coarse code is bisected for the code just beyond the edge that the calibrated one cannot reach
@@ -69,8 +71,10 @@ emf = measure.dbm_to_emf(RF_DBM)
 
 gains = {}
 for label in chosen:
+    # A code beyond the low edge may sit below 0.83 MHz, where the fit takes 1.1 cycles from further back
     window = (ends[label] - FIT[1] + FIT[0], ends[label])
     f_lo = measure.frequency(t, lo, vdd / 2, *window)
+    window = (min(window[0], ends[label] - 1.1 / (RF_HZ - f_lo)), ends[label])
     amplitude, _ = measure.phasor(t, output, RF_HZ - f_lo, *window)
     gains[label] = 20 * np.log10(amplitude / emf)
     print(f"gain_db_{label} = {gains[label]:.3f}")

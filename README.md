@@ -53,7 +53,7 @@ The sensitivity, the calibration rows, the model's agreement and the logic rows 
 
 The receiver benches run ngspice with fixed 40 ps trapezoidal steps (`trtol=1e9` turns the step control off). Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator into a false IF. Gear steps of the same size damp that resonator (loaded Q about 550) by 13 dB, while the trapezoidal rule loses nothing and only detunes every reactance by tan(wh/2)/(wh/2). The benches therefore prewarp the board: they scale every L and C of `board/frontend.spice` by p = (wh/2)/tan(wh/2) at 403.5 MHz for their own step (0.99914 at 40 ps), through the subcircuit's `prewarp` parameter, and leave its loss resistors at their true values. Each receiver bench first runs the board alone, loaded as the mixer's gate (3 kOhm and 30 fF), in AC and in its own fixed steps, and prints the difference as `board_loss_db` (0.007 dB). The RF stays at 403.5 MHz in every bench. With these steps the LO of a gain run held within 5 kHz over 0.25 us windows, and the quiet margin at tt (23.3 mV) did not move from the Gear runs.
 
-Each receiver bench is one run of the whole receiver deck in the shared ngspice library, which the bench pauses and resumes (`codawake/session.py`). The run starts with `settle` and `div_en` high, as calibration holds them, and the calibration search takes its trials in it one after another: the bench stops the transient at the end of each trial, times the LO over whole cycles, and changes the code pins' sources for the next trial. After a coarse change a trial waits 120 ns, after a fine change 60 ns, within which the ring comes within 0.1 MHz of its settled frequency (a step from code 32 to 22 at tt). The first trial waits 310 ns, while the ring starts and its bias settles. When the search ends, the run goes on at the calibrated code as the logic leaves it: `settle` falls, and `div_en` falls and `cal_done` rises 64 `lo_div8` cycles later (1.28 us at 401 MHz). The wake bench's burst and the gain bench's codes follow in the same run. A deck of the DCO alone would not serve the search in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw.
+Each receiver bench is one run of the whole receiver deck in the shared ngspice library, which the bench pauses and resumes (`codawake/session.py`). The run starts with `settle` and `div_en` high, as calibration holds them, and the calibration search takes its trials in it one after another: the bench stops the transient at the end of each trial, times the LO over whole cycles, and changes the code pins' sources for the next trial. After a coarse change a trial waits 150 ns, after a fine change 60 ns. The drawn DCO's bias settles slowly after a coarse change, because of the capacitor on vbp that keeps its fine steps clean: alone at tt it comes within 0.5 MHz of a one-code step and within 2 MHz of a 95 MHz jump in 150 ns, so the early coarse trials read up to a few MHz off, while the trials near 401 MHz, which decide the code, read within about 0.3 MHz. A real trial lasts a whole reference period (30.5 us), so only the benches see this. The first trial waits 310 ns, while the ring starts and its bias settles. When the search ends, the run goes on at the calibrated code as the logic leaves it: `settle` falls, and `div_en` falls and `cal_done` rises 64 `lo_div8` cycles later (1.28 us at 401 MHz). The wake bench's burst and the gain bench's codes follow in the same run. A deck of the DCO alone would not serve the search in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw.
 
 ## Simulation cost
 
@@ -78,7 +78,7 @@ The CI run above took 53.5 minutes on 8 cores and 316 minutes of CPU, and it end
 
 ## Tools
 
-The sign-off tool `signoff` must be installed on the machine (it is part of the `chip` machine image, with ngspice, xschem, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`). Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+The sign-off tool `signoff` must be installed on the machine (it is part of the `chip` machine image, with ngspice and its shared library `libngspice`, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`). Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints. `.ci/run` checks that these are present and installs pytest and NumPy; `make plots` also needs matplotlib.
 
 ## Use
 
@@ -97,6 +97,8 @@ While designing:
 | `make layout` | Draws the DCO from `layout/dco.tcl` into `build/layout/dco.gds` |
 | `make picture` | Writes `doc/dco_layout.png` from the drawn DCO |
 | `make crossings` | Each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (`doc/crossings.md`) |
+| `make logic` | Builds the Verilator model of `cal_fsm` with the logic bench's harness |
+| `make plots` | Draws the datasheet's curves from the run folders of `signoff run signoff/codawake.toml` |
 
 ## Layout of the repository
 
@@ -107,11 +109,13 @@ While designing:
 | `layout/` | The Magic script that draws the DCO, and the script for its picture |
 | `board/` | The board model between the antenna port and `rf_in` |
 | `benches/` | ngspice decks and the Python command benches |
-| `codawake/` | Python: running ngspice, waveform measurements, the calibration search, the DCO tuning sweeps |
+| `codawake/` | Python: running ngspice in batch and as a paused session, waveform measurements, the calibration search, the DCO tuning sweeps, the chain's model, the logic bench's count checks and the flow's report reader |
+| `rtl/` | The calibration logic `cal_fsm` in SystemVerilog |
+| `flow/` | The OpenROAD flow script for `cal_fsm` on sky130_fd_sc_hd, its constraints and hooks |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | The configuration of the crossing runs |
-| `doc/` | Design review, design notes, crossings, the drawn DCO |
+| `doc/` | Datasheet and its curves (`doc/plots.py`), design review, design notes, crossings, the drawn DCO |
 
 ## Top-level ports
 
