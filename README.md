@@ -15,39 +15,47 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, from the `bash .ci/run` of commit 2d421ce in a clean clone on 2026-12-21 (8 cores), read from its run folders, except the gain and drift rows, which come from `signoff sim signoff/codawake.toml gain drift --corner tt,ss_cold,ff_hot --samples 0` on the mended gain and drift benches (see Simulation cost). Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver.
+The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, in the `bash .ci/run` of commit 51f6b67 in a clean clone on 2026-12-21 (8 cores), read from its run folders, except where a row names another run. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner. The datasheet (`doc/datasheet.md`) holds the same table with the rows' names.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at 1.8 V, 27 C (uW) | at most 450 | 400.1 | 465.0 | 380.1 | | DCO drawn | open at ss: the drawn DCO's wiring adds about 70 uW |
-| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 59.67 | 63.17 | 55.13 | | DCO drawn | met |
-| IF measured at the low edge, middle and high edge (MHz) | | 0.88, 2.43, 3.50 | 1.23, 2.74, 3.76 | 0.91, 2.57, 4.15 | | | printed |
-| S11 at 403.5 MHz (dB) | at most -8 | -10.39 | -10.99 | -9.68 | | schematic | met |
-| DCO lowest frequency (MHz) | at most 396 | 227.5 | 133.6 | 252.2 | 210.5 to 236.2 | extracted | met |
-| DCO highest frequency (MHz) | at least 408 | 660.6 | 424.3 | 717.9 | 633.1 to 671.3 | extracted | met |
-| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.667 | 0.330 | 0.941 | 0.678 to 1.094 | extracted | met at the corners, open in samples 4 to 7 |
+| Supply power at 1.8 V, 27 C (uW) | at most 450 | 300.2 | 305.7 | 307.2 | | DCO drawn | met |
+| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 55.65 | 57.57 | 50.45 | | DCO drawn | met; ff_hot from the mended bench (Simulation cost), 0.45 dB over the limit at a low-edge IF of 0.65 MHz |
+| IF measured at the low edge, middle and high edge (MHz) | | 1.00, 2.55, 3.96 | 1.11, 2.49, 3.84 | 0.65, 2.58, 3.84 | | | printed |
+| S11 at 403.5 MHz (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | met |
+| DCO lowest frequency (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | 277.4 to 323.5 | extracted | met |
+| DCO highest frequency (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | 648.3 to 703.8 | extracted | met |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.471 | 0.438 | 0.650 | 0.460 to 0.626 | extracted | met |
 | Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | met |
 | Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | met |
-| Quiet margin, threshold minus envelope (mV) | | 23.3 | 15.1 | 32.5 | 19.6 to 34.0 | DCO drawn | printed |
+| Quiet margin, threshold minus envelope (mV) | | 23.1 | 11.5 | 29.9 | 20.8 to 34.7 | DCO drawn | printed |
 | Board loss at the gate against AC (dB) | | 0.0066 | 0.0066 | 0.0066 | 0.0066 | | printed |
+| Sensitivity, 1e-3 bit errors at 100 kb/s, worst IF (dBm) | at most -55 | -62.8 | -65.0 | -60.2 | | model | met |
+| IF of the carrier after calibration (MHz) | 1.5 to 3.5 | 2.55 | 2.02 | 2.56 | | model, DCO drawn | met |
+| Calibration time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model | met |
+| Model against transistors, detected envelope (dB) | at most 1.5 | 1.41 | 1.02 | 0.75 | | model, DCO drawn | met |
 | Bias settling after a 1 us supply ramp (us) | at most 50 | 1.64 | 1.92 | 1.38 | | schematic | met |
 | Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic | met |
 | Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic | met |
-| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.66 | 13.13 | 6.80 | | DCO drawn | unmet, printed |
+| Logic bench: checks, failures | at least 10, 0 | 4776, 0 | | | | Verilator | met |
+| Unknown outputs after reset | 0 | 0 | | | | Icarus | met |
+| Routing violations; worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0; at least 0 | 0; 0.746, 0.090 | | | | OpenROAD | met |
+| Sensitivity, stretch (dBm) | at most -65 | -62.8 | -65.0 | -60.2 | | model | unmet, printed |
+| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn | unmet, printed |
 
-"DCO drawn" marks the receiver runs, in which the DCO is its extraction and every other block its schematic. The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn) reads 0.667, 0.330 and 0.941 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1260 fF of extracted wiring on a cell of 24,400 um2 (`doc/dco_layout.png`). Against the schematic with its 10 fF wire-load estimates, the drawn DCO runs about 13% slower at the top of its range, with a fine LSB of 0.57 MHz at tt. Between the eight samples at tt the drawn DCO's lowest frequency spreads by 11% and its highest by 6%, against 40% before the starving mirror was matched.
+The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in the same run) reads 0.471, 0.438 and 0.650 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.51, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz.
 
+The model at tt gives 24.4 mV rms of noise at the detector's input (22.8 at ss_cold, 26.0 at ff_hot), most of it the mixer's M1 at a quarter of its power and the first IF stage, and a bit error rate of 1.3e-6 at -60 dBm. Its noise is an estimate from two `.noise` runs with the mixer's LO gate held on, as the design review describes.
 
-The ifchain bench (IF chain, detector and slicer from the bias cell, with a mixer stand-in) gives the recovery after a strong burst. No locked row uses it, so CI does not run it; the figures come from `signoff sim signoff/codawake.toml ifchain --corner CORNER` at commit da351dc.
+The ifchain bench (IF chain, detector and slicer from the bias cell, with a mixer stand-in) gives the recovery after a strong burst. No locked row uses it, so CI does not run it; the figures come from `signoff sim signoff/codawake.toml ifchain --corner tt,ss_cold,ff_hot --samples 0` with the IF chain, detector and slicer of commit 21e4fd4, which the CI run's commit keeps.
 
-| Figure | tt | ss_cold | ff_hot | 8 samples at tt |
-|---|---|---|---|---|
-| Chain gain at 1.5 / 2.5 / 3.5 MHz (dB) | 40.6 / 40.9 / 40.9 | 40.5 / 40.7 / 40.6 | 40.2 / 40.7 / 40.8 | 40.4 to 42.0 at 2.5 MHz |
-| High-pass / low-pass corner (MHz) | 0.60 / 12.7 | 0.49 / 11.1 | 0.76 / 14.8 | 0.60 to 0.64 |
-| Slicer fall after a -20 dBm burst at the mixer's IF level, 2 us budget (us) | 2.26 | 2.87 | 1.77 | 2.12 to 2.41 |
-| The same with the mixer's mean shift at -20 dBm (us) | over 5 | 4.66 | 2.80 | 3.4 to over 5 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Chain gain at 1.5 / 2.5 / 3.5 MHz (dB) | 40.5 / 40.6 / 40.2 | 40.3 / 40.2 / 39.6 | 40.1 / 40.5 / 40.3 |
+| High-pass / low-pass corner (MHz) | 0.57 / 7.4 | 0.47 / 6.2 | 0.72 / 9.0 |
+| Slicer fall after a -20 dBm burst at the mixer's IF level, 2 us budget (us) | 2.28 | 2.89 | 1.79 |
 
-The sensitivity, the calibration rows, the model's agreement and the logic rows wait for the model and the calibration logic. Rows that are not met yet, budgets of the plan that are not met, and parts that are not built yet are listed in `signoff/pending`, which CI prints.
+Rows that are not met yet, budgets of the plan that are not met, and parts that are not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Receiver integration
 
@@ -57,24 +65,27 @@ Each receiver bench is one run of the whole receiver deck in the shared ngspice 
 
 ## Simulation cost
 
-The whole receiver holds about 260 devices and runs at about 65 s of CPU per simulated microsecond on one thread with the settings above on a quiet machine (`signoff sim` of the gain bench at tt while only the helpers' short runs shared the machine: 573 s for its search and 7.2 us), and at up to twice that when every core is busy, as in CI. The table gives each bench's CPU seconds as the command benches print them (`cpu_s`, the CPU of their ngspice runs), from the CI run above, and for gain and drift from the `signoff sim` run named under Results, which ran six benches at once; the plain decks take a few seconds.
+The whole receiver, about 260 devices and the extracted DCO's 1.3 pF of wiring, runs at 150 to 200 s of CPU per simulated microsecond on one thread with the settings above when every core is busy, as in CI. The table gives each bench's CPU seconds as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs), from the CI run of commit 51f6b67; the plain decks (`startup`, `loop`, `s11`) take a few seconds each.
 
 | Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt |
 |---|---|---|---|---|---|
-| `wake` | search, then about 3.3 us of receiver | 852 | 821 | 836 | 817 to 849 each, 6686 in all |
-| `power` | search, then 2.7 us of receiver | 788 | 795 | 807 | |
-| `gain` | search, listening sweep, then 7.2 us of receiver | 1344 | 1167 | 1225 | |
-| `drift` | search, then the DCO alone at three conditions | 503 | 495 | 491 | |
-| `dco` (receiver configuration) | the DCO alone, the codes its rows use | 444 | 693 | 466 | 348 to 392 each, 2973 in all |
-| `dco` (drawn DCO's configuration) | the same | 332 | 582 | 337 | |
-| `startup`, `loop`, `s11` | plain decks | a few seconds each | | | |
+| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 962 | 1001 | 928 | 859 to 1000 each, 7240 in all |
+| `power` | one run: search, release, 0.9 us listening (about 4.1 us) | 806 | 797 | 811 | |
+| `gain` | one run: search, listening sweep, three segments (about 10 us) | 1899 | 1860 | 1792 (signoff sim, mended bench) | |
+| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 1079 | 1080 | 1082 | |
+| `drift` | one run for the search, then the DCO alone at three conditions | 575 | 573 | 550 | |
+| `model` | the DCO alone for the search, the blocks at the corner | 426 | 411 | 405 | |
+| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 603 | 850 | 672 | 516 to 617 each, 4543 in all |
+| `dco` (drawn DCO's configuration) | the same | 612 | 846 | 622 | |
+| `logic` | a DCO sweep at tt, then Verilator | 208 | | | |
+| `flow` | the OpenROAD flow on `cal_fsm` | 418 | | | |
+| `reset` | Icarus | under 1 | | | |
 
-The CI run above took 53.5 minutes on 8 cores and 316 minutes of CPU, and it ended in SIGNOFF FAIL because the gain bench's listening sweep stopped on "timestep too small" and the drift bench's search lacked the receiver's cells. Both are mended (a finer breakpoint spacing in the sweep, the receiver's cells for `drift`); the gain and drift figures above come from `signoff sim signoff/codawake.toml gain drift --corner tt,ss_cold,ff_hot --samples 0` on the mended benches, and CI has not been run again since. With gain (3736 s) and drift (1488 s) the whole check needs about 400 CPU-minutes, so it runs near 55 minutes on 8 cores, over the 45 minutes aimed at and within the 120 minutes allowed; on 2 cores it would not finish. Most of the time goes to the calibration search, which runs each trial as a 0.34 us run of the whole receiver (the DCO's bias needs 270 ns after the ring starts), and to the 11 wake runs. The way to 30 minutes (240 CPU-minutes) is planned in these steps:
+The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 600 CPU-minutes, over the 45 minutes aimed at; on 2 cores it would not finish within 120 minutes. It ended in SIGNOFF FAIL on one item: the gain bench at ff_hot picked a low-edge code whose IF lay below 0.83 MHz and could not fit a whole cycle of it, because the bisection of the neighbouring coarse code read its first code 60 ns after a coarse change. The bisection now waits the coarse settle, and a low IF is fitted over 1.1 cycles; the gain figures at ff_hot come from `signoff sim signoff/codawake.toml gain --corner ff_hot --samples 0` on the mended bench (commit 5ec08c6). Every other row passed, and `signoff/dco.toml` ended in SIGNOFF PASS. Paused runs cut the simulated time of each receiver run by 40% (a wake run from 7.1 to 4.6 us), but the extracted DCO of the second layout, the longer settle waits after coarse changes, and the model, agreement, logic and flow benches with their faults took the saving back. These steps are planned toward 30 minutes:
 
-- Run the search in one ngspice process that pauses at the end of each trial and takes its next code from the search, so that the ring and its bias start once a run instead of eleven times (about 70 CPU-minutes over the 20 runs that search).
-- Fit the gain on 0.8 us windows in a 5.4 us transient (about 8 CPU-minutes).
-- Share one start-up among the dco bench's sweeps at each corner and sample, and time its fine curves on 16 ns windows (about 40 CPU-minutes over its 14 runs).
-- Start each receiver run 0.3 us before the settle release instead of 0.5 us (about 10 CPU-minutes).
+- Release `settle` 16 `lo_div8` cycles before `div_en` falls instead of 64, in the logic and in the benches: the chain no longer raises `wake` at the release (the ifchain bench's slicer reads no edge after it at any corner), and 1 us less in each of the 18 receiver runs that release is about 45 CPU-minutes.
+- Keep the drawn DCO's coarse settling near its first layout's, with a smaller capacitor on vbp and its fine steps kept clean by the bias tracks' own spacing, so that the search waits 60 ns after a coarse change and the dco bench's band ends need no longer settle (about 25 CPU-minutes).
+- Fit the gain on 0.8 us windows, with the low edge taken nearer 1.5 MHz now that the listening sweep reads within 0.1 MHz (about 20 CPU-minutes).
 
 ## Tools
 

@@ -12,29 +12,26 @@ The three sign-off corners put the process, the supply, the temperature and the 
 
 ## Bias, front end and IF chain
 
-These figures come from `signoff sim crossings/crossings.toml startup loop s11 ifchain` at commit 2d421ce's circuits (the same cells as commit da351dc for the IF chain).
+These figures come from `signoff sim crossings/crossings.toml startup loop s11 ifchain` on the cells of commit 5ec08c6: the mixer with M1 at L = 0.3 and 16 kOhm loads, and the IF chain with the even stages' 85 fF loads.
 
 | Figure | Limit | ss_hot_low | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|---|
 | Bias settling after a 1 us ramp (us) | at most 50 | 1.84 | 1.70 | 1.56 | 1.66 | 1.64 |
-| Bias current against its operating point (%) | at most 2 | 0.00001 | 0.00006 | 0.0001 | 0.0003 | 0.00003 |
+| Bias current against its operating point (%) | at most 2 | 0.000004 | 0.00006 | 0.0001 | 0.0003 | 0.00003 |
 | Bias loop gain | at most 0.8 | 0.362 | 0.363 | 0.369 | 0.378 | 0.355 |
-| S11 at 403.5 MHz (dB) | at most -8 | -11.3 | -11.0 | -9.7 | -8.9 | -11.8 |
-| EMF to gate, LO gate high (dB) | | 10.3 | 10.2 | 9.6 | 9.2 | 10.5 |
-| IF chain gain at 2.5 MHz (dB) | | 41.0 | 42.7 | 39.1 | 39.4 | 42.0 |
-| Chain high-pass corner (MHz) | plan: at most 0.8 | 0.48 | 0.51 | 0.73 | 0.81 | 0.46 |
-| Chain low-pass corner (MHz) | plan: at least 5 | 10.7 | 11.1 | 14.7 | 16.0 | 10.2 |
+| S11 at 403.5 MHz (dB) | at most -8 | -10.8 | -10.5 | -9.3 | -8.6 | -11.2 |
+| EMF to gate, LO gate high (dB) | | 10.1 | 10.0 | 9.4 | 9.0 | 10.3 |
+| IF chain gain at 2.5 MHz (dB) | | 40.5 | 42.2 | 38.9 | 39.2 | 41.4 |
+| Chain high-pass corner (MHz) | plan: at most 0.8 | 0.46 | 0.49 | 0.70 | 0.77 | 0.43 |
+| Chain low-pass corner (MHz) | plan: at least 5 | 5.97 | 6.26 | 8.90 | 9.84 | 5.65 |
 | Quiet edges after the settle release | 0 | 0 | 0 | 0 | 0 | 0 |
 | Quiet margin (mV) | | 26.6 | 18.3 | 30.7 | 17.5 | 32.2 |
-| Wake delay at -50 dBm (us) | | 0.38 | 0.38 | 0.17 | 0.33 | 0.39 |
-| Detector fall (V/us) | plan: at least 0.1 | 0.141 | 0.132 | 0.206 | 0.202 | 0.136 |
-| Slicer fall after a -20 dBm burst (us) | plan: at most 2 | 2.49 | 2.99 | 1.91 | 1.86 | 2.67 |
-| The same with the mixer's mean shift (us) | plan: at most 2 | 4.21 | 4.75 | 4.84 | 4.41 | 4.50 |
+| Wake delay at -50 dBm (us) | | 0.40 | 0.41 | 0.18 | 0.34 | 0.43 |
+| Detector fall (V/us) | plan: at least 0.1 | 0.134 | 0.128 | 0.201 | 0.199 | 0.130 |
+| Slicer fall after a -20 dBm burst (us) | plan: at most 2 | 2.52 | 3.01 | 1.93 | 1.88 | 2.70 |
+| The same with the mixer's mean shift (us) | plan: at most 2 | 4.25 | 4.79 | 4.87 | 4.42 | 4.54 |
 
-Every row of the specification holds at the crossings. Two budgets of the plan do not:
-
-- The chain's high-pass corner reaches 0.81 MHz with the transistors slow, cold and at 1.6 V and the passives low, against 0.8 MHz. Each split stage's corner is gm over Cz, and low capacitors with a bias that follows 1/R put it highest there. It is within the gain row's margin (the band starts at 1.5 MHz), and it stays with the recovery budget in `signoff/pending`, since Cz is set by that trade.
-- The recovery after a strong burst misses 2 us at every crossing but the fast, hot, low-supply one and the slow one with low passives, as it does at the sign-off corners. It is open in `signoff/pending`.
+Every row of the specification holds at the crossings, and the chain's corners now keep the plan's budgets there (the 85 fF loads bring the low-pass corner to 5.65 MHz at its lowest). The recovery after a strong burst misses 2 us at three crossings, as it does at the sign-off corners; it is open in `signoff/pending`.
 
 ## DCO
 

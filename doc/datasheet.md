@@ -53,7 +53,52 @@ At power-up the calibration logic `cal_fsm` counts the prescaled LO (`lo_div8`) 
 | Reference | 32.768 kHz |
 | Source | 50 Ohm antenna port through the board model of the README |
 
-RESULTS
+## Results
+
+Every figure comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit 51f6b67 (8 cores), except where a row names another run. "Extracted" is the drawn DCO alone, "DCO drawn" the whole receiver with the extracted DCO and every other block as its schematic, and "model" the chain's model (`codawake/model.py`) with its parameters from block runs at the same corner. Mismatch runs eight fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | 8 samples at tt | From |
+|---|---|---|---|---|---|---|
+| power (uW, at 1.8 V and 27 C) | at most 450 | 300.2 | 305.7 | 307.2 | | DCO drawn |
+| conversion_gain (dB, IF 1.5 to 3.5 MHz) | at least 50 | 55.65 | 57.57 | 50.45 | | DCO drawn (ff_hot: signoff sim on commit 5ec08c6) |
+| s11 (dB, 403.5 MHz) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic |
+| dco_low (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | | extracted |
+| dco_high (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | | extracted |
+| dco_step (MHz, 396 to 408 MHz) | at most 1.0 | 0.471 | 0.438 | 0.650 | | extracted |
+| dco_step_mismatch (MHz) | at most 1.0 | | | | 0.460 to 0.626 | extracted |
+| dco_step_drawn (MHz, the drawn DCO's own configuration) | at most 1.0 | 0.471 | 0.438 | 0.650 | | extracted |
+| wake, wake_typical (edges in a 4 us burst at -50 dBm) | at least 1 | 1 | 1 | 1 | | DCO drawn |
+| wake_mismatch (edges) | at least 1 | | | | 1 in every sample | DCO drawn |
+| quiet (edges with no input, from cal_done) | 0 | 0 | 0 | 0 | | DCO drawn |
+| quiet_mismatch (edges) | 0 | | | | 0 in every sample | DCO drawn |
+| sensitivity (dBm, 1e-3 bit errors at 100 kb/s, worst IF) | at most -55 | -62.8 | -65.0 | -60.2 | | model |
+| calibration_if (MHz) | 1.5 to 3.5 | 2.55 | 2.02 | 2.56 | | model on the DCO drawn |
+| calibration_time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model, logic's schedule |
+| model_agreement (dB, detected envelope at -80 dBm) | at most 1.5 | 1.41 | 1.02 | 0.75 | | model against DCO drawn |
+| bias_startup (us, after a 1 us and a 1 ms ramp) | at most 50 | 1.64, 0 | 1.92, 0 | 1.38, 0 | | schematic |
+| bias_level (% against the operating point) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic |
+| bias_loop (loop gain) | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic |
+| logic_failures, logic_checks | 0, at least 10 | 0, 4776 | | | | Verilator |
+| reset_unknowns | 0 | 0 | | | | Icarus |
+| route_violations | 0 | 0 | | | | OpenROAD |
+| setup_slack, hold_slack (ns, slow and fast Liberty, 5% derate) | at least 0 | 0.746, 0.090 | | | | OpenROAD |
+| if_drift (MHz over 10 C), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn, unmet |
+| sensitivity_stretch (dBm), stretch | at most -65 | -62.8 | -65.0 | -60.2 | | model, unmet |
+
+Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Noise at the detector's input (mV rms, estimate) | 24.4 | 22.8 | 26.0 |
+| Bit error rate at -55 dBm, worst IF | 1.3e-6 | 4.2e-4 | 3.0e-6 |
+| Slicing threshold above the replica (mV); offset sigma of detector, replica and slicer (mV) | 23.4; 3.4 | 16.8; 3.1 | 31.6; 3.6 |
+| Quiet margin (mV), samples 20.8 to 34.7 at tt | 23.1 | 11.5 | 29.9 |
+| Fine LSB near 401 MHz, from the fine curves (MHz) | 0.51 | 0.57 | 0.57 |
+| DCO pushing after calibration (MHz/V, MHz/K) | 228, -0.23 | 747, 1.32 | 115, -0.71 |
+| Receiver current at 1.8 V, 27 C (uA) | 166.8 | 169.9 | 170.7 |
+
+The stretch rows are unmet: the DCO is not regulated, so the IF drifts with temperature and supply after calibration, and the host must recalibrate by reset when either has moved. The bit error rate at ss_cold stops falling at 4.2e-4, where the noise alone crosses the threshold at the low end of its offset spread. A strong burst leaves the chain saturated for 1.8 to 2.9 us after its end, against the plan's 2 us, and the mixer's own mean shift at -20 dBm stretches that further. The open items are listed in `signoff/pending`.
+
 
 ## Curves
 

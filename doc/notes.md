@@ -114,3 +114,5 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Every vector kept in a paused run.** The first paused runs held 1 to 1.5 GB each, because ngspice keeps saves and stops in one list, so clearing the last stop also dropped the deck's saves. The session gives the saves again before each stop.
 - **Low-edge gain 8 dB low at ff_hot.** With no lead before the first of its three segments, the gain bench fitted one cycle of the 0.9 MHz low-edge IF while the chain was still recovering from its settle pulse, and read 46.8 dB against 57.9 at mid-band. That segment runs 1.2 us longer, as the first segment did when each bench started its own run.
 - **Agreement measured on a settling chain.** The agreement bench fitted 1.5 IF cycles 1.6 us after settle fell, while the chain needs about 2.3 us to recover from the release, and read the receiver 2.3 dB above the model. It now fits three cycles ending 3.2 us after the release.
+- **Low-edge IF below a whole fit cycle at ff_hot.** In the clean-clone CI run of commit 51f6b67 the gain bench at ff_hot chose a low-edge code whose IF lay below 0.83 MHz, and the 1.2 us fit held less than one cycle of it. The bisection of the neighbouring coarse code read its first code 60 ns after a coarse change, which the drawn DCO's slower bias leaves a few MHz short, so the code chosen lay further beyond the edge than it read. Each bisection code now waits the settle of the change it makes, and an IF below 0.83 MHz is fitted over 1.1 cycles.
+- **Search trials on the slower bias.** With the capacitor on vbp, the drawn DCO alone at ff_hot was still 4 MHz from its end 150 ns after a jump from code 32 to 8, and 1.5 MHz 150 ns after one coarse code (0.65 and 0.15 MHz without it). The early coarse trials are far from 401 MHz, so their decisions hold; the trials near 401 MHz read within about 0.3 MHz. The search waits 150 ns after a coarse change, and the open item dco_coarse_settle keeps the trade.
