@@ -106,10 +106,7 @@ class TrialRun:
         return tuning.STARTUP + tuning.SETTLE
 
     def change_code(self, code):
-        vdd = 2 * self.level
-        for pin, old, new in zip(CODE_PINS, bits(*self.code), bits(*code)):
-            if old != new:
-                self.session.alter(f"v{pin}", vdd * new)
+        self.session.drive(dict(zip(CODE_PINS, bits(*self.code))), dict(zip(CODE_PINS, bits(*code))), 2 * self.level)
         wait = self.COARSE_SETTLE if code[0] != self.code[0] else self.FINE_SETTLE
         self.code = code
         return wait

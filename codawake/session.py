@@ -132,6 +132,12 @@ class Session:
         """Set the DC value of a voltage source; a paused transient takes it at its next point."""
         self.command(f"alter {source} dc = {value:.6g}")
 
+    def drive(self, old, new, high):
+        """Move the logic sources v<pin> whose level changes from old to new ({pin: 0 or 1}) to new * high."""
+        for pin, level in new.items():
+            if old.get(pin) != level:
+                self.alter(f"v{pin}", high * level)
+
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real:

@@ -260,9 +260,7 @@ class LiveSweep:
                         temp=self.temp, live=True)
             self.session = session.Session(text, self.name)
         else:
-            for port, level in levels.items():
-                if level != self.levels[port]:
-                    self.session.alter(f"v{port}", level * self.vdd)
+            self.session.drive(self.levels, levels, self.vdd)
         self.levels = levels
 
     def sweep(self, codes, div_en=False, settle=SETTLE, window=WINDOW):

@@ -71,3 +71,14 @@ def test_only_the_saved_vectors_are_kept_across_pauses(tmp_path):
     with pytest.raises(spice.SimulationError):
         run.vector("v(in)")
     run.close()
+
+
+def test_drive_moves_only_the_sources_that_change(tmp_path):
+    text = RC.replace("vstep in 0 dc 0", "vstep in 0 dc 0\nvhold hold 0 dc 1\nrhold hold 0 1k")
+    run = session.Session(text.replace(".save v(out)", ".save v(out) v(hold)"), "drive", tmp_path)
+    run.run_until(1e-9)
+    run.drive({"step": 0, "hold": 1}, {"step": 1, "hold": 1}, 2.0)
+    run.run_until(10e-9)
+    assert run.vector("v(out)")[-1] == pytest.approx(2.0, abs=1e-3)
+    assert run.vector("v(hold)")[-1] == pytest.approx(1.0, abs=1e-9)
+    run.close()
