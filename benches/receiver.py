@@ -28,7 +28,7 @@ BOARD_FIT = 1e-6
 
 def prewarp(step=None, frequency=RF_HZ):
     """Factor on every board L and C that undoes the trapezoidal rule's detuning at one frequency."""
-    step = spice.RECEIVER[1] if step is None else step
+    step = spice.RING[1] if step is None else step
     half = math.pi * frequency * step
     return half / math.tan(half)
 
@@ -38,9 +38,10 @@ def cal_done_time(lo_hz, settle_falls):
     return settle_falls + CAL_CYCLES * search.PRESCALE / lo_hz
 
 
-def board_loss_db(rf_hz=RF_HZ, name="board", factor=None):
-    """The board alone, loaded as the mixer's gate, in the receiver's fixed steps against AC, in dB."""
-    step = spice.RECEIVER[1]
+def board_loss_db(rf_hz=RF_HZ, name="board", factor=None, step=None):
+    """The board alone, loaded as the mixer's gate, in the receiver's fixed steps (or the step given) against AC,
+    in dB."""
+    step = spice.RING[1] if step is None else step
     factor = prewarp(step) if factor is None else factor
     stop = BOARD_SETTLE + BOARD_FIT
     # Two copies: the true board in AC as the reference, the prewarped one in the fixed-step transient
@@ -57,7 +58,7 @@ def board_loss_db(rf_hz=RF_HZ, name="board", factor=None):
         f"xboard ant rf_in 0 frontend prewarp={factor:.9f}",
         f"rgate rf_in 0 {GATE_OHMS:g}",
         f"cgate rf_in 0 {GATE_FARADS:g}",
-        spice.RECEIVER[0],
+        spice.RING[0],
         ".control",
         f"ac lin 1 {rf_hz:.6e} {rf_hz:.6e}",
         "let ac_gate = mag(v(gate_ac))",
@@ -92,6 +93,7 @@ class TrialRun:
 
     COARSE_SETTLE = 150e-9
     FINE_SETTLE = 60e-9
+    EARLY_SETTLE = 80e-9  # a coarse trial's first read, which decides where it lies far from the counter's edge
 
     def __init__(self, name="search", limit=30e-6, rf_dbm=None, burst=None, saves=(), extra=()):
         self.frequencies, self.div_en, self.name, self.limit, self.runs = {}, True, name, limit, 0
@@ -107,7 +109,8 @@ class TrialRun:
 
     def change_code(self, code):
         self.session.drive(dict(zip(CODE_PINS, bits(*self.code))), dict(zip(CODE_PINS, bits(*code))), 2 * self.level)
-        wait = self.COARSE_SETTLE if code[0] != self.code[0] else self.FINE_SETTLE
+        # A recount at the same code times the next cycles at once
+        wait = self.COARSE_SETTLE if code[0] != self.code[0] else self.FINE_SETTLE if code != self.code else 0.0
         self.code = code
         return wait
 
@@ -132,11 +135,8 @@ class TrialRun:
 
     def measure(self, code, window=24e-9, settle=None):
         code = tuning.check_code(code)
-        if self.session is None:
-            start = self.time + self._start(code)
-        else:
-            wait = self.change_code(code)
-            start = self.time + (wait if settle is None else settle)
+        wait = self._start(code) if self.session is None else self.change_code(code)
+        start = self.time + (wait if settle is None else settle)
         self.run_until(start + window)
         t, lo = self.vector("time"), self.vector("v(xcore.lo)")
         try:
@@ -147,8 +147,19 @@ class TrialRun:
         return found
 
     def counter(self, coarse, fine, period):
-        # Coarse trials get a longer window, because the lowest codes run near 150 MHz at ss_cold
-        return search.count(self.measure((coarse, fine), window=32e-9 if fine == 0 else 24e-9))
+        # Coarse trials get a longer window, because the lowest codes run near 180 MHz at ss_cold (four cycles)
+        window = 24e-9 if fine == 0 else 16e-9
+        if self.session is not None and coarse == self.code[0]:
+            return search.count(self.measure((coarse, fine), window=window))
+        # After the ring starts or a coarse change, a first read far from the edge decides; one near it is read
+        # again once settled
+        first = self.session is None
+        before, changed = (None if first else self.frequencies.get(self.code)), self.time
+        early = self.measure((coarse, fine), window=window, settle=self.EARLY_SETTLE)
+        if search.decided_early(early, before):
+            return search.count(early)
+        full = tuning.STARTUP + tuning.SETTLE if first else self.COARSE_SETTLE
+        return search.count(self.measure((coarse, fine), window=window, settle=changed + full - self.time))
 
     def release(self):
         """Lower settle now and div_en CAL_CYCLES lo_div8 cycles later, at the code the search left; returns the
@@ -246,6 +257,6 @@ def deck(title, code, stop, settle, div_en, rf_dbm=None, rf_hz=RF_HZ, burst=None
 
     lines += list(extra)
     # Start the ring from a defined state rather than its metastable operating point
-    lines += [".ic v(xcore.xdco.r1)=0", spice.RECEIVER[0], f".tran {spice.RECEIVER[1]:.3e} {stop:.4e}",
+    lines += [".ic v(xcore.xdco.r1)=0", spice.RING[0], f".tran {spice.RING[1]:.3e} {stop:.4e}",
               ".save " + " ".join(saves), ".end"]
     return "\n".join(lines) + "\n"

@@ -63,12 +63,14 @@ def phasor(t, v, freq, start=None, stop=None):
     t, v = t[keep], v[keep]
     if len(t) < 8 or (t[-1] - t[0]) * freq < 1:
         raise MeasurementError("the fit window holds less than one whole cycle")
-    # Uniform resampling keeps the simulator's uneven steps from weighting the fit
-    grid = np.linspace(t[0], t[-1], max(len(t), int(64 * (t[-1] - t[0]) * freq)))
-    samples = np.interp(grid, t, v)
-    x = grid - grid[0]
-    basis = np.column_stack([np.cos(2 * np.pi * freq * grid), np.sin(2 * np.pi * freq * grid), np.ones_like(x), x])
-    (a, b, _, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    # Each point weighs as much time as it stands for, so that the simulator's uneven steps do not weight the fit.
+    # The points themselves are fitted: linear interpolation between them would take (pi f h)^2 / 3 off the tone
+    # (0.018 dB at 403.5 MHz and 62.5 ps steps).
+    spacing = np.diff(t)
+    weight = np.sqrt(np.concatenate([[spacing[0]], spacing[:-1] + spacing[1:], [spacing[-1]]]) / 2)
+    x = t - t[0]
+    basis = np.column_stack([np.cos(2 * np.pi * freq * t), np.sin(2 * np.pi * freq * t), np.ones_like(x), x])
+    (a, b, _, _), *_ = np.linalg.lstsq(basis * weight[:, None], v * weight, rcond=None)
     return float(np.hypot(a, b)), float(np.arctan2(-b, a))
 
 

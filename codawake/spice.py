@@ -18,15 +18,19 @@ ERRORS = re.compile(
 )
 
 
-# Integration settings for runs that hold the ring, as (option line, maximum step).
-# ACCURATE judges the DCO's own rows and stays within 0.05 MHz of a 10 ps trapezoidal reference.
-# RECEIVER takes fixed 40 ps trapezoidal steps (trtol=1e9 switches the error control off). Error-controlled steps
-# make the numerical LO wander by up to 1 MHz, and the LO that leaks to rf_in then rings the board's resonator and
-# fills the IF with false signal. Gear would damp that resonator by 13 dB at 40 ps; the trapezoidal rule only
-# detunes it, and the receiver benches prewarp the board's L and C for this step. The search ahead of a receiver
-# run uses RECEIVER too, so that its code puts the receiver's own LO where calibration would.
-ACCURATE = (".option reltol=1e-3 method=gear", 50e-12)
-RECEIVER = (".option reltol=1e-2 method=trap trtol=1e9", 40e-12)
+# Integration settings for runs that hold the ring, as (option line, step). KLU gives the same waveforms as the
+# default solver (within 1e-8 V over 0.4 us of the receiver) in 15% less time.
+# ACCURATE judges the DCO's own rows: error-controlled Gear with at most 50 ps steps. Its fine steps come out smooth
+# (0.45 to 0.6 MHz at tt), where fixed 62.5 ps trapezoidal steps read the same codes 0.15 to 0.94 MHz apart; it reads
+# the drawn DCO at 402 MHz 1.35 MHz below a 5 ps trapezoidal reference, a scale error that every code shares.
+# RING takes fixed trapezoidal steps (trtol=1e9 switches the error control off) for the whole receiver and the
+# search ahead of it. Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to
+# rf_in then rings the board's resonator and fills the IF with false signal. Gear would damp that resonator by
+# 13 dB; the trapezoidal rule only detunes it, and the receiver benches prewarp the board's L and C for this step.
+# 62.5 ps puts 40 steps in a carrier cycle; the drawn DCO alone at 402 MHz reads within 0.2 MHz of the 5 ps
+# reference with it. The search uses RING too, so that its code puts the receiver's own LO where calibration would.
+ACCURATE = (".option reltol=1e-3 method=gear klu", 50e-12)
+RING = (".option reltol=1e-2 method=trap trtol=1e9 klu", 62.5e-12)
 
 
 class SimulationError(RuntimeError):

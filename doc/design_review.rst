@@ -161,10 +161,11 @@ design or the benches; the figures come from the runs named in the README.
        the board alone gives 0.65 mV at the gate against 2.91 mV in AC, so the gain row read 45 dB and three
        mismatch samples never woke.
      - serious
-     - Fixed 40 ps trapezoidal steps, which only detune, with every L and C of the board scaled by
-       (wh/2)/tan(wh/2) at 403.5 MHz for the bench's own step (0.99914). The board file keeps its true values.
-     - ``board_loss_db``, printed by ``power``, ``gain`` and ``wake`` (0.007 dB at tt);
-       ``tests/test_receiver.py`` (prewarped board within 0.01 dB of AC, 2.7 dB lost without it)
+     - Fixed trapezoidal steps, which only detune, with every L and C of the board scaled by
+       (wh/2)/tan(wh/2) at 403.5 MHz for the bench's own step (0.99914 at the first 40 ps, 0.99791 at the
+       62.5 ps used now). The board file keeps its true values.
+     - ``board_loss_db``, printed by every receiver bench (-0.0007 dB); ``tests/test_receiver.py``
+       (prewarped board within 0.01 dB of AC at the receiver's step, 2.7 dB lost without it at 40 ps)
    * - V2
      - The gain bench moved the RF by the LO's residual (up to +0.18 MHz), where the resonator's slope
        costs 0.9 dB, and aimed at 1.7 and 3.3 MHz while the row holds from 1.5 to 3.5 MHz.
@@ -193,7 +194,8 @@ design or the benches; the figures come from the runs named in the README.
    * - V5
      - The first CI took 78 minutes on 8 cores, and a 2-core machine would not finish within 120 minutes.
      - serious against the CI aim
-     - Prewarped 40 ps steps instead of shorter ones, and every receiver bench is one run of the whole receiver
+     - Prewarped fixed steps (40 ps, now 62.5 ps with the KLU solver) instead of shorter ones, and every
+       receiver bench is one run of the whole receiver
        in the shared ngspice library, paused between steps: the search's trials follow each other in it (the
        ring and its bias start once), then the release of ``settle`` and ``div_en``, then the bench's own
        phases (one gain transient per corner, wake runs stopped at the first edge). The dco bench's sweeps

@@ -53,6 +53,22 @@ def test_phasor_rejects_other_tone_and_slope():
     assert amplitude == pytest.approx(0.05, rel=0.02)
 
 
+def test_phasor_of_a_carrier_in_fixed_receiver_steps():
+    # 403.5 MHz in 62.5 ps steps, 40 points a cycle: fitting the points themselves loses nothing, where a fit of
+    # their linear interpolation would read 0.2% low
+    t = np.arange(0, 60e-9, 62.5e-12)
+    amplitude, _ = measure.phasor(t, 2e-3 * np.sin(2 * np.pi * 403.5e6 * t), 403.5e6)
+    assert amplitude == pytest.approx(2e-3, rel=2e-4)
+
+
+def test_phasor_weighs_uneven_steps_by_time():
+    # Dense points over the first half of a window carry no more weight than sparse ones over the second
+    t = np.concatenate([np.linspace(0, 2e-6, 20001), np.linspace(2e-6, 4e-6, 2001)[1:]])
+    v = np.where(t < 2e-6, 0.1, 0.3) * np.cos(2 * np.pi * 2.5e6 * t)
+    amplitude, _ = measure.phasor(t, v, 2.5e6)
+    assert amplitude == pytest.approx(0.2, rel=0.02)
+
+
 def test_reflection_db():
     assert measure.reflection_db(50) < -200
     assert measure.reflection_db(150) == pytest.approx(20 * np.log10(0.5))

@@ -66,7 +66,8 @@ def test_prewarped_board_matches_ac(tmp_path, monkeypatch):
 
 def test_board_without_prewarp_loses_what_the_trapezoidal_rule_detunes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert receiver.board_loss_db(factor=1.0) == pytest.approx(2.7, abs=0.3)
+    # The tool notes give 2.7 dB at 40 ps
+    assert receiver.board_loss_db(factor=1.0, step=40e-12) == pytest.approx(2.7, abs=0.3)
 
 
 # A RUN THAT PAUSES: SOURCES THAT A SESSION CHANGES
