@@ -43,7 +43,7 @@ The DCO is drawn in Magic and every bench runs its capacitance-only extraction; 
 | Sensitivity, stretch (dBm) | at most -65 | -62.8 | -65.0 | -60.2 | | model | unmet, printed |
 | IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn | unmet, printed |
 
-The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in the same run) reads 0.471, 0.438 and 0.650 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.51, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz.
+The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in the same run) reads 0.471, 0.438 and 0.650 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.51, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz. In eight samples at ff_hot (`signoff sim signoff/dco.toml dco --corner ff_hot --samples 8` on commit 1b39573, Gear steps with KLU) its largest step is 0.51 to 0.67 MHz and its range runs from 301 to 353 MHz up to 698 to 771 MHz. At the five crossings of `doc/crossings.md` the final layout keeps every DCO row (largest step 0.37 to 0.77 MHz).
 
 The model at tt gives 24.4 mV rms of noise at the detector's input (22.8 at ss_cold, 26.0 at ff_hot), most of it the mixer's M1 at a quarter of its power and the first IF stage, and a bit error rate of 1.3e-6 at -60 dBm. Its noise is an estimate from two `.noise` runs with the mixer's LO gate held on, as the design review describes.
 

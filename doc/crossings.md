@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners put the process, the supply, the temperature and the passives together in the direction that hurts most. We also ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, with `make crossings` (configuration `crossings/crossings.toml`). The DCO is the extracted layout, and every other block is its schematic.
+The three sign-off corners put the process, the supply, the temperature and the passives together in the direction that hurts most. Each block's shortest bench also ran once at the crossings that the specification's ranges allow, outside CI, with `make crossings` (configuration `crossings/crossings.toml`). The DCO is the extracted layout, and every other block is its schematic.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ These figures come from `signoff sim crossings/crossings.toml dco` on the drawn 
 
 At ff, 85 C and 2.0 V with the passives high, this layout missed its step row. There 401 MHz fell at coarse code 32, and the MSB leg, 20% heavier than binary so that the drawn DCO reached above 408 MHz at ss_cold, left a gap at the carry from code 31 (up to 378.7 MHz) to code 32 (from 396.5 MHz). The same carry sat just below the band with the transistors slow and hot (376.8 to 397.7 MHz at code 32) and slow and cold with low passives.
 
-The extra current now flows in the always-on base leg, and the MSB leg is binary again. We reran the DCO at this crossing once, with `signoff sim crossings/crossings.toml dco --corner ff_hot_passives_high --samples 0` on commit d6888ad (491 s of CPU):
+The extra current now flows in the always-on base leg, and the MSB leg is binary again. The DCO ran again at this crossing once, with `signoff sim crossings/crossings.toml dco --corner ff_hot_passives_high --samples 0` on commit d6888ad (491 s of CPU):
 
 | Figure | Limit | ff_hot_passives_high |
 |---|---|---|
@@ -60,3 +60,19 @@ The extra current now flows in the always-on base leg, and the MSB leg is binary
 | div8 against lo at both ends | exactly 8 | 8, 8 |
 
 The band is covered without a gap. Inside a single fine curve that run still read steps of up to 2.2 MHz, which the overlapping curves of neighbouring codes hid. They have the pattern of the bias transient after each fine code edge that commit 71a699a reduces (see the design notes), and this crossing has not been run on that commit.
+
+### Final layout
+
+These figures come from `signoff sim crossings/crossings.toml dco --corner ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high --samples 0` on commit 1b39573: the drawn DCO of the second layout, with its base leg, the code spines apart from the bias tracks and the capacitor on vbp, read in error-controlled Gear steps with KLU as the dco bench reads it in CI.
+
+| Figure | Limit | ss_hot_low | ss_cold_high | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| Lowest frequency (MHz) | at most 396 | 231.1 | 305.0 | 286.3 | 236.5 | 240.6 |
+| Highest frequency (MHz) | at least 408 | 501.3 | 687.4 | 628.0 | 515.4 | 575.2 |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.37 | 0.52 | 0.77 | 0.39 | 0.40 |
+| Fine LSB near 401 MHz, slope of the fine curve (MHz) | plan: 0.4 to 0.6 | 0.46 | 0.58 | 0.48 | 0.54 | 0.62 |
+| Coarse code near 401 MHz | | 34 | 11 | 16 | 29 | 25 |
+| div8 against lo at both ends | exactly 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
+| CPU (s) | | 731 | 656 | 608 | 742 | 925 |
+
+Every DCO row holds at the five crossings on the final layout. The fine LSB at ff, 85 C and 2.0 V with the passives high is 0.62 MHz, just over the plan's 0.6 MHz; the row's largest step there is 0.40 MHz, because the neighbouring codes' curves interleave.
