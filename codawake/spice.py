@@ -27,10 +27,12 @@ ERRORS = re.compile(
 # search ahead of it. Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to
 # rf_in then rings the board's resonator and fills the IF with false signal. Gear would damp that resonator by
 # 13 dB; the trapezoidal rule only detunes it, and the receiver benches prewarp the board's L and C for this step.
-# 62.5 ps puts 40 steps in a carrier cycle; the drawn DCO alone at 402 MHz reads within 0.2 MHz of the 5 ps
-# reference with it. The search uses RING too, so that its code puts the receiver's own LO where calibration would.
+# 40 ps puts 62 steps in a carrier cycle. At 62.5 ps (40 steps) a receiver run cost a third less, but the IF at
+# -80 dBm read 0.5 dB lower at ff_hot and its amplitude wandered by 6% from one 3-cycle window to the next, and the
+# agreement row failed there (1.97 dB). The search uses RING too, so that its code puts the receiver's own LO where
+# calibration would.
 ACCURATE = (".option reltol=1e-3 method=gear klu", 50e-12)
-RING = (".option reltol=1e-2 method=trap trtol=1e9 klu", 62.5e-12)
+RING = (".option reltol=1e-2 method=trap trtol=1e9 klu", 40e-12)
 
 
 class SimulationError(RuntimeError):

@@ -162,9 +162,8 @@ design or the benches; the figures come from the runs named in the README.
        mismatch samples never woke.
      - serious
      - Fixed trapezoidal steps, which only detune, with every L and C of the board scaled by
-       (wh/2)/tan(wh/2) at 403.5 MHz for the bench's own step (0.99914 at the first 40 ps, 0.99791 at the
-       62.5 ps used now). The board file keeps its true values.
-     - ``board_loss_db``, printed by every receiver bench (-0.0007 dB); ``tests/test_receiver.py``
+       (wh/2)/tan(wh/2) at 403.5 MHz for the bench's own step (0.99914 at 40 ps). The board file keeps its true values.
+     - ``board_loss_db``, printed by every receiver bench; ``tests/test_receiver.py``
        (prewarped board within 0.01 dB of AC at the receiver's step, 2.7 dB lost without it at 40 ps)
    * - V2
      - The gain bench moved the RF by the LO's residual (up to +0.18 MHz), where the resonator's slope
@@ -194,7 +193,7 @@ design or the benches; the figures come from the runs named in the README.
    * - V5
      - The first CI took 78 minutes on 8 cores, and a 2-core machine would not finish within 120 minutes.
      - serious against the CI aim
-     - Prewarped fixed steps (40 ps, now 62.5 ps with the KLU solver) instead of shorter ones, and every
+     - Prewarped fixed 40 ps steps with the KLU solver instead of shorter ones, and every
        receiver bench is one run of the whole receiver
        in the shared ngspice library, paused between steps: the search's trials follow each other in it (the
        ring and its bias start once), then the release of ``settle`` and ``div_en``, then the bench's own

@@ -59,7 +59,7 @@ Rows that are not met yet, budgets of the plan that are not met, and parts that 
 
 ## Receiver integration
 
-The receiver benches run ngspice with fixed 62.5 ps trapezoidal steps (`trtol=1e9` turns the step control off), 40 steps in a carrier cycle, and the KLU solver. Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator into a false IF. Gear steps damp that resonator (loaded Q about 550) by 13 dB at 40 ps, while the trapezoidal rule loses nothing and only detunes every reactance by tan(wh/2)/(wh/2). The benches therefore prewarp the board: they scale every L and C of `board/frontend.spice` by p = (wh/2)/tan(wh/2) at 403.5 MHz for their own step (0.99791 at 62.5 ps), through the subcircuit's `prewarp` parameter, and leave its loss resistors at their true values. Each receiver bench first runs the board alone, loaded as the mixer's gate (3 kOhm and 30 fF), in AC and in its own fixed steps, and prints the difference as `board_loss_db` (-0.0007 dB; the phasor is fitted on the simulator's own points, since a fit of their linear interpolation would read 0.018 dB low at this step). The RF stays at 403.5 MHz in every bench. The drawn DCO alone at 402 MHz reads within 0.2 MHz of a 5 ps trapezoidal reference in these steps. Fixed steps time a ring edge to a few picoseconds, though, so that a 12 ns window reads a fine code up to about 0.3 MHz off; the DCO's own rows are therefore judged in error-controlled Gear steps of at most 50 ps (`codawake/spice.py`), which give smooth fine steps and read the whole curve 1.35 MHz (0.3%) below the reference. At 62.5 ps instead of 40 ps, with KLU, a receiver run costs 40% less CPU; the wake bench's quiet margins moved from 23.1, 11.5 and 29.9 mV to 19.4, 14.8 and 32.0 mV at tt, ss_cold and ff_hot (`signoff sim` of the wake bench on the working tree before commit, CAL_CYCLES 64).
+The receiver benches run ngspice with fixed 40 ps trapezoidal steps (`trtol=1e9` turns the step control off), 62 steps in a carrier cycle, and the KLU solver, which gives the same waveforms as the default one in 15% less time. Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator into a false IF. Gear steps of the same size damp that resonator (loaded Q about 550) by 13 dB, while the trapezoidal rule loses nothing and only detunes every reactance by tan(wh/2)/(wh/2). The benches therefore prewarp the board: they scale every L and C of `board/frontend.spice` by p = (wh/2)/tan(wh/2) at 403.5 MHz for their own step (0.99914 at 40 ps), through the subcircuit's `prewarp` parameter, and leave its loss resistors at their true values. Each receiver bench first runs the board alone, loaded as the mixer's gate (3 kOhm and 30 fF), in AC and in its own fixed steps, and prints the difference as `board_loss_db` (the phasor is fitted on the simulator's own points; a fit of their linear interpolation read 0.007 dB low at 40 ps). The RF stays at 403.5 MHz in every bench. Fixed steps time a ring edge to a few picoseconds, so that a 12 ns window reads a fine code a few tenths of a MHz off; the DCO's own rows are therefore judged in error-controlled Gear steps of at most 50 ps (`codawake/spice.py`), which give smooth fine steps. Steps of 62.5 ps were tried for the receiver and cost a third less, but at ff_hot the IF at -80 dBm read 0.5 dB lower and wandered by 6% between 3-cycle windows, and the agreement row failed there (the clean-clone CI run of commit 2cccb82; see the design notes).
 
 Each receiver bench is one run of the whole receiver deck in the shared ngspice library, which the bench pauses and resumes (`codawake/session.py`). The run starts with `settle` and `div_en` high, as calibration holds them, and the calibration search takes its trials in it one after another: the bench stops the transient at the end of each trial, times the LO over whole cycles, and changes the code pins' sources for the next trial. After a coarse change a trial reads the LO 80 ns later, and that read decides where it lies further from the counter's edge than 0.6 of the jump it made (at most 0.24 of a coarse jump is left 80 ns after the change, at ff_hot); otherwise the trial reads again 150 ns after the change. After a fine change a trial waits 60 ns, and the recount at the same code reads at once. The drawn DCO's bias settles slowly after a coarse change, because of the capacitor on vbp that keeps its fine steps clean: alone at tt it comes within 0.5 MHz of a one-code step and within 2 MHz of a 95 MHz jump in 150 ns, so the early coarse trials read up to a few MHz off, while the trials near 401 MHz, which decide the code, read within about 0.3 MHz. A real trial lasts a whole reference period (30.5 us), so only the benches see this. The first trial waits 310 ns, while the ring starts and its bias settles. When the search ends, the run goes on at the calibrated code as the logic leaves it: `settle` falls, and `div_en` falls and `cal_done` rises 64 `lo_div8` cycles later (1.28 us at 401 MHz). The wake bench's burst and the gain bench's codes follow in the same run. A deck of the DCO alone would not serve the search in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw.
 
