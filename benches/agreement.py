@@ -7,10 +7,8 @@ from blocks import db, emf, model, spice
 from receiver import calibrate, measure, print_board_loss
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
-SIGNAL = 4.4e-6  # from the fall of settle to the end of the fit; the chain recovers from the release in about 2.3 us
-# The fixed steps leave the LO a few tenths of a MHz of numerical wander, which moves a 3-cycle fit of the IF by a
-# few per cent from window to window; six cycles average it
-FIT_CYCLES = 6
+SIGNAL = 3.2e-6  # from the fall of settle to the end of the fit; the chain recovers from the release in about 2.3 us
+FIT_CYCLES = 3
 QUIET = 0.2e-6  # the last of the search, settle still high and the chain held
 
 # ONE RECEIVER RUN: THE SEARCH, THEN THE CALIBRATED CODE
@@ -27,11 +25,10 @@ f_lo = measure.frequency(t, run.vector("v(xcore.lo)"), vdd / 2, stop - 0.4e-6, s
 intermediate = blocks.RF_HZ - f_lo
 cycle = 1 / intermediate
 window = (stop - FIT_CYCLES * cycle, stop)
-# The drift printed beside it: the window's second half against its first
-halves = ((window[0], window[0] + FIT_CYCLES / 2 * cycle), (window[0] + FIT_CYCLES / 2 * cycle, stop))
+earlier = (stop - 2 * FIT_CYCLES * cycle, stop - FIT_CYCLES * cycle)
 env, envref = run.vector("v(xcore.env)"), run.vector("v(xcore.envref)")
 measured = model.envelope_step(t, env, envref, quiet, window)
-drift = model.envelope_step(t, env, envref, quiet, halves[1]) - model.envelope_step(t, env, envref, quiet, halves[0])
+drift = measured - model.envelope_step(t, env, envref, quiet, earlier)
 if_measured, _ = measure.phasor(t, run.vector("v(ifp)") - run.vector("v(ifn)"), intermediate, *window)
 
 # THE MODEL'S BLOCK RUNS AT THE RECEIVER'S LO

@@ -453,9 +453,8 @@ def recovery(amplitude, shift, if_hz=2.5e6, release=0.2e-6, quiet=2.0e-6, bit=1 
 class Trials:
     """Frequencies of the DCO and prescaler alone, in one run that takes each code the search asks for in turn."""
 
-    COARSE_SETTLE = 150e-9  # as the receiver's own search waits
+    COARSE_SETTLE = 120e-9  # as the receiver's own search waits
     FINE_SETTLE = 60e-9
-    EARLY_SETTLE = 80e-9
 
     def __init__(self):
         self.frequencies, self.code = {}, None
@@ -469,22 +468,8 @@ class Trials:
 
     def counter(self, coarse, fine, period):
         if (coarse, fine) not in self.frequencies:
-            # Coarse trials get a longer window, because the lowest codes run near 180 MHz at ss_cold (four cycles)
-            window = 24e-9 if fine == 0 else 16e-9
-            if self.code is not None and coarse == self.code[0]:
-                self.frequencies[(coarse, fine)] = self.lo((coarse, fine), True, window)
-            else:
-                # As the receiver's search: after the ring starts or a coarse change, a first read far from the
-                # counter's edge decides. The run's first slot waits STARTUP on top of its settle.
-                first = self.code is None
-                before = None if first else self.frequencies.get(self.code)
-                self.code = (coarse, fine)
-                lead, full = (-tuning.STARTUP, tuning.SETTLE) if first else (0.0, self.COARSE_SETTLE)
-                early = self.live.curve([self.code], div_en=True, settle=lead + self.EARLY_SETTLE, window=window)[0]
-                if not search.decided_early(early, before):
-                    settle = full - self.EARLY_SETTLE - window
-                    early = self.live.curve([self.code], div_en=True, settle=settle, window=window)[0]
-                self.frequencies[(coarse, fine)] = early
+            # Coarse trials get a longer window, because the lowest codes run near 150 MHz at ss_cold
+            self.frequencies[(coarse, fine)] = self.lo((coarse, fine), True, 32e-9 if fine == 0 else 24e-9)
         return search.count(self.frequencies[(coarse, fine)])
 
 

@@ -93,7 +93,6 @@ class TrialRun:
 
     COARSE_SETTLE = 150e-9
     FINE_SETTLE = 60e-9
-    EARLY_SETTLE = 80e-9  # a coarse trial's first read, which decides where it lies far from the counter's edge
 
     def __init__(self, name="search", limit=30e-6, rf_dbm=None, burst=None, saves=(), extra=()):
         self.frequencies, self.div_en, self.name, self.limit, self.runs = {}, True, name, limit, 0
@@ -109,8 +108,7 @@ class TrialRun:
 
     def change_code(self, code):
         self.session.drive(dict(zip(CODE_PINS, bits(*self.code))), dict(zip(CODE_PINS, bits(*code))), 2 * self.level)
-        # A recount at the same code times the next cycles at once
-        wait = self.COARSE_SETTLE if code[0] != self.code[0] else self.FINE_SETTLE if code != self.code else 0.0
+        wait = self.COARSE_SETTLE if code[0] != self.code[0] else self.FINE_SETTLE
         self.code = code
         return wait
 
@@ -147,19 +145,8 @@ class TrialRun:
         return found
 
     def counter(self, coarse, fine, period):
-        # Coarse trials get a longer window, because the lowest codes run near 180 MHz at ss_cold (four cycles)
-        window = 24e-9 if fine == 0 else 16e-9
-        if self.session is not None and coarse == self.code[0]:
-            return search.count(self.measure((coarse, fine), window=window))
-        # After the ring starts or a coarse change, a first read far from the edge decides; one near it is read
-        # again once settled
-        first = self.session is None
-        before, changed = (None if first else self.frequencies.get(self.code)), self.time
-        early = self.measure((coarse, fine), window=window, settle=self.EARLY_SETTLE)
-        if search.decided_early(early, before):
-            return search.count(early)
-        full = tuning.STARTUP + tuning.SETTLE if first else self.COARSE_SETTLE
-        return search.count(self.measure((coarse, fine), window=window, settle=changed + full - self.time))
+        # Coarse trials get a longer window, because the lowest codes run near 150 MHz at ss_cold
+        return search.count(self.measure((coarse, fine), window=32e-9 if fine == 0 else 24e-9))
 
     def release(self):
         """Lower settle now and div_en CAL_CYCLES lo_div8 cycles later, at the code the search left; returns the

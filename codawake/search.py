@@ -15,9 +15,6 @@ COARSE_BITS = 6
 FINE_BITS = 5
 
 
-EDGE_HZ = (TARGET + 1) * PRESCALE * REFERENCE_HZ  # the lowest LO that counts past the target
-
-
 class SearchError(ValueError):
     pass
 
@@ -27,26 +24,6 @@ def count(f_lo, reference_hz=REFERENCE_HZ, prescale=PRESCALE):
     if not (isinstance(f_lo, (int, float)) and math.isfinite(f_lo) and f_lo >= 0):
         raise SearchError(f"LO frequency {f_lo!r} is not a finite frequency")
     return min(COUNTER_MAX, int(math.floor(f_lo / prescale / reference_hz)))
-
-
-def decided_early(f_early, f_before, floor=2e6, share=0.6, first_floor=20e6):
-    """Whether a trial read before its code has settled keeps or drops its bit as the settled code would.
-
-    f_early is the read, f_before the LO of the trial before, or None for the first trial, read soon after the
-    ring starts. In searches on the drawn DCO alone, read 80 and 150 ns after each coarse change, the early read
-    fell short of the later one by at most 0.24 of the jump (one- and two-code steps at ff_hot, 0.32 of the jump
-    as read) and by 0.05 to 0.1 of it at tt and ss_cold. So a read further than 0.6 of its jump from the
-    counter's edge, and further than floor, lies on the same side of it as the settled LO. The first trial's
-    code (32, 0), read 80 ns after the ring starts, lay within 0.55 MHz of its settled LO at the three corners and
-    76 to 155 MHz from the edge; it decides where it lies further than first_floor from the edge.
-    """
-    for value in (f_early, f_before) if f_before is not None else (f_early,):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise SearchError(f"LO frequency {value!r} is not a finite frequency")
-    distance = abs(f_early - EDGE_HZ)
-    if f_before is None:
-        return distance > first_floor
-    return distance > max(floor, share * abs(f_early - f_before))
 
 
 @dataclasses.dataclass

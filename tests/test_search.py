@@ -100,35 +100,3 @@ def test_a_final_miss_stops_the_bench():
     missed = search.Result(5, 3, 1600, False, 1, 30, [])
     with pytest.raises(SystemExit, match="missed its target"):
         search.require_done(missed)
-
-
-# A COARSE TRIAL READ BEFORE IT HAS SETTLED
-def test_early_read_decides_only_far_from_the_edge():
-    edge = search.EDGE_HZ  # 401.3 MHz
-    assert edge == pytest.approx(1531 * 8 * 32768)
-    # a 30 MHz jump down to 18.7 MHz above the edge: 0.6 of the jump is 18 MHz
-    assert search.decided_early(edge + 18.7e6, edge + 48.7e6)
-    # the same jump ending 8.7 MHz above the edge is not decided
-    assert not search.decided_early(edge + 8.7e6, edge + 38.7e6)
-    # upward jumps, both orders of size against distance
-    assert not search.decided_early(edge - 6.3e6, edge - 21.3e6)
-    assert search.decided_early(edge - 26.3e6, edge - 61.3e6)
-    # the floor holds a small jump near the edge
-    assert not search.decided_early(edge - 1.5e6, edge + 0.2e6)
-    assert search.decided_early(edge - 2.5e6, edge - 2.0e6)
-
-
-def test_first_early_read_decides_only_far_from_the_edge():
-    edge = search.EDGE_HZ
-    assert search.decided_early(edge + 76e6, None)
-    assert search.decided_early(edge - 76e6, None)
-    assert not search.decided_early(edge + 15e6, None)
-    assert not search.decided_early(edge - 15e6, None)
-
-
-@pytest.mark.parametrize("bad", [float("nan"), -1.0, "401e6"])
-def test_early_read_rejects_garbled_frequency(bad):
-    with pytest.raises(search.SearchError):
-        search.decided_early(bad, 420e6)
-    with pytest.raises(search.SearchError):
-        search.decided_early(420e6, bad)

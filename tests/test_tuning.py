@@ -209,4 +209,3 @@ def test_uncovered_asks_for_the_missing_side_only():
     curve = {value: 397e6 + value * 1e6 for value in range(5, 10)}
     assert bench.uncovered(curve, 396e6, 408e6, margin=3) == [2, 3, 4, 10, 11, 12]
     assert bench.uncovered({0: 397e6, 1: 398e6, 31: 409e6}, 396e6, 408e6) == []
-

@@ -61,7 +61,7 @@ Rows that are not met yet, budgets of the plan that are not met, and parts that 
 
 The receiver benches run ngspice with fixed 40 ps trapezoidal steps (`trtol=1e9` turns the step control off), 62 steps in a carrier cycle, and the KLU solver, which gives the same waveforms as the default one in 15% less time. Error-controlled steps let the numerical LO wander by up to 1 MHz, and the LO that leaks to `rf_in` then rings the board's resonator into a false IF. Gear steps of the same size damp that resonator (loaded Q about 550) by 13 dB, while the trapezoidal rule loses nothing and only detunes every reactance by tan(wh/2)/(wh/2). The benches therefore prewarp the board: they scale every L and C of `board/frontend.spice` by p = (wh/2)/tan(wh/2) at 403.5 MHz for their own step (0.99914 at 40 ps), through the subcircuit's `prewarp` parameter, and leave its loss resistors at their true values. Each receiver bench first runs the board alone, loaded as the mixer's gate (3 kOhm and 30 fF), in AC and in its own fixed steps, and prints the difference as `board_loss_db` (the phasor is fitted on the simulator's own points; a fit of their linear interpolation read 0.007 dB low at 40 ps). The RF stays at 403.5 MHz in every bench. Fixed steps time a ring edge to a few picoseconds, so that a 12 ns window reads a fine code a few tenths of a MHz off; the DCO's own rows are therefore judged in error-controlled Gear steps of at most 50 ps (`codawake/spice.py`), which give smooth fine steps. Steps of 62.5 ps were tried for the receiver and cost a third less, but at ff_hot the IF at -80 dBm read 0.5 dB lower and wandered by 6% between 3-cycle windows, and the agreement row failed there (the clean-clone CI run of commit 2cccb82; see the design notes).
 
-Each receiver bench is one run of the whole receiver deck in the shared ngspice library, which the bench pauses and resumes (`codawake/session.py`). The run starts with `settle` and `div_en` high, as calibration holds them, and the calibration search takes its trials in it one after another: the bench stops the transient at the end of each trial, times the LO over whole cycles, and changes the code pins' sources for the next trial. After a coarse change a trial reads the LO 80 ns later, and that read decides where it lies further from the counter's edge than 0.6 of the jump it made (at most 0.24 of a coarse jump is left 80 ns after the change, at ff_hot); otherwise the trial reads again 150 ns after the change. After a fine change a trial waits 60 ns, and the recount at the same code reads at once. The drawn DCO's bias settles slowly after a coarse change, because of the capacitor on vbp that keeps its fine steps clean: alone at tt it comes within 0.5 MHz of a one-code step and within 2 MHz of a 95 MHz jump in 150 ns, so the early coarse trials read up to a few MHz off, while the trials near 401 MHz, which decide the code, read within about 0.3 MHz. A real trial lasts a whole reference period (30.5 us), so only the benches see this. The first trial waits 310 ns, while the ring starts and its bias settles. When the search ends, the run goes on at the calibrated code as the logic leaves it: `settle` falls, and `div_en` falls and `cal_done` rises 64 `lo_div8` cycles later (1.28 us at 401 MHz). The wake bench's burst and the gain bench's codes follow in the same run. A deck of the DCO alone would not serve the search in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw.
+Each receiver bench is one run of the whole receiver deck in the shared ngspice library, which the bench pauses and resumes (`codawake/session.py`). The run starts with `settle` and `div_en` high, as calibration holds them, and the calibration search takes its trials in it one after another: the bench stops the transient at the end of each trial, times the LO over whole cycles, and changes the code pins' sources for the next trial. After a coarse change a trial waits 150 ns, after a fine change 60 ns. The drawn DCO's bias settles slowly after a coarse change, because of the capacitor on vbp that keeps its fine steps clean: alone at tt it comes within 0.5 MHz of a one-code step and within 2 MHz of a 95 MHz jump in 150 ns, so the early coarse trials read up to a few MHz off, while the trials near 401 MHz, which decide the code, read within about 0.3 MHz. A real trial lasts a whole reference period (30.5 us), so only the benches see this. The first trial waits 310 ns, while the ring starts and its bias settles. When the search ends, the run goes on at the calibrated code as the logic leaves it: `settle` falls, and `div_en` falls and `cal_done` rises 64 `lo_div8` cycles later (1.28 us at 401 MHz). The wake bench's burst and the gain bench's codes follow in the same run. A deck of the DCO alone would not serve the search in mismatch, because a sample draws its devices in netlist order and the DCO alone would be another draw.
 
 ## Simulation cost
 
@@ -81,11 +81,18 @@ The whole receiver, about 260 devices and the extracted DCO's 1.3 pF of wiring, 
 | `flow` | the OpenROAD flow on `cal_fsm` | 418 | | | |
 | `reset` | Icarus | under 1 | | | |
 
-The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 600 CPU-minutes, over the 45 minutes aimed at; on 2 cores it would not finish within 120 minutes. It ended in SIGNOFF FAIL on one item: the gain bench at ff_hot picked a low-edge code whose IF lay below 0.83 MHz and could not fit a whole cycle of it, because the bisection of the neighbouring coarse code read its first code 60 ns after a coarse change. The bisection now waits the coarse settle, and a low IF is fitted over 1.1 cycles; the gain figures at ff_hot come from `signoff sim signoff/codawake.toml gain --corner ff_hot --samples 0` on the mended bench (commit 5ec08c6). Every other row passed, and `signoff/dco.toml` ended in SIGNOFF PASS. Paused runs cut the simulated time of each receiver run by 40% (a wake run from 7.1 to 4.6 us), but the extracted DCO of the second layout, the longer settle waits after coarse changes, and the model, agreement, logic and flow benches with their faults took the saving back. These steps are planned toward 30 minutes:
+The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 600 CPU-minutes, over the 45 minutes aimed at; on 2 cores it would not finish within 120 minutes. It ended in SIGNOFF FAIL on one item: the gain bench at ff_hot picked a low-edge code whose IF lay below 0.83 MHz and could not fit a whole cycle of it, because the bisection of the neighbouring coarse code read its first code 60 ns after a coarse change. The bisection now waits the coarse settle, and a low IF is fitted over 1.1 cycles; the gain figures at ff_hot come from `signoff sim signoff/codawake.toml gain --corner ff_hot --samples 0` on the mended bench (commit 5ec08c6). Every other row passed, and `signoff/dco.toml` ended in SIGNOFF PASS. Paused runs cut the simulated time of each receiver run by 40% (a wake run from 7.1 to 4.6 us), but the extracted DCO of the second layout, the longer settle waits after coarse changes, and the model, agreement, logic and flow benches with their faults took the saving back.
 
-- Release `settle` 16 `lo_div8` cycles before `div_en` falls instead of 64, in the logic and in the benches: the chain no longer raises `wake` at the release (the ifchain bench's slicer reads no edge after it at any corner), and 1 us less in each of the 18 receiver runs that release is about 45 CPU-minutes.
-- Keep the drawn DCO's coarse settling near its first layout's, with a smaller capacitor on vbp and its fine steps kept clean by the bias tracks' own spacing, so that the search waits 60 ns after a coarse change and the dco bench's band ends need no longer settle (about 25 CPU-minutes).
-- Fit the gain on 0.8 us windows, with the low edge taken nearer 1.5 MHz now that the listening sweep reads within 0.1 MHz (about 20 CPU-minutes).
+Two more clean-clone CI runs followed in this session, each with `../shared` beside the clone (notes under "CI at 91 minutes, three attempts toward 45" in `doc/notes.md`):
+
+- Commit 2cccb82, with the KLU solver, receiver runs in fixed 62.5 ps steps, coarse trials decided from an early read, the drift bench's search on the DCO alone and the power bench's 0.4 us average: 64.6 minutes (spec 55.5, faults 8.9) and about 380 CPU-minutes. SIGNOFF FAIL on model_agreement at ff_hot (1.97 dB), because at 62.5 ps the IF at -80 dBm read 0.5 dB lower and wandered between fit windows. `signoff/dco.toml`: SIGNOFF PASS.
+- Commit 8055298, the same on 40 ps steps: CI_FOUR_RESULT
+
+The committed benches keep KLU, the drift bench on the DCO alone and the power bench's 0.4 us average, and take their search timing, step and agreement fit from commit 6853d0b, whose landing CI passed; the CPU table above is that configuration's before KLU, which gave the same waveforms in 15% less time. No CI has run on the final commit in this session. These steps are planned toward 45 and then 30 minutes:
+
+- Faster recovery of the chain from the release of `settle` (the chain takes about 1.1 us in the whole receiver at tt; with 16 `lo_div8` cycles instead of 64 `wake` stayed high for 0.8 us after `cal_done`), so that the logic and the benches can release 16 cycles before `div_en` falls: 1 us less in each of the 20 receiver runs.
+- The drawn DCO's coarse settling near its first layout's, with a smaller capacitor on vbp, so that the search waits 60 ns after a coarse change and the dco bench's band ends and fine sweeps need no long settles; with the chain held long enough before the release (the early-read search showed that it needs more than 1.3 us from the ring's start at ss_cold).
+- The receiver on KLU throughout (done) and no other step size: 62.5 ps costs the agreement row its accuracy.
 
 ## Tools
 
