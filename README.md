@@ -86,7 +86,7 @@ The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 
 Two more clean-clone CI runs followed in this session, each with `../shared` beside the clone (notes under "CI at 91 minutes, three attempts toward 45" in `doc/notes.md`):
 
 - Commit 2cccb82, with the KLU solver, receiver runs in fixed 62.5 ps steps, coarse trials decided from an early read, the drift bench's search on the DCO alone and the power bench's 0.4 us average: 64.6 minutes (spec 55.5, faults 8.9) and about 380 CPU-minutes. SIGNOFF FAIL on model_agreement at ff_hot (1.97 dB), because at 62.5 ps the IF at -80 dBm read 0.5 dB lower and wandered between fit windows. `signoff/dco.toml`: SIGNOFF PASS.
-- Commit 8055298, the same on 40 ps steps, with the agreement bench fitted over six IF cycles: it had not ended 77 minutes after its start, when this README was written (the agreement, drift and flow benches and the faults were still to finish). Of the rows run by then, quiet failed at ss_cold (two edges, `wake` high at `cal_done`, margin 3.5 mV), because the early reads ended the search 0.67 us sooner (design notes); the wake bench's eight samples all woke with no quiet edge (margins 20.6 to 34.8 mV), and its runs took 718 to 853 s of CPU against 859 to 1001 s in the run of 51f6b67.
+- Commit 8055298, the same on 40 ps steps, with the agreement bench fitted over six IF cycles: it was stopped 77 minutes after its start, unfinished (the agreement, drift and flow benches and the faults were still running or to come). Of the rows run by then, quiet failed at ss_cold (two edges, `wake` high at `cal_done`, margin 3.5 mV), because the early reads ended the search 0.67 us sooner (design notes); the wake bench's eight samples all woke with no quiet edge (margins 20.6 to 34.8 mV), and its runs took 718 to 853 s of CPU against 859 to 1001 s in the run of 51f6b67.
 
 The committed benches keep KLU, the drift bench on the DCO alone and the power bench's 0.4 us average, and take their search timing, step and agreement fit from commit 6853d0b, whose landing CI passed; the CPU table above is that configuration's before KLU, which gave the same waveforms in 15% less time. No CI has run on the final commit in this session. Its wake bench at ss_cold (`signoff sim signoff/codawake.toml wake --corner ss_cold --samples 0` on commit 084b95d) reached the same code (56, 0), released `settle` at the same 1.9381 us and read the same 11.516 mV quiet margin as the CI run of commit 51f6b67, in 866 s of CPU against 1001 s. These steps are planned toward 45 and then 30 minutes:
 
