@@ -4,7 +4,7 @@ import numpy as np
 
 from receiver import calibrate, print_board_loss, spice
 
-WINDOW = (0.1e-6, 0.5e-6)  # after cal_done: 160 LO cycles, and the chain's currents settled since the release
+WINDOW = (0.1e-6, 0.5e-6)  # after cal_done: 160 LO cycles
 
 result, run = calibrate(name="power", saves=("i(vdd)",))
 print_board_loss()
