@@ -355,6 +355,71 @@ def law(if_hz=2.5e6, levels=LAW_LEVELS, step=1.4e-6, release=0.2e-6, quiet=2.0e-
     return np.array(linear), np.array(amplitude), np.array(detected)
 
 
+# DETECTOR TIME CONSTANT
+def detector_pole(release=0.2e-6, quiet=2.0e-6, common=4e-3, span=1.5e-6):
+    """The detector's time constant and its common-mode gain, from a small common-mode step at its inputs.
+
+    The chain runs quiet behind the mixer's output impedance, and two sources between its outputs and the
+    detector step both inputs alike, so the chain is not disturbed. Returns (tau in s, gain).
+    """
+    lines = [line for line in chain_behind_mixer(release, "0") if not line.startswith("xdet ")]
+    stop = quiet + span
+    text = "\n".join(deck_head("detector time constant from a common-mode step") + [
+        f'.include "{ROOT / "spice/ifchain.spice"}"',
+        *bias_lines(),
+        *_diodes(("ib_mix",)),
+        *lines,
+        f"vstep_p detp ifp pwl(0 0 {quiet:.6e} 0 {quiet + 1e-9:.6e} {common:g})",
+        f"vstep_n detn ifn pwl(0 0 {quiet:.6e} 0 {quiet + 1e-9:.6e} {common:g})",
+        "xdet vdd 0 detp detn env envref ib5 envdet",
+        f".tran 1n {stop:.6e} 0 1n",
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(env)", "run",
+        "wrdata pole.txt v(env)", ".endc", ".end"])
+    _, folder = run(text, "pole")
+    wave = spice.read_table(folder / "pole.txt")
+    return model.step_time_constant(wave["time"], wave["v(env)"], quiet, common)
+
+
+# SEEDED NOISE THROUGH THE CHAIN AND DETECTOR
+def seeded_noise(if_hz, current_density, step=10e-9, length=20000, seed=3, release=0.2e-6, quiet=2.0e-6):
+    """The chain, detector and slicer behind the mixer with its LO gate held on, driven by a seeded noise current
+    into the mixer's output from quiet on. Returns the waveform's columns after the noise starts."""
+    rng = np.random.default_rng(seed)
+    noise = model.gaussian_record(if_hz, current_density, step, length, rng)
+    pairs = [f"{quiet + k * step:.9e} {value:.6e}" for k, value in enumerate(noise)]
+    rows = ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    stop = quiet + (length - 1) * step
+    text = "\n".join(deck_head("seeded noise through the chain and detector, LO gate held on, M1 at half duty") + [
+        mixer_variant("mixer_half", half_duty=True).rstrip(),
+        f'.include "{ROOT / "board/frontend.spice"}"',
+        f'.include "{ROOT / "spice/ifchain.spice"}"',
+        *bias_lines(),
+        "vlo lo 0 {vdd}",
+        "vemf emf 0 0",
+        "rsource emf ant 50",
+        "xboard ant rf_in 0 frontend",
+        "xmixer vdd 0 rf_in lo ifo ifref ib_mix mixer_half",
+        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
+        f"rsettle settle_drive settle {DRIVE_OHMS}",
+        "xchain vdd 0 ifo ifref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
+        "xdet vdd 0 ifp ifn env envref ib5 envdet",
+        "xslice vdd 0 env envref wake ib6 slicer",
+        f"inoise 0 ifo pwl(0 0 {quiet - step:.9e} 0",
+        *rows,
+        "+ )",
+        ".option method=gear",
+        f".tran {step:.3e} {stop:.9e} 0 {step:.3e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(ifp) v(ifn) v(env) v(envref)", "run",
+        "wrdata noise.txt v(ifp) v(ifn) v(env) v(envref)", ".endc", ".end"])
+    _, folder = run(text, "noise")
+    wave = spice.read_table(folder / "noise.txt")
+    before = (wave["time"] > quiet - 0.2e-6) & (wave["time"] <= quiet)
+    if np.count_nonzero(before) < 10:
+        raise spice.SimulationError("the seeded-noise run holds no quiet window before the noise")
+    quiet_level = float(np.mean((wave["v(env)"] - wave["v(envref)"])[before]))
+    return wave, quiet_level
+
+
 # THRESHOLD AND OFFSETS
 def offsets(copies=1, mismatch=False, sweep=(-0.02, 0.08), ramp=None, step=0.25e-3):
     """Slicing threshold per copy, as the detected step at which the slicer trips (V).

@@ -105,7 +105,7 @@ def rms(if_hz, density):
     return float(np.sqrt(np.trapezoid(density, if_hz)))
 
 
-# ENVELOPE STATISTICS
+# DETECTOR OUTPUT LAW
 def _log_i0(z):
     z = np.asarray(z, dtype=float)
     small = np.minimum(z, 500.0)
@@ -113,35 +113,183 @@ def _log_i0(z):
     return np.where(z <= 500.0, np.log(np.i0(small)), large - 0.5 * np.log(2 * np.pi * large) + np.log1p(1 / (8 * large)))
 
 
-def rice_cdf(r, amplitude, sigma, points=4001):
-    """Probability that the envelope of a tone of amplitude plus Gaussian noise of sigma lies below r."""
-    _finite("sigma", sigma, positive=True)
-    if amplitude < 0 or not math.isfinite(amplitude):
-        raise ModelError("the tone amplitude must be finite and not negative")
-    if r <= 0:
-        return 0.0
-    if math.isinf(r):
-        return 1.0
-    if amplitude == 0:
-        return float(-np.expm1(-r * r / (2 * sigma * sigma)))
-    grid = np.linspace(0.0, r, points)
-    log_pdf = (np.log(np.maximum(grid, 1e-300) / sigma**2) - (grid**2 + amplitude**2) / (2 * sigma**2)
-               + _log_i0(grid * amplitude / sigma**2))
-    return float(min(1.0, np.trapezoid(np.exp(log_pdf), grid)))
+@dataclasses.dataclass
+class Detector:
+    """The max-follower: two followers in weak inversion onto one capacitor against a constant sink.
+
+    A follower carries I_s exp(a v - d / b) for its gate at v and its source at d. The capacitor's equation is then
+    linear in y = exp(d / b): tau dy/dt = cosh(a v) - y for a differential input v, with y = 1 at no input, so
+    the output d = b ln(y) is the log of cosh(a v) through one pole at 1 / (2 pi tau).
+    """
+
+    scale: float  # a (1/V), kappa over 2 U_T
+    swing: float  # b (V), the output's thermal voltage
+    tau: float  # s, capacitor times b over the sink current
+
+    def __post_init__(self):
+        _finite("detector constants", [self.scale, self.swing, self.tau], positive=True)
+
+    def steady(self, amplitude):
+        """Output for a tone alone: b ln I0(a A)."""
+        return self.swing * _log_i0(self.scale * np.asarray(amplitude, dtype=float))
+
+    def output(self, v, step):
+        """Output for v sampled every step, v being one period of a periodic input (the filter wraps round)."""
+        v = _finite("detector input", v)
+        if v.ndim != 1 or len(v) < 16 or not step > 0:
+            raise ModelError("the detector input needs one column of 16 samples or more and a positive step")
+        drive = np.cosh(self.scale * v)
+        # The sampled pole, exp(-step / tau) a sample, so that the filter's response stays positive
+        pole = math.exp(-step / self.tau)
+        turns = np.exp(-2j * np.pi * np.fft.rfftfreq(len(v)))
+        y = np.fft.irfft(np.fft.rfft(drive) * (1 - pole) / (1 - pole * turns), n=len(v))
+        return self.swing * np.log(y)
 
 
-def noise_exceeds(r, sigma):
-    """Probability that the envelope of Gaussian noise alone exceeds r (Rayleigh)."""
-    _finite("sigma", sigma, positive=True)
-    if r <= 0:
-        return 1.0
-    return float(np.exp(-r * r / (2 * sigma * sigma)))
+def fit_detector(amplitude, detected, tau):
+    """The law's a and b that fit measured output steps for tones of given amplitudes, least squares in volts."""
+    amplitude, detected = _finite("law amplitudes", amplitude), _finite("detected steps", detected)
+    if amplitude.shape != detected.shape:
+        raise ModelError("the law's amplitude and detected columns differ in length")
+    used = (amplitude > 0) & (detected > 0)
+    if np.count_nonzero(used) < 3:
+        raise ModelError("the law needs three tones or more that the detector answers")
+    amplitude, detected = amplitude[used], detected[used]
+
+    def best_swing(scale):
+        shape = _log_i0(scale * amplitude)
+        swing = float(np.dot(shape, detected) / np.dot(shape, shape))
+        return swing, float(np.sum((detected - swing * shape) ** 2))
+
+    scales = np.geomspace(0.1, 1000.0, 401)
+    for _ in range(3):
+        errors = [best_swing(scale)[1] for scale in scales]
+        index = int(np.argmin(errors))
+        if index in (0, len(scales) - 1):
+            raise ModelError("the law's input scale lies at the end of its search range")
+        scales = np.geomspace(scales[index - 1], scales[index + 1], 41)
+    scale = float(scales[len(scales) // 2])
+    return Detector(scale, best_swing(scale)[0], tau)
 
 
-# BIT ERROR RATE
+def step_time_constant(t, v, at, size, lead=0.2e-6, tail=0.15):
+    """Time constant and gain of a first-order response of v to a step of size at time at.
+
+    The level before is v's mean over lead before the step, the final level its mean over the last tail of the
+    record, and the constant comes from ln of the distance still to go while it falls from 0.7 to 0.1 of the step.
+    """
+    t, v = measure._checked(t, v)
+    if not (t[0] <= at - lead and t[-1] > at) or size == 0:
+        raise ModelError("the record does not cover the step with its lead, or the step is zero")
+    before = float(np.mean(v[(t >= at - lead) & (t <= at)]))
+    after = t > at
+    final = float(np.mean(v[after][-max(4, int(tail * np.count_nonzero(after))):]))
+    if abs(final - before) < 1e-3 * abs(size):
+        raise ModelError("the response does not move with the step")
+    togo = (final - v[after]) / (final - before)
+    times = t[after]
+    start = int(np.argmax(togo < 0.7))
+    end = int(np.argmax(togo < 0.1))
+    if not 0 < start < end or end - start < 5:
+        raise ModelError("the response does not settle within the record")
+    slope, _ = np.polyfit(times[start:end], np.log(togo[start:end]), 1)
+    if not slope < 0:
+        raise ModelError("the response does not settle toward its final level")
+    return float(-1 / slope), (final - before) / size
+
+
+def uniform(t, v, step):
+    """v on a uniform grid of step from its first time, by linear interpolation, an even number of samples."""
+    t, v = measure._checked(t, v)
+    count = int((t[-1] - t[0]) / step) // 2 * 2
+    if count < 16:
+        raise ModelError("the record is too short to resample")
+    grid = t[0] + step * np.arange(count)
+    return np.interp(grid, t, v)
+
+
+def gaussian_record(frequency, density, step, length, rng):
+    """One period of a stationary Gaussian signal with a one-sided density (V^2/Hz) given on a grid, none beyond it."""
+    frequency, density = _finite("noise grid", frequency), _finite("noise density", density)
+    if frequency.shape != density.shape or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the noise density needs an increasing grid of equal length")
+    if np.any(density < 0):
+        raise ModelError("a noise density is negative")
+    if length < 16 or length % 2:
+        raise ModelError("a record needs an even length of 16 samples or more")
+    bins = np.fft.rfftfreq(length, step)
+    shaped = np.interp(bins, frequency, density, left=0.0, right=0.0)
+    shaped[0] = shaped[-1] = 0.0
+    # E|X_k|^2 = N S(f_k) / (2 step) gives the density back, one-sided
+    size = np.sqrt(shaped * length / (2 * step))
+    spectrum = size * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins))) / math.sqrt(2)
+    return np.fft.irfft(spectrum, n=length)
+
+
+def upcrossings(record, levels):
+    """Rising crossings of each level by a periodic record."""
+    record = _finite("record", record)
+    previous = np.roll(record, 1)
+    rising = record > previous
+    below, above = np.sort(previous[rising]), np.sort(record[rising])
+    levels = np.asarray(levels, dtype=float)
+    return np.searchsorted(below, levels, side="left") - np.searchsorted(above, levels, side="left")
+
+
+def exceedances(record, levels):
+    """Samples of a record above each level."""
+    ordered = np.sort(_finite("record", record))
+    return len(ordered) - np.searchsorted(ordered, np.asarray(levels, dtype=float), side="right")
+
+
+@dataclasses.dataclass
+class Tail:
+    """An exponential tail, count rate = exp(intercept - level / slope), fitted over [low, high]."""
+
+    slope: float  # V for each e-fold
+    intercept: float
+    low: float
+    high: float
+    decades: float
+
+    def at(self, level):
+        return math.exp(self.intercept - level / self.slope)
+
+
+def fit_tail(levels, counts, per, decades=3.0, least=10):
+    """Exponential tail of counts against level, counted over per (seconds, or samples).
+
+    The fit spans the deepest `decades` decades of the tail that hold at least `least` counts a level, least squares
+    on ln(count) with each level weighted by its count. A tail of fewer decades, or one that does not fall, fails.
+    """
+    levels, counts = _finite("tail levels", levels), _finite("tail counts", counts)
+    if levels.shape != counts.shape or len(levels) < 3 or np.any(np.diff(levels) <= 0) or np.any(counts < 0):
+        raise ModelError("a tail needs increasing levels and counts that are not negative, of equal length")
+    if not per > 0:
+        raise ModelError("a tail's counting time or sample count must be positive")
+    index = np.arange(len(levels))
+    peak = int(np.argmax(counts))
+    counted = (index >= peak) & (counts >= least)
+    if not np.any(counted):
+        raise ModelError(f"no level beyond the bulk holds {least} counts")
+    deepest = int(index[counted].max())
+    top = counts[deepest] * 10**decades
+    if counts[peak] < top:
+        raise ModelError(f"the tail spans {math.log10(counts[peak] / counts[deepest]):.2f} decades, "
+                         f"fewer than {decades:g}")
+    first = int(index[(index >= peak) & (index <= deepest) & (counts >= top)].max())
+    used = (index >= first) & (index <= deepest) & (counts > 0)
+    x, weight = levels[used], counts[used]
+    gradient, intercept = np.polyfit(x, np.log(weight / per), 1, w=np.sqrt(weight))
+    if not gradient < 0:
+        raise ModelError("the counts do not fall along the tail")
+    return Tail(float(-1 / gradient), float(intercept), float(x[0]), float(x[-1]),
+                float(math.log10(counts[first] / counts[deepest])))
+
+
+# BIT ERROR RATE AND FALSE WAKES
 @dataclasses.dataclass
 class Slicing:
-    law: Table  # detected step (V) against IF amplitude at the detector (V)
     threshold: float  # detected step at which the slicer trips, no offset (V)
     offset_sigma: float  # of the whole threshold, from mismatch samples (V)
     residual: float = 0.0  # detected step left half a bit after a strong 1 (V)
@@ -151,23 +299,85 @@ class Slicing:
         return self.threshold - spread, self.threshold + spread
 
 
-def ber_at(amplitude, sigma, slicing, threshold):
+@dataclasses.dataclass
+class Quiet:
+    """The detector's output with noise alone: its exceedance and rising-crossing counts, and their tails."""
+
+    levels: np.ndarray
+    above: np.ndarray  # samples above each level
+    rises: np.ndarray  # rising crossings of each level
+    samples: int
+    seconds: float
+    mean: float
+    rms: float
+
+    def probability(self, level):
+        """Chance that the output lies above level at one instant, counted where it can be, else the tail's."""
+        return self._read(self.above, self.samples, level)
+
+    def rate(self, level):
+        """Rising crossings of level a second, counted where it can be, else the tail's."""
+        return self._read(self.rises, self.seconds, level)
+
+    def tail(self, kind="rate"):
+        counts, per = (self.rises, self.seconds) if kind == "rate" else (self.above, self.samples)
+        return fit_tail(self.levels, counts, per)
+
+    def _read(self, counts, per, level, least=10):
+        index = int(np.searchsorted(self.levels, level))
+        if index < len(self.levels) and counts[index] >= least:
+            return float(np.interp(level, self.levels, counts) / per)
+        return fit_tail(self.levels, counts, per).at(level)
+
+
+def quiet_output(detector, frequency, density, step=10e-9, length=2**20, records=10, seed=1, levels=2001):
+    """The detector's output law with noise of the given density alone at its input, from seeded records.
+
+    The levels run from zero to four times the first record's highest output, and no later record may pass them.
+    """
+    rng = np.random.default_rng(seed)
+    grid = above = rises = None
+    moments = []
+    for _ in range(records):
+        output = detector.output(gaussian_record(frequency, density, step, length, rng), step)
+        if grid is None:
+            grid = np.linspace(0.0, 4 * output.max(), levels)
+            above, rises = np.zeros(levels), np.zeros(levels)
+        above += exceedances(output, grid)
+        rises += upcrossings(output, grid)
+        moments.append((output.mean(), np.mean(output**2)))
+    if not records > 0 or rises[-1] > 0 or above[-1] > 0:
+        raise ModelError("no record, or a record passed four times the first one's highest output")
+    mean, square = np.mean(moments, axis=0)
+    return Quiet(grid, above, rises, records * length, records * length * step, float(mean),
+                 float(math.sqrt(max(square - mean**2, 0.0))))
+
+
+def tone_record(frequency, density, intermediate, step=10e-9, length=2**21, seed=2):
+    """Seeded noise of the given density and a unit carrier at the IF, each one period of length samples."""
+    rng = np.random.default_rng(seed)
+    noise = gaussian_record(frequency, density, step, length, rng)
+    # A whole number of cycles in the record, so that the carrier wraps round as the filter does
+    cycles = max(1, round(intermediate * length * step))
+    carrier = np.cos(2 * np.pi * cycles * np.arange(length) / length + rng.uniform(0, 2 * np.pi))
+    return noise, carrier
+
+
+def miss_chance(detector, noise, carrier, amplitude, threshold, step=10e-9):
+    """Chance that the output for a tone plus noise lies below threshold at one instant."""
+    output = detector.output(amplitude * carrier + noise, step)
+    return np.count_nonzero(output < threshold) / len(output)
+
+
+def ber_at(miss, quiet, slicing, threshold):
     """On-off keying, equal ones and zeros, one decision a bit at mid-bit.
 
-    A 1 is missed when the Rice envelope stays below the threshold's amplitude; a 0 fires when noise alone
-    passes it, and a 0 after a 1 starts from the residual that the chain's recovery leaves.
+    A 1 is missed when the detector's output lies below the threshold; a 0 fires when it lies above, and a 0 after
+    a 1 starts from the residual that the chain's recovery leaves.
     """
-    edge = slicing.law.inverse(threshold) if threshold > 0 else 0.0
-    edge_after_one = slicing.law.inverse(threshold - slicing.residual) if threshold > slicing.residual else 0.0
-    miss = rice_cdf(edge, amplitude, sigma)
-    false_after_zero = noise_exceeds(edge, sigma)
-    false_after_one = noise_exceeds(edge_after_one, sigma)
+    false_after_zero = quiet.probability(threshold)
+    false_after_one = quiet.probability(threshold - slicing.residual)
     return 0.5 * miss + 0.25 * false_after_zero + 0.25 * false_after_one
-
-
-def ber(amplitude, sigma, slicing):
-    """Bit error rate at the worse end of the threshold's offset spread."""
-    return max(ber_at(amplitude, sigma, slicing, threshold) for threshold in slicing.thresholds())
 
 
 # SENSITIVITY
@@ -217,7 +427,13 @@ class Chain:
     rf_hz: np.ndarray  # grid of the RF run
     gate_density: np.ndarray  # source, match and M1 noise, referred to M1's gate (V^2/Hz)
     compression: Table  # IF amplitude at the detector against its linear value
+    detector: Detector
     slicing: Slicing
+    step: float = 10e-9  # of the seeded records
+    quiet_records: int = 10  # of 2^20 samples, about 0.1 s of noise in all
+
+    def __post_init__(self):
+        self._quiet, self._tones = {}, {}
 
     def transimpedance_at(self, frequency):
         return float(np.interp(frequency, self.if_hz, self.transimpedance))
@@ -234,12 +450,36 @@ class Chain:
     def noise(self, intermediate):
         return rms(self.if_hz, self.noise_density(intermediate))
 
-    def ber(self, dbm, intermediate):
-        return ber(self.amplitude(dbm, intermediate), self.noise(intermediate), self.slicing)
+    def quiet(self, intermediate):
+        """The detector's output law with noise alone at this IF's LO."""
+        if intermediate not in self._quiet:
+            self._quiet[intermediate] = quiet_output(self.detector, self.if_hz, self.noise_density(intermediate),
+                                                     self.step, records=self.quiet_records)
+        return self._quiet[intermediate]
+
+    def miss(self, dbm, intermediate, threshold):
+        if intermediate not in self._tones:
+            self._tones[intermediate] = tone_record(self.if_hz, self.noise_density(intermediate), intermediate,
+                                                    self.step)
+        noise, carrier = self._tones[intermediate]
+        return miss_chance(self.detector, noise, carrier, self.amplitude(dbm, intermediate), threshold, self.step)
+
+    def ber(self, dbm, intermediate, end=None):
+        """Bit error rate with the threshold at one end of its offset spread, or at the worse of the two."""
+        low, high = self.slicing.thresholds()
+        ends = {"low": low, "high": high}
+        chosen = ends.values() if end is None else [ends[end]]
+        quiet = self.quiet(intermediate)
+        return float(max(ber_at(self.miss(dbm, intermediate, threshold), quiet, self.slicing, threshold)
+                         for threshold in chosen))
 
     def sensitivity(self, intermediate):
-        sigma = self.noise(intermediate)
-        return solve_level(lambda dbm: ber(self.amplitude(dbm, intermediate), sigma, self.slicing))
+        """Input for the target bit error rate with the threshold at the high end of its spread."""
+        return solve_level(lambda dbm: self.ber(dbm, intermediate, "high"))
+
+    def false_wakes(self, intermediate, threshold):
+        """Rising crossings of a threshold by the detector's output with noise alone, an hour."""
+        return 3600.0 * self.quiet(intermediate).rate(threshold)
 
 
 # ENVELOPE AMPLITUDE
