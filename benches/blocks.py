@@ -22,8 +22,8 @@ RF_SPAN = 36e6  # each side of 403.5 MHz; the IF grid's top plus the LO's reach
 RF_STEP = 50e3  # the resonator's loaded bandwidth is about 0.7 MHz
 IF_LOW, IF_HIGH, IF_PER_DECADE = 20e3, 30e6, 40
 
-# STAND-IN FOR THE MIXER'S IF OUTPUT, AS IN THE IFCHAIN BENCH
-MIXER_OHMS, MIXER_FARADS = "12k", "1.3p"
+# STAND-IN FOR THE MIXER'S IF OUTPUT: ITS LOAD R_L AND THE CAPACITANCE ON IFO
+MIXER_OHMS, MIXER_FARADS = "16k", "1.3p"
 
 
 def corner():

@@ -119,3 +119,4 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **CI at 91 minutes, three attempts toward 45.** (1) Paused runs in the shared library cut a wake run from 7.1 to 4.6 simulated us, but the extracted DCO, the longer settle waits and the model, agreement, logic and flow benches took the saving back (commit 51f6b67, 91.2 minutes). (2) Releasing `settle` 16 `lo_div8` cycles before `div_en` instead of 64 left `wake` high from 0.15 to 0.93 us after `cal_done` at tt, with the envelope 40 mV over the threshold at `cal_done` (quiet margin -40 mV, two quiet edges; -5 mV at ss_cold): the chain takes about 1.1 us to recover from the release in the whole receiver, where the ifchain bench's stand-in had shown no edge. The interval stays at 64 cycles. (3) The numerics: KLU gives the same waveforms as the default solver in 15% less time, and fixed trapezoidal steps of 62.5 ps instead of 40 ps take a third fewer points at about 4.3 Newton iterations each. Coarse trials decided from a first read 80 ns after the change where that read lay further from the counter's edge than 0.6 of the jump (searches on the DCO alone, read at 80 and 150 ns, left at most 0.24 of a jump at 80 ns), the drift bench searches on the DCO alone, and the power bench averages 0.4 us. The clean-clone CI run of commit 2cccb82 took 64.6 minutes (spec 55.5, faults 8.9) and failed model_agreement at ff_hot, 1.97 dB: at 62.5 ps the IF at -80 dBm read 0.5 dB lower there than at 40 ps, and its amplitude wandered between 39.3 and 43.9 mV from one 3-cycle window to the next (sidebands about 0.45 MHz either side of the IF, the numerical LO's wander on the fixed grid), so that the envelope, which goes as its square, moved by 1 dB with the window. The receiver went back to 40 ps steps with KLU, and the clean-clone CI run of commit 8055298 (stopped unfinished 77 minutes after its start) then found `wake` high at `cal_done` at ss_cold, with two quiet edges and a 3.5 mV margin: the early reads ended the search 0.67 us sooner (settle fell at 1.27 us instead of 1.94 us), and the chain, held by `settle` since the ring started, had not settled from the LO's start by the release, as it does over the logic's 0.5 ms search. The search's trial timing and the agreement bench's fit are now those of commit 6853d0b, whose landing CI passed; what stays of this attempt is KLU, the drift bench on the DCO alone and the power bench's shorter average.
 - **Ragged fine steps in fixed steps.** The dco bench in fixed 62.5 ps trapezoidal steps read the fine steps of code 12 at tt as 0.15 to 0.94 MHz (largest step 0.80 MHz), where error-controlled Gear reads 0.39 to 0.61 MHz. Fixed Gear steps of 50 and 62.5 ps were as ragged (0.27 to 0.83 MHz): a fixed grid times each ring edge to a few picoseconds, which a 12 ns window turns into a few tenths of a MHz. The DCO's own rows stay on error-controlled Gear (now with KLU); the receiver and its search keep the fixed steps, whose trials count 0.26 MHz a count.
 - **Largest step from the fewest codes.** Sweeping only the fewest coarse codes that cover the band, with the others left out as adding only points, read 0.72 MHz at tt (code 12's carry from fine 7 to 8) where the sweep of every touching code reads 0.47 MHz, because neighbouring codes fill that gap. The row is defined over every code, so the bench still sweeps every touching code.
+- **One receiver run a corner needs the lock to move (request).** Every receiver bench pays the search and the release, about 70% of a wake run, and the gain, wake and agreement benches each pay them again at every corner. We want one bench, `receiver`, to carry the calibration, the quiet window, the burst at -50 dBm, the gain segments and the agreement window in one run, and the rows to take its figures: `receiver.toggles` for wake, wake_typical and wake_mismatch, `receiver.quiet_edges` for quiet and quiet_mismatch, `receiver.gain_db` for conversion_gain and `receiver.agreement_error_db` for model_agreement. The power row stays on `power.supply_uw`, because it runs at 1.8 V and 27 C at every process corner. In a mismatch sample the bench would run the calibration, the quiet window and the burst alone, since only the wake and quiet rows read samples. This saves two searches and releases (about 5 us of the whole receiver, 750 to 1000 s of CPU) at each corner.
