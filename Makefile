@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture plots test signoff wake check clean crossings logic
+.PHONY: all netlists layout picture plots test signoff wake check clean crossings extremes logic
 
 all: netlists
 
@@ -63,6 +63,10 @@ CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_pass
 JOBS ?= 4
 crossings: netlists layout
 	signoff sim crossings/crossings.toml startup loop s11 ifchain dco --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# The wake bench's eight mismatch samples at the two extreme corners, outside CI (README, quiet in mismatch)
+extremes: netlists layout
+	signoff sim signoff/codawake.toml wake --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/signoff/extremes
 
 # CALIBRATION LOGIC
 # The bench reads the logic's own registers, so Verilator keeps them public.

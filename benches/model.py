@@ -143,6 +143,14 @@ with open(folder / "gain_if.csv", "w") as table:
     table.write("if_mhz,gain_db\n")
     for intermediate in if_hz[(if_hz >= 0.2e6) & (if_hz <= 20e6)]:
         table.write(f"{intermediate / 1e6:.4f},{db(front_end * conversion * chain.transimpedance_at(intermediate)):.3f}\n")
+# The false-wake tail: rising crossings an hour, counted and fitted, up to the nominal threshold
+with open(folder / "tail.csv", "w") as table:
+    table.write("level_mv,counted_per_hour,fitted_per_hour,threshold_low_mv\n")
+    for level, rises in zip(quiet.levels, quiet.rises):
+        if level > threshold:
+            break
+        counted = 3600 * rises / quiet.seconds
+        table.write(f"{level * 1e3:.4f},{counted:.5e},{3600 * tail.at(level):.5e},{low * 1e3:.3f}\n")
 with open(folder / "ber.csv", "w") as table:
     table.write("input_dbm,ber\n")
     table.writelines(f"{dbm},{chain.ber(float(dbm), worst_if):.4e}\n" for dbm in range(-90, -44))

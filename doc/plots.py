@@ -1,6 +1,6 @@
 """The datasheet's curves, from the run folders of a sign-off run.
 
-    python3 doc/plots.py [RUN]     RUN defaults to build/signoff/codawake, the folder of `signoff run`
+    python3 doc/plots.py [RUN [PLOT ...]]     RUN defaults to build/signoff/codawake, the folder of `signoff run`
 """
 
 import csv
@@ -87,6 +87,24 @@ def bit_errors(run):
                  level=1e-3, edge=-55, ylim=(1e-9, 1))
 
 
+def false_wakes(run):
+    """Rising crossings of a level by the detector's output with noise alone, counted and fitted, each corner."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = columns(run_file(run, "model", corner, "tail.csv"))
+        counted = table["counted_per_hour"] > 0
+        axes.semilogy(table["level_mv"][counted], table["counted_per_hour"][counted], ".", ms=2,
+                      color=COLOURS[corner])
+        axes.semilogy(table["level_mv"], table["fitted_per_hour"], color=COLOURS[corner], label=corner)
+        axes.axvline(table["threshold_low_mv"][0], color=COLOURS[corner], lw=0.8, ls=":")
+    axes.axhline(1, color="k", lw=0.8, ls="--")
+    axes.set_ylim(1e-6, 1e11)
+    axes.set_xlabel("level above the quiet output (mV)")
+    axes.set_ylabel("rising crossings an hour")
+    axes.legend(fontsize=8)
+    save(figure, "false_wakes.png")
+
+
 def wake(run):
     path = run_file(run, "wake", "tt", "wake.txt")
     with open(path) as table:
@@ -108,5 +126,10 @@ def wake(run):
 
 if __name__ == "__main__":
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "codawake"
-    for plot in (tuning, gain, bit_errors, wake):
-        plot(run)
+    plots = {plot.__name__: plot for plot in (tuning, gain, bit_errors, false_wakes, wake)}
+    chosen = sys.argv[2:] or list(plots)
+    unknown = [name for name in chosen if name not in plots]
+    if unknown:
+        raise SystemExit(f"no plot named {', '.join(unknown)}; the plots are {', '.join(plots)}")
+    for name in chosen:
+        plots[name](run)
