@@ -2,84 +2,156 @@
 
 import numpy as np
 
-from receiver import RF_HZ, band_codes, calibrate, last_fine, measure, print_board_loss, spice
+from receiver import RF_HZ, calibrate, edge_codes, last_fine, measure, middle_code, print_board_loss, spice
 
 RF_DBM = -80  # about 63 uV of EMF, inside the chain's linear range
 BAND = (1.5e6, 3.5e6)
 MIDDLE = 2.5e6
-MARGIN = 0.15e6
-NEIGHBOURS = 8  # fine codes on each side of the calibrated one; 2 MHz is about 4 LSBs
-SEGMENT = 2.0e-6  # one code: settle pulse, recovery, fit
+BEYOND = 2  # listening codes read beyond each edge
+EXTRA_CODES = 2  # per edge, where the run's own IFs do not bracket it
 SETTLE_PULSE = 0.25e-6
-FIT = (0.8e-6, 2.0e-6)  # inside a segment
-# The chain recovers from a settle pulse in up to 2.6 us (ss_cold), and its last slow tail upsets a fit of one
-# cycle at the low edge, so that segment runs longer
-LOW_LEAD = 1.2e-6
+CYCLES = 1.2  # least IF cycles in a fit
+EARLIER = 0.3e-6  # recovery check
+
+# Fit windows as (start after the code change, least length). The chain recovers from a settle pulse in up to
+# 2.6 us (ss_cold), and its last slow tail upsets a fit of about one cycle at the low edge, so that edge's first
+# code waits longer. The second code of an edge is one fine step from the first and rides on its settle pulse: the
+# step moves the IF by about 0.5 MHz and leaves the chain's DC where the pulse set it.
+SETTLED = {"low": (2.0e-6, 1.2e-6), "middle": (0.8e-6, 0.9e-6), "high": (0.8e-6, 0.9e-6)}
+STEPPED = (0.5e-6, 0.6e-6)
 
 # The carrier is on from the start, so the board's resonator (time constant 0.43 us) has built up long before the
 # first segment; it does not move the search, which counts the LO alone.
 result, trials = calibrate(name="gain", rf_dbm=RF_DBM, saves=("v(ifp)", "v(ifn)"))
 print_board_loss()
 vdd = spice.corner()["vdd"]
+emf = measure.dbm_to_emf(RF_DBM)
 
-# CODES AT THE BAND EDGES AND THE MIDDLE, FROM THE LISTENING DCO (DIV_EN LOW)
-# Short slots read the LO up to 0.2 MHz away from a settled ring, so the codes are taken MARGIN beyond each
-# edge. A neighbouring coarse code is searched only where an edge lies beyond the calibrated one's reach. The
-# sweep continues the search's own run, with div_en lowered.
+# LISTENING SWEEP (DIV_EN LOW) OUT FROM THE CALIBRATED CODE
+# The sweep continues the search's own run. It reads the IF of each code up to 0.2 MHz from a settled ring, so it
+# only chooses codes, and every segment measures its own IF.
 trials.listen()
 listening = {}
 
 
-def sweep(coarse, fines, settle=40e-9):
-    for fine in fines:
-        # The first code also waits for the prescaler's load to leave the ring
-        wait = settle if listening else 120e-9
-        listening[(coarse, fine)] = trials.measure((coarse, fine), window=16e-9, settle=wait)
-    return {code: RF_HZ - lo for code, lo in listening.items()}
+def read(code, settle=None):
+    listening[code] = trials.measure(code, window=16e-9, settle=settle)
+    return RF_HZ - listening[code]
 
 
-def if_of(coarse, fine):
-    # Bisection jumps by several fine codes, and its first code changes the coarse code as well, so each of its
-    # codes waits the settle of the change it makes
-    listening[(coarse, fine)] = trials.measure((coarse, fine), window=16e-9)
-    return RF_HZ - listening[(coarse, fine)]
+def walk(step, beyond):
+    """Adjacent fine codes of the calibrated coarse code until BEYOND of them lie beyond an edge; False where the
+    coarse code runs out first. A step of +1 lowers the IF."""
+    fine = result.fine if step > 0 else result.fine - 1
+    found = 0
+    while 0 <= fine <= 31:
+        # The sweep's first code also waits for the prescaler's load to leave the ring, and the jump back to the
+        # calibrated code's other side takes a whole fine settle
+        if not listening:
+            settle = 120e-9 if trials.code[0] == result.coarse else None
+        elif step < 0 and fine == result.fine - 1:
+            settle = None
+        else:
+            settle = 40e-9
+        if beyond(read((result.coarse, fine), settle)):
+            found += 1
+            if found == BEYOND:
+                return True
+        fine += step
+    return False
 
 
-# A neighbouring coarse code is bisected for the code just beyond the edge that the calibrated one cannot reach
-reach = range(max(0, result.fine - NEIGHBOURS), min(31, result.fine + NEIGHBOURS) + 1)
-intermediate = sweep(result.coarse, reach)
-if max(intermediate.values()) < BAND[1] + MARGIN and result.coarse > 0:
-    last_fine(lambda fine: if_of(result.coarse - 1, fine), lambda value: value >= BAND[1] + MARGIN)
-if min(intermediate.values()) > BAND[0] - MARGIN and result.coarse < 63:
-    last_fine(lambda fine: if_of(result.coarse + 1, fine), lambda value: value > BAND[0] - MARGIN)
+# A neighbouring coarse code is bisected for the codes around an edge that the calibrated one cannot reach. Its
+# codes wait the settle of the change they make, because bisection jumps by several fine codes.
+if not walk(+1, lambda value: value < BAND[0]) and result.coarse < 63:
+    coarse = result.coarse + 1
+    inside = last_fine(lambda fine: read((coarse, fine)), lambda value: value >= BAND[0])
+    if inside + 2 <= 31:
+        read((coarse, inside + 2))
+if not walk(-1, lambda value: value > BAND[1]) and result.coarse > 0:
+    coarse = result.coarse - 1
+    beyond = last_fine(lambda fine: read((coarse, fine)), lambda value: value > BAND[1])
+    if beyond >= 1:
+        read((coarse, beyond - 1))
 intermediate = {code: RF_HZ - lo for code, lo in listening.items()}
-chosen = band_codes(intermediate, (BAND[0] - MARGIN, BAND[1] + MARGIN), MIDDLE)
 
-# ONE SEGMENT A CODE, EACH OPENED BY A SETTLE PULSE
-ends = {}
-for label, code in chosen.items():
-    trials.change_code(code)
-    trials.set("settle", 1)
+
+# SEGMENTS
+def waveforms():
+    return trials.vector("time"), trials.vector("v(xcore.lo)"), trials.vector("v(ifp)") - trials.vector("v(ifn)")
+
+
+def gain_over(t, output, frequency, start, stop):
+    amplitude, _ = measure.phasor(t, output, frequency, start, stop)
+    return 20 * np.log10(amplitude / emf)
+
+
+def hold(code, label, settled):
+    """Move to a code, with a settle pulse or as a step from the last one, and run until the fit window holds
+    CYCLES of the IF that the run itself gives there. Returns that IF and the gain."""
     start = trials.time
-    trials.run_until(start + SETTLE_PULSE)
-    trials.set("settle", 0)
-    ends[label] = trials.run_until(start + SEGMENT + (LOW_LEAD if label == "low" else 0.0))
+    trials.change_code(code)
+    if settled:
+        trials.set("settle", 1)
+        trials.run_until(start + SETTLE_PULSE)
+        trials.set("settle", 0)
+    lead, length = SETTLED[label] if settled else STEPPED
+    begin = start + lead
+    stop = begin + max(length, CYCLES / intermediate[code])
+    for _ in range(3):
+        stop = trials.run_until(stop)
+        t, lo, output = waveforms()
+        frequency = RF_HZ - measure.frequency(t, lo, vdd / 2, begin, stop)
+        if frequency <= 0:
+            raise measure.MeasurementError(f"code {code}: the LO at {(RF_HZ - frequency) / 1e6:.3f} MHz is above the carrier")
+        if (stop - begin) * frequency >= CYCLES:
+            break
+        stop = begin + 1.02 * CYCLES / frequency
+    else:
+        raise measure.MeasurementError(f"code {code}: the fit window never held {CYCLES} cycles")
+    gain = gain_over(t, output, frequency, begin, stop)
+    drift = gain_over(t, output, frequency, begin - EARLIER, stop - EARLIER) - gain
+    print(f"* {label}: code {code} {'after a settle pulse' if settled else 'stepped'}, IF {frequency / 1e6:.4f} MHz "
+          f"(listening sweep {intermediate[code] / 1e6:.4f}), gain {gain:.3f} dB over {begin * 1e6:.3f} to "
+          f"{stop * 1e6:.3f} us, {drift:+.3f} dB in a window {EARLIER * 1e6:.1f} us earlier")
+    return frequency, gain
 
-t, lo = trials.vector("time"), trials.vector("v(xcore.lo)")
-output = trials.vector("v(ifp)") - trials.vector("v(ifn)")
-emf = measure.dbm_to_emf(RF_DBM)
 
-gains = {}
-for label in chosen:
-    # A code beyond the low edge may sit below 0.83 MHz, where the fit takes 1.1 cycles from further back
-    window = (ends[label] - FIT[1] + FIT[0], ends[label])
-    f_lo = measure.frequency(t, lo, vdd / 2, *window)
-    window = (min(window[0], ends[label] - 1.1 / (RF_HZ - f_lo)), ends[label])
-    amplitude, _ = measure.phasor(t, output, RF_HZ - f_lo, *window)
-    gains[label] = 20 * np.log10(amplitude / emf)
-    print(f"gain_db_{label} = {gains[label]:.3f}")
-    print(f"if_mhz_{label} = {(RF_HZ - f_lo) / 1e6:.4f}")
-    print(f"* {label}: code {chosen[label]}, IF from the listening sweep {intermediate[chosen[label]] / 1e6:.4f} MHz")
-print(f"gain_db = {min(gains.values()):.3f}")
-print(f"simulated_us = {t[-1] * 1e6:.4f}")
+def read_edge(label, edge, inside_above):
+    """Gain at the edge itself, linear in dB against log IF between the nearest measured codes on either side."""
+    inside, beyond = edge_codes(intermediate, edge, inside_above)
+    # The pair's lower IF takes the settle pulse and the long wait, because the high-pass's tails weigh most there
+    points = {}
+    for code in sorted([inside[0], beyond[0]], key=intermediate.get):
+        points[code] = hold(code, label, settled=not points or code[0] != trials.code[0])
+
+    for extra in range(EXTRA_CODES + 1):
+        seen = [code for code in points if (points[code][0] >= edge) == inside_above]
+        if seen and len(seen) < len(points):
+            break
+        side, candidates = ("inside", inside) if not seen else ("beyond", beyond)
+        following = next((code for code in candidates if code not in points), None)
+        if extra == EXTRA_CODES or following is None:
+            raise measure.MeasurementError(f"{label}: the run's own IFs do not bracket {edge / 1e6:.2f} MHz after "
+                                           f"{len(points)} codes, and no further code {side} the band was swept")
+        values = ", ".join(f"{points[code][0] / 1e6:.4f}" for code in points)
+        print(f"* {label}: the run's own IFs ({values} MHz) all lie {'beyond' if not seen else 'inside'} "
+              f"{edge / 1e6:.2f} MHz, so code {following} {side} the band is read as well")
+        points[following] = hold(following, label, settled=following[0] != trials.code[0])
+
+    value = measure.log_interpolate(points.values(), edge)
+    print(f"gain_db_{label} = {value:.3f}")
+    return value
+
+
+# Low edge, middle and high edge, each edge opened by one settle pulse
+low = read_edge("low", BAND[0], inside_above=True)
+middle_if, middle = hold(middle_code(intermediate, MIDDLE), "middle", settled=True)
+print(f"gain_db_middle = {middle:.3f}")
+print(f"if_mhz_middle = {middle_if / 1e6:.4f}")
+high = read_edge("high", BAND[1], inside_above=False)
+
+print("* edges interpolated linear in dB against log IF")
+print(f"gain_db = {min(low, middle, high):.3f}")
+print(f"simulated_us = {trials.time * 1e6:.4f}")
 print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -171,22 +171,23 @@ def calibrate(**run):
     return result, table
 
 
-def band_codes(intermediate, band, middle):
-    """Codes whose IF lies at or just beyond each band edge, and nearest the middle, from {code: IF in Hz}.
+def edge_codes(intermediate, edge, inside_above):
+    """Codes on either side of a band edge from {code: IF in Hz}, as (inside, beyond), each nearest the edge first.
 
-    Where no code reaches beyond an edge, the one nearest that edge is taken.
+    inside_above is true at the low edge, whose band lies above it. Raises ValueError where a side holds no code.
     """
+    inside = [code for code in intermediate if (intermediate[code] >= edge) == inside_above]
+    beyond = [code for code in intermediate if code not in inside]
+    if not inside or not beyond:
+        raise ValueError(f"the codes do not lie on both sides of {edge / 1e6:.2f} MHz")
+    distance = lambda code: abs(intermediate[code] - edge)  # noqa: E731
+    return sorted(inside, key=distance), sorted(beyond, key=distance)
+
+
+def middle_code(intermediate, middle):
     if not intermediate:
         raise ValueError("no codes to choose from")
-    low, high = band
-    below = lambda code: low - intermediate[code]  # noqa: E731
-    above = lambda code: intermediate[code] - high  # noqa: E731
-    chosen = {}
-    for label, beyond in (("low", below), ("high", above)):
-        outside = [code for code in intermediate if beyond(code) >= 0]
-        chosen[label] = min(outside, key=beyond) if outside else max(intermediate, key=beyond)
-    chosen["mid"] = min(intermediate, key=lambda code: abs(intermediate[code] - middle))
-    return {label: chosen[label] for label in ("low", "mid", "high")}
+    return min(intermediate, key=lambda code: abs(intermediate[code] - middle))
 
 
 def last_fine(if_of, holds):

@@ -87,3 +87,29 @@ def dbm_to_emf(dbm, r_source=50.0):
     """Peak open-circuit EMF of a source of r_source that delivers dbm into a matched load."""
     power = 1e-3 * 10 ** (dbm / 10)
     return 2 * np.sqrt(2 * r_source * power)
+
+
+def log_interpolate(points, x):
+    """Value at x, linear in log x between the nearest points at or below x and at or above it, from (x, y) pairs.
+
+    Never extrapolates: raises MeasurementError unless two points or more with distinct positive x bracket x.
+    """
+    try:
+        pairs = [(float(position), float(value)) for position, value in points]
+        x = float(x)
+    except (TypeError, ValueError):
+        raise MeasurementError("points must be (x, y) pairs of numbers") from None
+    if len(pairs) < 2:
+        raise MeasurementError(f"{len(pairs)} point(s) given, two or more needed")
+    if not all(np.isfinite(value) and position > 0 for position, value in pairs) or not (np.isfinite(x) and x > 0):
+        raise MeasurementError("every x must be positive and every value finite")
+    if len({position for position, _ in pairs}) < len(pairs):
+        raise MeasurementError("two points share one x")
+    below = [pair for pair in pairs if pair[0] <= x]
+    above = [pair for pair in pairs if pair[0] >= x]
+    if not below or not above:
+        raise MeasurementError(f"no points on both sides of {x:g}")
+    (x0, y0), (x1, y1) = max(below), min(above)
+    if x0 == x1:
+        return y0
+    return y0 + (y1 - y0) * np.log(x / x0) / np.log(x1 / x0)

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from codawake import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("receiver", ROOT / "benches" / "receiver.py")
 receiver = importlib.util.module_from_spec(spec)
@@ -37,24 +39,72 @@ CURVE = {(9, 0): 1.30e6, (9, 1): 1.45e6, (9, 2): 1.60e6, (9, 3): 2.40e6, (9, 4):
          (9, 6): 3.60e6, (9, 7): 3.90e6}
 
 
-def test_band_codes_take_the_nearest_code_beyond_each_edge_and_the_middle():
-    chosen = receiver.band_codes(CURVE, (1.5e6, 3.5e6), 2.5e6)
-    assert chosen == {"low": (9, 1), "mid": (9, 4), "high": (9, 6)}
+def test_edge_codes_list_each_side_nearest_the_edge_first():
+    assert receiver.edge_codes(CURVE, 1.5e6, True) == ([(9, 2), (9, 3), (9, 4), (9, 5), (9, 6), (9, 7)],
+                                                        [(9, 1), (9, 0)])
+    inside, beyond = receiver.edge_codes(CURVE, 3.5e6, False)
+    assert inside[:2] == [(9, 5), (9, 4)] and beyond == [(9, 6), (9, 7)]
 
 
-def test_band_codes_do_not_depend_on_the_order_of_the_curve():
+def test_edge_codes_do_not_depend_on_the_order_of_the_curve():
     backwards = dict(reversed(list(CURVE.items())))
-    assert receiver.band_codes(backwards, (1.5e6, 3.5e6), 2.5e6) == {"low": (9, 1), "mid": (9, 4), "high": (9, 6)}
+    assert receiver.edge_codes(backwards, 1.5e6, True) == receiver.edge_codes(CURVE, 1.5e6, True)
 
 
-def test_band_codes_fall_back_to_the_code_nearest_an_edge_that_none_reaches():
+def test_edge_codes_need_a_code_on_each_side():
     inside = {(1, 0): 1.8e6, (1, 1): 2.5e6, (1, 2): 3.1e6}
-    assert receiver.band_codes(inside, (1.5e6, 3.5e6), 2.5e6) == {"low": (1, 0), "mid": (1, 1), "high": (1, 2)}
-
-
-def test_band_codes_need_a_curve():
+    for edge, inside_above in ((1.5e6, True), (3.5e6, False)):
+        with pytest.raises(ValueError):
+            receiver.edge_codes(inside, edge, inside_above)
     with pytest.raises(ValueError):
-        receiver.band_codes({}, (1.5e6, 3.5e6), 2.5e6)
+        receiver.edge_codes({}, 1.5e6, True)
+
+
+def test_middle_code_is_the_nearest_and_needs_a_curve():
+    assert receiver.middle_code(CURVE, 2.5e6) == (9, 4)
+    with pytest.raises(ValueError):
+        receiver.middle_code({}, 2.5e6)
+
+
+# GAIN AT A BAND EDGE, LINEAR IN DB AGAINST LOG IF
+def test_edge_gain_known_answer():
+    # An octave from 40 to 50 dB: log2(1.5) of the way at 1.5 MHz
+    assert measure.log_interpolate([(1e6, 40.0), (2e6, 50.0)], 1.5e6) == pytest.approx(45.8496, abs=1e-4)
+    assert measure.log_interpolate([(1e6, 40.0), (2e6, 50.0)], 2e6) == pytest.approx(50.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(1.2e6, 52.0), (1.7e6, 56.0)], 54.5626),
+    ([(1.2e6, 56.0), (1.7e6, 52.0)], 53.4374),
+    ([(3.2e6, 55.0), (3.9e6, 53.0)], 54.0940),
+    ([(3.2e6, 53.0), (3.9e6, 55.0)], 53.9060),
+])
+def test_edge_gain_rising_and_falling_in_either_order(points, expected):
+    edge = 1.5e6 if points[0][0] < 2e6 else 3.5e6
+    assert measure.log_interpolate(points, edge) == pytest.approx(expected, abs=1e-3)
+    assert measure.log_interpolate(points[::-1], edge) == pytest.approx(expected, abs=1e-3)
+
+
+def test_edge_gain_uses_the_nearest_pair_that_brackets_the_edge():
+    points = [(0.7e6, 40.0), (2.2e6, 70.0), (1.2e6, 52.0), (1.7e6, 56.0)]
+    assert measure.log_interpolate(points, 1.5e6) == pytest.approx(54.5626, abs=1e-3)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(1.4e6, 55.0)],
+    [(1.5e6, 55.0)],
+    [(1.1e6, 52.0), (1.4e6, 55.0)],
+    [(1.6e6, 55.0), (2.1e6, 56.0)],
+    [(1.2e6, 52.0), (1.2e6, 53.0), (1.7e6, 56.0)],
+    [(1.2e6, float("nan")), (1.7e6, 56.0)],
+    [(-1.2e6, 52.0), (1.7e6, 56.0)],
+    [(1.2e6,), (1.7e6, 56.0)],
+    [("low", 52.0), (1.7e6, 56.0)],
+])
+def test_edge_gain_refuses_to_extrapolate_or_read_garbled_points(points):
+    with pytest.raises(measure.MeasurementError):
+        measure.log_interpolate(points, 1.5e6)
 
 
 # BOARD LOSS AT THE RECEIVER'S STEP
