@@ -13,12 +13,12 @@ SETTLE_PULSE = 0.25e-6
 CYCLES = 1.2  # least IF cycles in a fit
 EARLIER = 0.3e-6  # recovery check
 
-# Fit windows as (start after the code change, least length). The chain recovers from a settle pulse in up to
-# 2.6 us (ss_cold), and its last slow tail upsets a fit of about one cycle at the low edge, so that edge's first
-# code waits longer. The second code of an edge is one fine step from the first and rides on its settle pulse: the
-# step moves the IF by about 0.5 MHz and leaves the chain's DC where the pulse set it.
-SETTLED = {"low": (2.0e-6, 1.2e-6), "middle": (0.8e-6, 0.9e-6), "high": (0.8e-6, 0.9e-6)}
-STEPPED = (0.5e-6, 0.6e-6)
+# Fit windows after a settle pulse's start, as (lead, least length). The chain recovers from a settle pulse in up
+# to 2.6 us (ss_cold), and its last slow tail upsets a fit of about one cycle below the band, so a code there waits
+# longer. Each code gets a settle pulse of its own, because a fine step without one upsets the chain for longer
+# than the pulse does.
+SETTLED = (0.8e-6, 1.2e-6)
+BELOW_BAND = (2.0e-6, 1.2e-6)
 
 # The carrier is on from the start, so the board's resonator (time constant 0.43 us) has built up long before the
 # first segment; it does not move the search, which counts the LO alone.
@@ -86,16 +86,15 @@ def gain_over(t, output, frequency, start, stop):
     return 20 * np.log10(amplitude / emf)
 
 
-def hold(code, label, settled):
-    """Move to a code, with a settle pulse or as a step from the last one, and run until the fit window holds
-    CYCLES of the IF that the run itself gives there. Returns that IF and the gain."""
+def hold(code, label):
+    """Move to a code behind a settle pulse and run until the fit window holds CYCLES of the IF that the run itself
+    gives there. Returns that IF and the gain."""
     start = trials.time
     trials.change_code(code)
-    if settled:
-        trials.set("settle", 1)
-        trials.run_until(start + SETTLE_PULSE)
-        trials.set("settle", 0)
-    lead, length = SETTLED[label] if settled else STEPPED
+    trials.set("settle", 1)
+    trials.run_until(start + SETTLE_PULSE)
+    trials.set("settle", 0)
+    lead, length = BELOW_BAND if intermediate[code] < BAND[0] else SETTLED
     begin = start + lead
     stop = begin + max(length, CYCLES / intermediate[code])
     for _ in range(3):
@@ -111,19 +110,18 @@ def hold(code, label, settled):
         raise measure.MeasurementError(f"code {code}: the fit window never held {CYCLES} cycles")
     gain = gain_over(t, output, frequency, begin, stop)
     drift = gain_over(t, output, frequency, begin - EARLIER, stop - EARLIER) - gain
-    print(f"* {label}: code {code} {'after a settle pulse' if settled else 'stepped'}, IF {frequency / 1e6:.4f} MHz "
-          f"(listening sweep {intermediate[code] / 1e6:.4f}), gain {gain:.3f} dB over {begin * 1e6:.3f} to "
-          f"{stop * 1e6:.3f} us, {drift:+.3f} dB in a window {EARLIER * 1e6:.1f} us earlier")
+    print(f"* {label}: code {code}, IF {frequency / 1e6:.4f} MHz (listening sweep {intermediate[code] / 1e6:.4f}), "
+          f"gain {gain:.3f} dB over {(begin - start) * 1e6:.2f} to {(stop - start) * 1e6:.2f} us after the code "
+          f"change, {drift:+.3f} dB in a window {EARLIER * 1e6:.1f} us earlier")
     return frequency, gain
 
 
 def read_edge(label, edge, inside_above):
     """Gain at the edge itself, linear in dB against log IF between the nearest measured codes on either side."""
     inside, beyond = edge_codes(intermediate, edge, inside_above)
-    # The pair's lower IF takes the settle pulse and the long wait, because the high-pass's tails weigh most there
-    points = {}
-    for code in sorted([inside[0], beyond[0]], key=intermediate.get):
-        points[code] = hold(code, label, settled=not points or code[0] != trials.code[0])
+    # Lower IF first: settle has been high since the ring started, and the chain takes longest to recover from its
+    # first fall, so the run's first segment is the low edge's code below the band, which waits longest
+    points = {code: hold(code, label) for code in sorted([inside[0], beyond[0]], key=intermediate.get)}
 
     for extra in range(EXTRA_CODES + 1):
         seen = [code for code in points if (points[code][0] >= edge) == inside_above]
@@ -137,16 +135,15 @@ def read_edge(label, edge, inside_above):
         values = ", ".join(f"{points[code][0] / 1e6:.4f}" for code in points)
         print(f"* {label}: the run's own IFs ({values} MHz) all lie {'beyond' if not seen else 'inside'} "
               f"{edge / 1e6:.2f} MHz, so code {following} {side} the band is read as well")
-        points[following] = hold(following, label, settled=following[0] != trials.code[0])
+        points[following] = hold(following, label)
 
     value = measure.log_interpolate(points.values(), edge)
     print(f"gain_db_{label} = {value:.3f}")
     return value
 
 
-# Low edge, middle and high edge, each edge opened by one settle pulse
 low = read_edge("low", BAND[0], inside_above=True)
-middle_if, middle = hold(middle_code(intermediate, MIDDLE), "middle", settled=True)
+middle_if, middle = hold(middle_code(intermediate, MIDDLE), "middle")
 print(f"gain_db_middle = {middle:.3f}")
 print(f"if_mhz_middle = {middle_if / 1e6:.4f}")
 high = read_edge("high", BAND[1], inside_above=False)
