@@ -10,15 +10,21 @@ MIDDLE = 2.5e6
 BEYOND = 2  # listening codes read beyond each edge
 EXTRA_CODES = 2  # per edge, where the run's own IFs do not bracket it
 SETTLE_PULSE = 0.25e-6
-CYCLES = 1.2  # least IF cycles in a fit
-EARLIER = 0.3e-6  # recovery check
 
-# Fit windows after a settle pulse's start, as (lead, least length). The chain recovers from a settle pulse in up
-# to 2.6 us (ss_cold), and its last slow tail upsets a fit of about one cycle below the band, so a code there waits
-# longer. Each code gets a settle pulse of its own, because a fine step without one upsets the chain for longer
-# than the pulse does.
-SETTLED = (0.8e-6, 1.2e-6)
-BELOW_BAND = (2.0e-6, 1.2e-6)
+# FIT WINDOW AFTER A CODE CHANGE
+# Every code gets a settle pulse of its own, because a fine step without one upsets the chain for as long. How long
+# the chain takes to recover from the pulse and the code change depends on the corner and on the codes before (at
+# ff_hot about 1.2 us to within 0.1 dB, at ss_cold up to 2.6 us), so the fit window moves later until three
+# windows SPACING apart agree within AGREE_DB. A code below the band starts later, because the slow tail of the
+# recovery upsets a fit of about one cycle most there.
+LEAD = 0.9e-6
+BELOW_BAND_LEAD = 2.0e-6
+WINDOW = 1.0e-6  # least fit length, and at least CYCLES
+CYCLES = 1.2
+SPACING = 0.3e-6
+AGREE_DB = 0.3
+ADVANCE = 0.2e-6
+ADVANCES = 12
 
 # The carrier is on from the start, so the board's resonator (time constant 0.43 us) has built up long before the
 # first segment; it does not move the search, which counts the LO alone.
@@ -87,33 +93,38 @@ def gain_over(t, output, frequency, start, stop):
 
 
 def hold(code, label):
-    """Move to a code behind a settle pulse and run until the fit window holds CYCLES of the IF that the run itself
-    gives there. Returns that IF and the gain."""
+    """Move to a code behind a settle pulse and fit its gain once the chain has recovered, at the IF that the run
+    itself gives there. Returns that IF and the gain."""
     start = trials.time
     trials.change_code(code)
     trials.set("settle", 1)
     trials.run_until(start + SETTLE_PULSE)
     trials.set("settle", 0)
-    lead, length = BELOW_BAND if intermediate[code] < BAND[0] else SETTLED
-    begin = start + lead
-    stop = begin + max(length, CYCLES / intermediate[code])
-    for _ in range(3):
-        stop = trials.run_until(stop)
+    begin = start + (BELOW_BAND_LEAD if intermediate[code] < BAND[0] else LEAD)
+    frequency, gains = intermediate[code], [np.nan] * 3
+    for _ in range(ADVANCES + 1):
+        stop = begin + max(WINDOW, CYCLES / frequency)
+        if trials.time < stop:
+            trials.run_until(stop)
         t, lo, output = waveforms()
         frequency = RF_HZ - measure.frequency(t, lo, vdd / 2, begin, stop)
         if frequency <= 0:
-            raise measure.MeasurementError(f"code {code}: the LO at {(RF_HZ - frequency) / 1e6:.3f} MHz is above the carrier")
-        if (stop - begin) * frequency >= CYCLES:
+            raise measure.MeasurementError(f"code {code}: the LO is above the carrier")
+        if (stop - begin) * frequency < CYCLES:
+            continue
+        gains = [gain_over(t, output, frequency, begin - k * SPACING, stop - k * SPACING) for k in range(3)]
+        if max(gains) - min(gains) <= AGREE_DB:
             break
-        stop = begin + 1.02 * CYCLES / frequency
+        begin += ADVANCE
     else:
-        raise measure.MeasurementError(f"code {code}: the fit window never held {CYCLES} cycles")
-    gain = gain_over(t, output, frequency, begin, stop)
-    drift = gain_over(t, output, frequency, begin - EARLIER, stop - EARLIER) - gain
+        raise measure.MeasurementError(f"code {code}: the chain had not recovered {(stop - start) * 1e6:.2f} us "
+                                       f"after the code change (last windows {gains[2]:.2f}, {gains[1]:.2f} and "
+                                       f"{gains[0]:.2f} dB)")
     print(f"* {label}: code {code}, IF {frequency / 1e6:.4f} MHz (listening sweep {intermediate[code] / 1e6:.4f}), "
-          f"gain {gain:.3f} dB over {(begin - start) * 1e6:.2f} to {(stop - start) * 1e6:.2f} us after the code "
-          f"change, {drift:+.3f} dB in a window {EARLIER * 1e6:.1f} us earlier")
-    return frequency, gain
+          f"gain {gains[0]:.3f} dB over {(begin - start) * 1e6:.2f} to {(stop - start) * 1e6:.2f} us after the code "
+          f"change; windows {SPACING * 1e6:.1f} and {2 * SPACING * 1e6:.1f} us earlier {gains[1] - gains[0]:+.3f} "
+          f"and {gains[2] - gains[0]:+.3f} dB")
+    return frequency, gains[0]
 
 
 def read_edge(label, edge, inside_above):

@@ -114,6 +114,9 @@ class Session:
 
         Returns the time reached. Without a condition, a transient that ends before the time raises.
         """
+        # ngspice gets the time in seven digits, so the check below takes the same rounded time: a point a few
+        # femtoseconds short of the unrounded time would otherwise read as a transient that ended early
+        time = float(f"{time:.6e}")
         self.command("delete all")
         for vectors in self.saves:
             self.command(f"save {vectors}")
