@@ -16,11 +16,12 @@ SETTLE_PULSE = 0.25e-6
 # the chain takes to recover from the pulse and the code change depends on the corner and on the codes before (at
 # ff_hot about 1.2 us to within 0.1 dB, at ss_cold up to 2.6 us), so the fit window moves later until three
 # windows SPACING apart agree within AGREE_DB. A code below the band starts later, because the slow tail of the
-# recovery upsets a fit of about one cycle most there.
+# recovery upsets a short fit most there. The output holds about 8 mV rms near the IF besides the tone, so that at
+# 1 MHz on a settled chain at tt fits of 1.2 cycles wandered by 1.2 dB either way and fits of 2.5 cycles by 0.3 dB.
 LEAD = 0.9e-6
 BELOW_BAND_LEAD = 2.0e-6
 WINDOW = 1.0e-6  # least fit length, and at least CYCLES
-CYCLES = 1.2
+CYCLES = 2.5
 SPACING = 0.3e-6
 AGREE_DB = 0.3
 ADVANCE = 0.2e-6
@@ -103,7 +104,7 @@ def hold(code, label):
     begin = start + (BELOW_BAND_LEAD if intermediate[code] < BAND[0] else LEAD)
     frequency, gains = intermediate[code], [np.nan] * 3
     for _ in range(ADVANCES + 1):
-        stop = begin + max(WINDOW, CYCLES / frequency)
+        stop = begin + max(WINDOW, 1.02 * CYCLES / frequency)
         if trials.time < stop:
             trials.run_until(stop)
         t, lo, output = waveforms()
