@@ -115,6 +115,11 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Low-edge gain 8 dB low at ff_hot.** With no lead before the first of its three segments, the gain bench fitted one cycle of the 0.9 MHz low-edge IF while the chain was still recovering from its settle pulse, and read 46.8 dB against 57.9 at mid-band. That segment runs 1.2 us longer, as the first segment did when each bench started its own run.
 - **Agreement measured on a settling chain.** The agreement bench fitted 1.5 IF cycles 1.6 us after settle fell, while the chain needs about 2.3 us to recover from the release, and read the receiver 2.3 dB above the model. It now fits three cycles ending 3.2 us after the release.
 - **Low-edge IF below a whole fit cycle at ff_hot.** In the clean-clone CI run of commit 51f6b67 the gain bench at ff_hot chose a low-edge code whose IF lay below 0.83 MHz, and the 1.2 us fit held less than one cycle of it. The bisection of the neighbouring coarse code read its first code 60 ns after a coarse change, which the drawn DCO's slower bias leaves a few MHz short, so the code chosen lay further beyond the edge than it read. Each bisection code now waits the settle of the change it makes, and an IF below 0.83 MHz is fitted over 1.1 cycles.
+- **Low edge read 0.85 MHz beyond it at ff_hot.** The gain bench took the code at or just beyond each band edge from the listening sweep, with a 0.15 MHz margin for the sweep's error. At ff_hot that code lay at 0.65 MHz, where the chain's 0.72 MHz high-pass takes 8 dB, so the row read 50.45 dB while the band holds about 57. The bench now reads each edge between the nearest codes on either side of it, measures every IF in its own segment, and interpolates linearly in dB against log IF to exactly 1.5 and 3.5 MHz. At ff_hot the row now reads 56.61 dB, at the high edge (`signoff sim signoff/codawake.toml gain --corner tt,ss_cold,ff_hot` on commit 6e691b0).
+- **A fine step without a settle pulse.** The first cut of the interpolating bench let each edge's second code, one fine LSB from the first, ride on the first code's settle pulse, and fitted it from 0.5 us after the step. At ff_hot the code inside the low edge then read 60.2 dB against 56.8 and 57.4 dB at its neighbours, and a window 0.3 us earlier read 8 dB more. A diagnostic run at ff_hot held one code for 5 us and then stepped it: after a fine step with no pulse the gain came within about 0.1 dB of its settled value only after 1 us, and after a pulse with a code change after about 1.2 us. Every code now gets a settle pulse of its own.
+- **Fits from 0.8 us on a recovering chain.** The same run showed that a fit from 0.8 to 2.0 us after a code change and its pulse reads about 0.3 dB under the settled gain at ff_hot. Against a window 0.3 us earlier the bench's fits at that lead differed by up to 1.2 dB at tt and 3.8 dB at ss_cold. The previous bench's middle segment at ff_hot read 58.05 dB at a code that settles to 57.0 to 57.2 dB, because the recovery also depends on the codes before. Each fit window now moves later in steps of 0.2 us until three windows 0.3 us apart agree within 0.3 dB, and the bench fails where they do not within 12 steps.
+- **Short fits near 1 MHz wander.** At tt the code below the low edge sits at 1.0 MHz, and there the window check never settled (the bench failed 5.2 us after the code change). A diagnostic run that held that code for 8 us showed about 8 mV rms near the IF besides the 52 mV tone, whose source we have not found. On the settled chain fits of 1.2 us read 57.0 to 59.8 dB, fits of 2 us wandered by about 0.6 dB either way and fits of 2.5 us by about 0.3 dB. Every fit now holds at least 2.5 IF cycles and 1 us.
+- **A stop a few femtoseconds short.** The session gave ngspice its stop time in seven digits but compared the point reached with the unrounded time. A stop on the time grid could then land on a point just past the rounded time and just short of the unrounded one, which raised as a transient that ended early (the gain bench at ss_cold, at 12.04 us). The session now compares with the rounded time.
 - **Search trials on the slower bias.** With the capacitor on vbp, the drawn DCO alone at ff_hot was still 4 MHz from its end 150 ns after a jump from code 32 to 8, and 1.5 MHz 150 ns after one coarse code (0.65 and 0.15 MHz without it). The early coarse trials are far from 401 MHz, so their decisions hold; the trials near 401 MHz read within about 0.3 MHz. The search waits 150 ns after a coarse change, and the open item dco_coarse_settle keeps the trade.
 - **CI at 91 minutes, three attempts toward 45.** (1) Paused runs in the shared library cut a wake run from 7.1 to 4.6 simulated us, but the extracted DCO, the longer settle waits and the model, agreement, logic and flow benches took the saving back (commit 51f6b67, 91.2 minutes). (2) Releasing `settle` 16 `lo_div8` cycles before `div_en` instead of 64 left `wake` high from 0.15 to 0.93 us after `cal_done` at tt, with the envelope 40 mV over the threshold at `cal_done` (quiet margin -40 mV, two quiet edges; -5 mV at ss_cold): the chain takes about 1.1 us to recover from the release in the whole receiver, where the ifchain bench's stand-in had shown no edge. The interval stays at 64 cycles. (3) The numerics: KLU gives the same waveforms as the default solver in 15% less time, and fixed trapezoidal steps of 62.5 ps instead of 40 ps take a third fewer points at about 4.3 Newton iterations each. Coarse trials decided from a first read 80 ns after the change where that read lay further from the counter's edge than 0.6 of the jump (searches on the DCO alone, read at 80 and 150 ns, left at most 0.24 of a jump at 80 ns), the drift bench searches on the DCO alone, and the power bench averages 0.4 us. The clean-clone CI run of commit 2cccb82 took 64.6 minutes (spec 55.5, faults 8.9) and failed model_agreement at ff_hot, 1.97 dB: at 62.5 ps the IF at -80 dBm read 0.5 dB lower there than at 40 ps, and its amplitude wandered between 39.3 and 43.9 mV from one 3-cycle window to the next (sidebands about 0.45 MHz either side of the IF, the numerical LO's wander on the fixed grid), so that the envelope, which goes as its square, moved by 1 dB with the window. The receiver went back to 40 ps steps with KLU, and the clean-clone CI run of commit 8055298 (stopped unfinished 77 minutes after its start) then found `wake` high at `cal_done` at ss_cold, with two quiet edges and a 3.5 mV margin: the early reads ended the search 0.67 us sooner (settle fell at 1.27 us instead of 1.94 us), and the chain, held by `settle` since the ring started, had not settled from the LO's start by the release, as it does over the logic's 0.5 ms search. The search's trial timing and the agreement bench's fit are now those of commit 6853d0b, whose landing CI passed; what stays of this attempt is KLU, the drift bench on the DCO alone and the power bench's shorter average.
 - **Ragged fine steps in fixed steps.** The dco bench in fixed 62.5 ps trapezoidal steps read the fine steps of code 12 at tt as 0.15 to 0.94 MHz (largest step 0.80 MHz), where error-controlled Gear reads 0.39 to 0.61 MHz. Fixed Gear steps of 50 and 62.5 ps were as ragged (0.27 to 0.83 MHz): a fixed grid times each ring edge to a few picoseconds, which a 12 ns window turns into a few tenths of a MHz. The DCO's own rows stay on error-controlled Gear (now with KLU); the receiver and its search keep the fixed steps, whose trials count 0.26 MHz a count.
