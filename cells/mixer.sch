@@ -73,3 +73,9 @@ C {devices/lab_pin.sym} 1200 -230 0 0 {name=l36 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1200 -170 0 0 {name=l37 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {3 kOhm, sets the real part of the match} 1240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 W=9 L=0.3 nf=3}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l39 sig_type=std_logic lab=tailq}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l40 sig_type=std_logic lab=rf}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {rectifier replica, three of M1's fingers on rf: its mean rises with the carrier as M1's does at half duty, so ifref follows ifo's shift} 640 50 0 0 0.2 0.2 {}
