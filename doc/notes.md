@@ -6,6 +6,8 @@ Each design failure met while building Codawake, with its cause and its fix.
 
 - **Mixer bias current 70% high.** The first M1 (W = 20 um) drew 84 uA with the LO high instead of 50 uA. The 0.42 um bias diode has a higher threshold than M1's wide fingers (narrow-width effect), so the mirror ratio is not the width ratio. M1 is now 12 um in four fingers and draws 54 uA at tt, and the replica M3 is half of it.
 - **L-section designed for the wrong source resistance.** The first coil and shunt capacitor were computed for 70 Ohm (source plus resonator) stepped up to 3 kOhm, which gave S11 of -4 to -9 dB. The resonator and the coil loss sit in series with the transformed gate resistance, so the match is a compromise between S11 and gate voltage. An AC sweep of both parts at tt chose 178 nH and 0.75 pF, which give S11 of -9.7 to -11 dB over the corners with 9.6 to 10.2 dB from EMF to gate.
+- **A tap on the quiet reference could not follow the mean shift.** With M3's gate taken from `rf` through 150 to 600 fF (and 10 kOhm from vb), ifref fell by 54 to 97 mV at -20 dBm at tt while ifo fell by 0.54 V, and with M3's gate fully on `rf` it fell by 0.12 V against 0.53 V (the mixer bench's drive). M3 carries 7 uA in moderate inversion, and a device at that inversion level rectifies about 1.6 times its own quiet current at a 190 mV swing, so no tap of it reaches the 34 uA that M1 adds to its mean. Small rectifiers at low current on `rf` (W = 1 or 2, L = 1) gave the same ratio. The fix is a rectifier of M1's own kind: M6, three of M1's 3 um fingers at L = 0.3 with its gate on `rf` and its drain on M3's cascode, always on. It carries about 11 uA, so ifref's quiet level falls by 0.17 to 0.18 V to near ifo's, while ifo and M1 keep their operating point and the chain sees none of it through its 60 kHz coupling. The mean of ifo minus ifref now moves by -0.4 to -1.1 mV at -50 dBm, -3.0 to -3.6 mV at -35 dBm and -33 (tt), +118 (ss_cold) and -77 mV (ff_hot) at -20 dBm, against -2.5 to -4.3, -19 to -33 and -503 to -589 mV before. Its 2.7 um2 of gate at `rf` moves S11 to -9.36 (tt), -9.80 (ss_cold) and -8.80 dB (ff_hot) and takes 0.15 dB off the gain from EMF to gate. The replica over-cancels at ss_cold and under-cancels at ff_hot, because M1's mean current is also set by the LO switch and its edges, which M6 does not have. Not fixed.
+- **Gate bias drift in the mixer bench.** The first mixer bench fed the carrier through a 10 pF DC block, which with CB and RB gave the gate bias a 6.5 us time constant, while M1's gate leakage changed with the LO and the carrier. vb crept up by 0.4 mV/us, and the first quiet window read a -5 mV shift at -50 dBm. The DC block is now 0.85 pF (the board's shunt capacitor and pad), and each level is read against a 1 mV segment just before it.
 
 ## Bias
 
@@ -30,6 +32,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **The mixer's mean shift defeats any high-pass.** A short run of the mixer cell with 200 mV at the gate (-20 dBm) gave 0.65 V peak at the IF and pulled the mean of `ifo` down by 0.44 V (0.32 V at ss_cold, 0.35 V at ff_hot), while `ifref` stays put. The chain sees this as a differential step at both edges of the burst, and no high-pass at or below 0.8 MHz removes a 0.44 V step to well under 1 mV within 2 us. With the shift the slicer falls 2.8 us after the burst at ff_hot and 4.7 us at ss_cold, and is still high 5 us after it at tt. Not fixed in the chain. Driving the replica M3's gate from `rf` instead of `vb` moved the difference by +0.12 V instead of -0.44 V in the same run, so a partly driven replica can cancel the shift in the mixer.
 - **Wake still high after the settle release at ss_cold.** The Cz switches sat at the tail level, 0.64 to 0.82 V at ss_cold, where both of their devices have little gate drive, so they shorted Cz through about 50 kOhm (judging by the 0.5 us decay of the charge on Cz). The 0.3 V step at the mixer output when the LO starts left charge on Cz that took about a microsecond to leave, and with Cz shorted the chain ran at full DC gain and saturated. After the release `wake` stayed high for another 1.46 us, and the chain bench counted two edges from `cal_done` at ss_cold as the receiver did, once its stand-in stepped its mean at 0.1 us as the mixer does and its references came from the bias cell. The LO ripple at 401 MHz (17 mV at ss_cold from the mixer alone) made no difference. Each split stage now shorts its own outputs while `settle` is high, with a pfet between two nodes near vdd, so Cz stays free and settles behind the short to its pair's input offset, and the release leaves only switch charge. Shorting the split stages' inputs was tried first, but those pfets conducted on -20 dBm peaks, which charged the coupling by -0.18 V at ff_hot instead of -0.08 V. `wake` no longer rises after the release at any corner or in eight mismatch samples.
 - **LO start left 2 mV on Cz1 at ss_cold.** With W = 1 coupling switches part of the 0.3 V step at the mixer output reached the first pair and had not decayed by the release, which cut the quiet margin at ss_cold from 21 to 15 mV (with ideal references). The switches are now W = 4.
+- **Recovery with the mixer in the path.** The recovery bench (mixer, chain, detector and slicer from the bias cell, an LO source like the drawn buffer, 10 us bursts at -50, -35 and -20 dBm each followed by a 10 us zero bit) had the slicer fall 4.21 (tt), 5.57 (ss_cold) and 2.90 us (ff_hot) after a -20 dBm burst and rise twice more in the zero bit, and fall 2.07 and 2.99 us after a -35 dBm burst at tt and ss_cold, from the mixer's mean shift. With M6 the slicer falls within 1.65 us after -50 and -35 dBm at every corner and stays low after every burst, but after -20 dBm it falls 2.38, 3.33 and 1.89 us after the burst. After a -20 dBm burst the envelope falls for 0.75 us, rises again for about a microsecond as the Cz charge of the overdriven split stages comes through, and comes back to the threshold about 2 (tt) to 3 us (ss_cold) after the burst, to which the comparator adds its own delay of about half a microsecond. The ifchain bench's stand-in, with no shift, fell 2.89 us after the burst at ss_cold, so M6's over-cancellation there (+179 mV at the end of the burst) costs about 0.4 us. Not fixed.
 
 ## DCO and prescaler
 
