@@ -25,6 +25,9 @@ def bursts():
 
 
 def main():
+    # An IF in Hz may be given, for the band's low edge; the LO moves, the carrier stays at 403.5 MHz
+    intermediate = float(sys.argv[1]) if len(sys.argv) > 1 else blocks.RF_HZ - mixer_drive.LO_HZ
+    lo_hz = blocks.RF_HZ - intermediate
     r_up, r_down = mixer_drive.buffer_resistance()
     rise, fall, lo_rise, lo_fall = mixer_drive.lo_edges(r_up, r_down)
     gate_gain = mixer_drive.gate_gain()
@@ -40,7 +43,7 @@ def main():
     text = "\n".join(blocks.deck_head("recovery after bursts with the mixer in the path") + [
         f'.include "{blocks.ROOT / "spice/ifchain.spice"}"',
         *blocks.bias_lines(),
-        *mixer_drive.lo_lines(r_up, r_down, rise, fall),
+        *mixer_drive.lo_lines(r_up, r_down, rise, fall, lo_hz),
         f"benvelope envelope 0 v = {' + '.join(terms)}",
         *mixer_drive.rf_lines("v(envelope)", drive),
         f"vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 2e-9:.4e} 0)",
@@ -65,6 +68,7 @@ def main():
         inside = (t >= start) & (t <= end)
         return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
+    print(f"if_mhz = {intermediate / 1e6:.3f}")
     print(f"r_up_ohm = {r_up:.1f}")
     print(f"r_down_ohm = {r_down:.1f}")
     print(f"lo_source_rise_ps = {rise * 1e12:.1f}")
