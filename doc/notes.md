@@ -6,7 +6,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 
 - **Mixer bias current 70% high.** The first M1 (W = 20 um) drew 84 uA with the LO high instead of 50 uA. The 0.42 um bias diode has a higher threshold than M1's wide fingers (narrow-width effect), so the mirror ratio is not the width ratio. M1 is now 12 um in four fingers and draws 54 uA at tt, and the replica M3 is half of it.
 - **L-section designed for the wrong source resistance.** The first coil and shunt capacitor were computed for 70 Ohm (source plus resonator) stepped up to 3 kOhm, which gave S11 of -4 to -9 dB. The resonator and the coil loss sit in series with the transformed gate resistance, so the match is a compromise between S11 and gate voltage. An AC sweep of both parts at tt chose 178 nH and 0.75 pF, which give S11 of -9.7 to -11 dB over the corners with 9.6 to 10.2 dB from EMF to gate.
-- **A tap on the quiet reference could not follow the mean shift.** With M3's gate taken from `rf` through 150 to 600 fF (and 10 kOhm from vb), ifref fell by 54 to 97 mV at -20 dBm at tt while ifo fell by 0.54 V, and with M3's gate fully on `rf` it fell by 0.12 V against 0.53 V (the mixer bench's drive). M3 carries 7 uA in moderate inversion, and a device at that inversion level rectifies about 1.6 times its own quiet current at a 190 mV swing, so no tap of it reaches the 34 uA that M1 adds to its mean. Small rectifiers at low current on `rf` (W = 1 or 2, L = 1) gave the same ratio. The fix is a rectifier of M1's own kind: M6, three of M1's 3 um fingers at L = 0.3 with its gate on `rf` and its drain on M3's cascode, always on. It carries about 11 uA, so ifref's quiet level falls by 0.17 to 0.18 V to near ifo's, while ifo and M1 keep their operating point and the chain sees none of it through its 60 kHz coupling. The mean of ifo minus ifref now moves by -0.4 to -1.1 mV at -50 dBm, -3.0 to -3.6 mV at -35 dBm and -33 (tt), +118 (ss_cold) and -77 mV (ff_hot) at -20 dBm, against -2.5 to -4.3, -19 to -33 and -503 to -589 mV before. Its 2.7 um2 of gate at `rf` moves S11 to -9.36 (tt), -9.80 (ss_cold) and -8.80 dB (ff_hot) and takes 0.15 dB off the gain from EMF to gate. The replica over-cancels at ss_cold and under-cancels at ff_hot, because M1's mean current is also set by the LO switch and its edges, which M6 does not have. Not fixed.
+- **A tap on the quiet reference could not follow the mean shift.** With M3's gate taken from `rf` through 150 to 600 fF (and 10 kOhm from vb), ifref fell by 54 to 97 mV at -20 dBm at tt while ifo fell by 0.54 V, and with M3's gate fully on `rf` it fell by 0.12 V against 0.53 V (the mixer bench's drive). The earlier trial's +0.12 V was this same quarter of the shift, not an over-cancellation. M3 carries 7 uA in moderate inversion, and a device at that inversion level rectifies about 1.6 times its own quiet current at a 190 mV swing, so no tap of it reaches the 34 uA that M1 adds to its mean. Small rectifiers at low current on `rf` (W = 1 or 2, L = 1) gave the same ratio. The fix is a rectifier of M1's own kind: M6, three of M1's 3 um fingers at L = 0.3 with its gate on `rf` and its drain on M3's cascode, always on. It carries about 11 uA, so ifref's quiet level falls by 0.17 to 0.18 V to near ifo's, while ifo and M1 keep their operating point and the chain sees none of it through its 60 kHz coupling. The mean of ifo minus ifref now moves by -0.4 to -1.1 mV at -50 dBm, -3.0 to -3.6 mV at -35 dBm and -33 (tt), +118 (ss_cold) and -77 mV (ff_hot) at -20 dBm, against -2.5 to -4.3, -19 to -33 and -503 to -589 mV before. Its 2.7 um2 of gate at `rf` moves S11 to -9.36 (tt), -9.80 (ss_cold) and -8.80 dB (ff_hot) and takes 0.15 dB off the gain from EMF to gate. M6 is not chopped, so its channel and flicker noise reach the IF at full power: in the model bench it is the largest single source at the detector's input after the change, the noise there rises from 24.4 to 29.1 mV rms at tt (26.0 to 30.5 mV at ff_hot), and the sensitivity falls from -62.8 to -61.9 dBm at tt and from -60.2 to -59.6 dBm at ff_hot. Degenerating M6 (2 to 5 kOhm, bypassed at RF) cut its rectified current by half or more at every width tried, and a larger gate at a longer length would cost S11 at ff_hot. The replica over-cancels at ss_cold and under-cancels at ff_hot, because M1's mean current is also set by the LO switch and its edges, which M6 does not have. Not fixed.
 - **Gate bias drift in the mixer bench.** The first mixer bench fed the carrier through a 10 pF DC block, which with CB and RB gave the gate bias a 6.5 us time constant, while M1's gate leakage changed with the LO and the carrier. vb crept up by 0.4 mV/us, and the first quiet window read a -5 mV shift at -50 dBm. The DC block is now 0.85 pF (the board's shunt capacitor and pad), and each level is read against a 1 mV segment just before it.
 
 ## Bias
