@@ -32,7 +32,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **The mixer's mean shift defeats any high-pass.** A short run of the mixer cell with 200 mV at the gate (-20 dBm) gave 0.65 V peak at the IF and pulled the mean of `ifo` down by 0.44 V (0.32 V at ss_cold, 0.35 V at ff_hot), while `ifref` stays put. The chain sees this as a differential step at both edges of the burst, and no high-pass at or below 0.8 MHz removes a 0.44 V step to well under 1 mV within 2 us. With the shift the slicer falls 2.8 us after the burst at ff_hot and 4.7 us at ss_cold, and is still high 5 us after it at tt. Not fixed in the chain. Driving the replica M3's gate from `rf` instead of `vb` moved the difference by +0.12 V instead of -0.44 V in the same run, so a partly driven replica can cancel the shift in the mixer.
 - **Wake still high after the settle release at ss_cold.** The Cz switches sat at the tail level, 0.64 to 0.82 V at ss_cold, where both of their devices have little gate drive, so they shorted Cz through about 50 kOhm (judging by the 0.5 us decay of the charge on Cz). The 0.3 V step at the mixer output when the LO starts left charge on Cz that took about a microsecond to leave, and with Cz shorted the chain ran at full DC gain and saturated. After the release `wake` stayed high for another 1.46 us, and the chain bench counted two edges from `cal_done` at ss_cold as the receiver did, once its stand-in stepped its mean at 0.1 us as the mixer does and its references came from the bias cell. The LO ripple at 401 MHz (17 mV at ss_cold from the mixer alone) made no difference. Each split stage now shorts its own outputs while `settle` is high, with a pfet between two nodes near vdd, so Cz stays free and settles behind the short to its pair's input offset, and the release leaves only switch charge. Shorting the split stages' inputs was tried first, but those pfets conducted on -20 dBm peaks, which charged the coupling by -0.18 V at ff_hot instead of -0.08 V. `wake` no longer rises after the release at any corner or in eight mismatch samples.
 - **LO start left 2 mV on Cz1 at ss_cold.** With W = 1 coupling switches part of the 0.3 V step at the mixer output reached the first pair and had not decayed by the release, which cut the quiet margin at ss_cold from 21 to 15 mV (with ideal references). The switches are now W = 4.
-- **Recovery with the mixer in the path.** The recovery bench (mixer, chain, detector and slicer from the bias cell, an LO source like the drawn buffer, 10 us bursts at -50, -35 and -20 dBm each followed by a 10 us zero bit) had the slicer fall 4.21 (tt), 5.57 (ss_cold) and 2.90 us (ff_hot) after a -20 dBm burst and rise twice more in the zero bit, and fall 2.07 and 2.99 us after a -35 dBm burst at tt and ss_cold, from the mixer's mean shift. With M6 the slicer falls within 1.65 us after -50 and -35 dBm at every corner and stays low after every burst, but after -20 dBm it falls 2.38, 3.33 and 1.89 us after the burst. After a -20 dBm burst the envelope falls for 0.75 us, rises again for about a microsecond as the Cz charge of the overdriven split stages comes through, and comes back to the threshold about 2 (tt) to 3 us (ss_cold) after the burst, to which the comparator adds its own delay of about half a microsecond. The ifchain bench's stand-in, with no shift, fell 2.89 us after the burst at ss_cold, so M6's over-cancellation there (+179 mV at the end of the burst) costs about 0.4 us. Not fixed.
+- **Recovery with the mixer in the path.** The recovery bench (mixer, chain, detector and slicer from the bias cell, an LO source like the drawn buffer, 10 us bursts at -50, -35 and -20 dBm each followed by a 10 us zero bit) had the slicer fall 4.21 (tt), 5.57 (ss_cold) and 2.90 us (ff_hot) after a -20 dBm burst and rise twice more in the zero bit, and fall 2.07 and 2.99 us after a -35 dBm burst at tt and ss_cold, from the mixer's mean shift. With M6 the slicer falls within 1.65 us after -50 and -35 dBm at every corner and stays low after every burst, but after -20 dBm it falls 2.38, 3.33 and 1.89 us after the burst. After a -20 dBm burst the envelope falls for 0.75 us, rises again for about a microsecond as the Cz charge of the overdriven split stages comes through, and comes back to the threshold about 2 (tt) to 3 us (ss_cold) after the burst, to which the comparator adds its own delay of about half a microsecond. The ifchain bench's stand-in, with no shift, fell 2.89 us after the burst at ss_cold, so M6's over-cancellation there (+179 mV at the end of the burst) costs about 0.4 us. At the band's low edge (1.5 MHz IF, bench `recovery_low`) the falls after -35 dBm grow by 0.2 to 0.44 us, to 2.09 us at ss_cold, and the others by at most 0.1 us. Not fixed.
 
 ## DCO and prescaler
 
