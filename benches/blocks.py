@@ -14,8 +14,7 @@ from codawake import measure, model, rawfile, search, spice, tuning  # noqa: E40
 
 ROOT = spice.ROOT
 RF_HZ = 403.5e6
-DRIVE_OHMS = 1000  # a logic output, and the LO buffer's stand-in
-EDGE = 100e-12
+DRIVE_OHMS = 1000  # a logic output
 
 # GRIDS
 RF_SPAN = 36e6  # each side of 403.5 MHz; the IF grid's top plus the LO's reach
@@ -182,14 +181,18 @@ def _parts(devices, excluded, index, scale):
 def mixer(lo_hz, small=1e-3, large=None):
     """Conversion gain from gate to IF output, and the IF level and mean shift at a large gate amplitude.
 
-    The LO is a square wave with real edges through a driver's resistance; the RF reaches the gate from 50 Ohm.
+    The LO has the drawn buffer's edges and output resistance; the RF reaches the gate from 50 Ohm.
     Returns {gain, gate, if_small, if_large, shift}.
     """
     f_if = RF_HZ - lo_hz
     if not 0.5e6 < f_if < 10e6:
         raise spice.SimulationError(f"IF {f_if / 1e6:.3f} MHz is outside the chain's band")
     vdd = corner()["vdd"]
-    period = 1 / lo_hz
+    # The LO gate gets the drawn buffer's edges through its own resistance, as in the mixer and recovery benches.
+    # That module builds its decks from this one, so it is imported here.
+    import mixer_drive
+    resistance = mixer_drive.buffer_resistance()
+    edges = mixer_drive.lo_edges(*resistance)
     # The output's mean settles with RL and the IF and coupling capacitors (about 50 ns) once the LO starts. The
     # LO reaches the gate through M1's capacitances, 2.5 MHz from the carrier, so the gate's fit takes whole cycles
     # of that beat, which is the IF
@@ -201,8 +204,7 @@ def mixer(lo_hz, small=1e-3, large=None):
     text = "\n".join(deck_head("mixer conversion with its LO") + [
         *bias_lines(),
         *_diodes(("ib5", "ib6")),
-        f"vlo lo_drive 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6e} {period:.6e})",
-        f"rlo lo_drive lo {DRIVE_OHMS}",
+        *mixer_drive.lo_lines(*resistance, *edges[:2], lo_hz=lo_hz),
         f"brf rf_src 0 v = ({amplitude}) * sin(2 * 3.14159265358979 * {RF_HZ:.6e} * time)",
         "rrf rf_src rf_a 50",
         "crf rf_a rf_in 10p",
@@ -213,8 +215,8 @@ def mixer(lo_hz, small=1e-3, large=None):
         f'.include "{ROOT / "spice/ifchain.spice"}"',
         spice.RING[0],
         f".tran {spice.RING[1]:.3e} {stop:.6e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "save v(rf_in) v(ifo)", "run",
-        "wrdata mixer.txt v(rf_in) v(ifo)", ".endc", ".end"])
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(rf_in) v(ifo) v(ifref)", "run",
+        "wrdata mixer.txt v(rf_in) v(ifo) v(ifref)", ".endc", ".end"])
     _, folder = run(text, "mixer")
     wave = spice.read_table(folder / "mixer.txt")
     t, gate, output = wave["time"], wave["v(rf_in)"], wave["v(ifo)"]
@@ -226,7 +228,9 @@ def mixer(lo_hz, small=1e-3, large=None):
         late = (switch + large_lead, switch + large_lead + large_window)
         found["gate_large"], _ = measure.phasor(t, gate, RF_HZ, *late)
         found["if_large"], _ = measure.phasor(t, output, f_if, *late)
-        found["shift"] = float(_mean(t, output, *late) - _mean(t, output, *window))
+        # The chain sees the shift of ifo against its quiet reference
+        difference = output - wave["v(ifref)"]
+        found["shift"] = float(_mean(t, difference, *late) - _mean(t, difference, *window))
     return found
 
 
