@@ -10,95 +10,147 @@ C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=env}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=envref}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=wake}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=2 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=8 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1 uA in} 40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=1 L=2 nf=1 model=nfet_01v8}
+T {1 uA in, long for matching} 40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=2 L=8 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=pbias}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {0.5 uA} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=2 L=2 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l9 lab=pbias}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pbias}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=pbias}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=12 L=2 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=tail}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pbias}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
 T {3 uA tail, for a short fall after a burst} 940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M5 W=2 L=2 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l17 lab=thr}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=pbias}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l19 lab=n2}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l20 lab=vdd}
-T {I_th, 0.5 uA} 40 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 260 0 0 {name=R1 L=50}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l21 lab=thr}
-C {devices/lab_pin.sym} 300 290 0 0 {name=l22 lab=envref}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l23 lab=vss}
-T {R_th, 57 k, 25 mV above envref} 340 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M6 W=1 L=2 nf=1 model=nfet_01v8}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l24 lab=envref}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l25 lab=ibias}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 620 260 0 0 {name=l27 lab=vss}
-T {takes I_th back out of envref} 640 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=M7 W=16 L=5 nf=1 model=pfet_01v8_lvt}
-C {devices/lab_pin.sym} 920 290 0 0 {name=l28 lab=da}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l29 lab=env}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l30 lab=tail}
-C {devices/lab_pin.sym} 920 260 0 0 {name=l31 lab=tail}
-T {low-Vt for headroom at ss_cold, 80 um2 for offset} 940 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M8 W=16 L=5 nf=1 model=pfet_01v8_lvt}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l32 lab=x}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l33 lab=thr}
-C {devices/lab_pin.sym} 20 490 0 0 {name=l34 lab=tail}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l35 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M9 W=1 L=20 nf=1 model=nfet_01v8}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l36 lab=da}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l37 lab=da}
+T {0.5 uA into the stack} 40 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 260 0 0 {name=M15 W=16 L=2 nf=1 model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l21 lab=n1}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l22 lab=n1}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l24 lab=vss}
+T {V_GS of the stack's foot, across R2} 340 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 260 0 0 {name=M16 W=16 L=2 nf=1 model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l25 lab=n2}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=n2}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l27 lab=n1}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l28 lab=vss}
+T {level shift that M17 takes back} 640 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 260 0 0 {name=M17 W=16 L=2 nf=1 model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l29 lab=pc}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l30 lab=n2}
+C {devices/lab_pin.sym} 920 290 0 0 {name=l31 lab=nc}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l32 lab=vss}
+T {follower, copies n1 onto R2} 940 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R2 L=605}
+C {devices/lab_pin.sym} 0 490 0 0 {name=l33 lab=nc}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l35 lab=vss}
+T {I_c = V_GS / R2, CTAT, and I_p PTAT: their sum holds I_th R1 over the corners} 40 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M6 W=2 L=12 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l36 lab=pc}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l37 lab=ibias}
 C {devices/lab_pin.sym} 320 550 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 320 520 0 0 {name=l39 lab=vss}
-T {mirror load, long so its mismatch counts little at the input} 340 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=M10 W=1 L=20 nf=1 model=nfet_01v8}
-C {devices/lab_pin.sym} 620 490 0 0 {name=l40 lab=x}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l41 lab=da}
-C {devices/lab_pin.sym} 620 550 0 0 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 620 520 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M11 W=1 L=20 nf=1 model=nfet_01v8}
-C {devices/lab_pin.sym} 920 490 0 0 {name=l44 lab=o2}
-C {devices/lab_pin.sym} 880 520 0 0 {name=l45 lab=x}
-C {devices/lab_pin.sym} 920 550 0 0 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 920 520 0 0 {name=l47 lab=vss}
-T {gain stage, 0.5 uA} 940 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M12 W=2 L=2 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l48 lab=o2}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l49 lab=pbias}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l50 lab=vdd}
+T {I_p, the PTAT share from the constant-gm line} 340 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=M18 W=8 L=8 nf=1 model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 620 490 0 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 580 520 0 0 {name=l41 lab=pc}
+C {devices/lab_pin.sym} 620 550 0 0 {name=l42 lab=pc}
+C {devices/lab_pin.sym} 620 520 0 0 {name=l43 lab=vdd}
+T {sums I_c and I_p; low-Vt to leave M17 its drain voltage} 640 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=M19 W=8 L=8 nf=1 model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 920 490 0 0 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 880 520 0 0 {name=l45 lab=pc}
+C {devices/lab_pin.sym} 920 550 0 0 {name=l46 lab=thr}
+C {devices/lab_pin.sym} 920 520 0 0 {name=l47 lab=vdd}
+T {I_th into R1} 940 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M20 W=8 L=8 nf=1 model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l49 lab=pc}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l50 lab=nd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l51 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M13 W=0.42 L=0.5 nf=1 model=nfet_01v8}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l52 lab=wake}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l53 lab=o2}
+T {copy of I_th for the return} 40 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M21 W=4 L=8 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l52 lab=nd}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l53 lab=nd}
 C {devices/lab_pin.sym} 320 810 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l55 lab=vss}
-T {output inverter} 340 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=M14 W=0.84 L=0.5 nf=1 model=pfet_01v8}
-C {devices/lab_pin.sym} 620 810 0 0 {name=l56 lab=wake}
-C {devices/lab_pin.sym} 580 780 0 0 {name=l57 lab=o2}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l58 lab=vdd}
-C {devices/lab_pin.sym} 620 780 0 0 {name=l59 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=C1 W=1.6 L=1.6}
-C {devices/lab_pin.sym} 900 750 0 0 {name=l60 lab=x}
-C {devices/lab_pin.sym} 900 810 0 0 {name=l61 lab=vss}
-T {wire-load estimate} 940 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C2 W=1.6 L=1.6}
-C {devices/lab_pin.sym} 0 1010 0 0 {name=l62 lab=o2}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l63 lab=vss}
-T {wire-load estimate} 40 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=M22 W=4 L=8 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l56 lab=envref}
+C {devices/lab_pin.sym} 580 780 0 0 {name=l57 lab=nd}
+C {devices/lab_pin.sym} 620 810 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 620 780 0 0 {name=l59 lab=vss}
+T {takes I_th back out of envref} 640 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 780 0 0 {name=R1 L=26}
+C {devices/lab_pin.sym} 900 750 0 0 {name=l60 lab=thr}
+C {devices/lab_pin.sym} 900 810 0 0 {name=l61 lab=envref}
+C {devices/lab_pin.sym} 880 780 0 0 {name=l62 lab=vss}
+T {R_th, 29 k, I_th R1 of 24.6 to 25.2 mV over the corners} 940 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=M7 W=40 L=8 nf=1 model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l63 lab=tail}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l64 lab=env}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l65 lab=da}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l66 lab=tail}
+T {low-Vt for headroom at ss_cold, large for offset} 40 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1040 0 0 {name=M8 W=40 L=8 nf=1 model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 320 1010 0 0 {name=l67 lab=tail}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l68 lab=thr}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=l69 lab=x}
+C {devices/lab_pin.sym} 320 1040 0 0 {name=l70 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=M9 W=1 L=20 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 620 1010 0 0 {name=l71 lab=da}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l72 lab=da}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l74 lab=vss}
+T {mirror load, long so its mismatch counts little at the input} 640 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=M10 W=1 L=20 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 920 1010 0 0 {name=l75 lab=x}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l76 lab=da}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 920 1040 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M11 W=1 L=20 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l79 lab=o2}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l80 lab=x}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l82 lab=vss}
+T {gain stage, 0.5 uA} 40 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=M12 W=2 L=2 nf=1 model=pfet_01v8}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l84 lab=pbias}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l85 lab=o2}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l86 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=M13 W=0.42 L=0.5 nf=1 model=nfet_01v8}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l87 lab=wake}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l88 lab=o2}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l90 lab=vss}
+T {output inverter} 640 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=M14 W=0.84 L=0.5 nf=1 model=pfet_01v8}
+C {devices/lab_pin.sym} 920 1270 0 0 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l92 lab=o2}
+C {devices/lab_pin.sym} 920 1330 0 0 {name=l93 lab=wake}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l94 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=C1 W=1.6 L=1.6}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l95 lab=x}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l96 lab=vss}
+T {wire-load estimate} 40 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1560 0 0 {name=C2 W=1.6 L=1.6}
+C {devices/lab_pin.sym} 300 1530 0 0 {name=l97 lab=o2}
+C {devices/lab_pin.sym} 300 1590 0 0 {name=l98 lab=vss}
+T {wire-load estimate} 340 1605 0 0 0.2 0.2 {}
