@@ -11,41 +11,41 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=env}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=envref}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=3 L=2 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=6 L=2 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=env}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {max follower, 6 um2 for offset} 40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=3 L=2 nf=1 model=nfet_01v8}
+T {max follower, weak inversion, 12 um2 for offset; larger slows the replica's recovery} 40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=6 L=2 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=env}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=3 L=2 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=6 L=2 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=fp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=envref}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
 T {replica of M1 and M2} 640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=3 L=2 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=6 L=2 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=fn}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=envref}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M5 W=2 L=2 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M5 W=2 L=12 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=ibias}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l20 lab=vss}
 T {1 uA in} 40 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M6 W=3 L=2 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M6 W=3 L=12 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l21 lab=env}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l22 lab=ibias}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l24 lab=vss}
-T {1.5 uA, sets the fall rate with C1} 340 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M7 W=3 L=2 nf=1 model=nfet_01v8}
+T {1.5 uA, sets the fall rate with C1; long and strongly inverted, so that M6 and M7 match} 340 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M7 W=3 L=12 nf=1 model=nfet_01v8}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l25 lab=envref}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=ibias}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l27 lab=vss}

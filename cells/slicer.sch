@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=pbias}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=12 L=2 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=16 L=2 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {3 uA tail, for a short fall after a burst} 940 45 0 0 0.2 0.2 {}
+T {4 uA tail, for a short fall after a burst with the large pair} 940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M5 W=2 L=2 nf=1 model=pfet_01v8}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=pbias}
@@ -101,7 +101,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 780 0 0 {name=R1 L=26}
 C {devices/lab_pin.sym} 900 750 0 0 {name=l60 lab=thr}
 C {devices/lab_pin.sym} 900 810 0 0 {name=l61 lab=envref}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l62 lab=vss}
-T {R_th, 29 k, I_th R1 of 24.6 to 25.2 mV over the corners} 940 825 0 0 0.2 0.2 {}
+T {R_th, 25 k, I_th R1 of 24.6 to 25.2 mV over the corners} 940 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=M7 W=40 L=8 nf=1 model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l63 lab=tail}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l64 lab=env}
