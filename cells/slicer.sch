@@ -97,11 +97,11 @@ C {devices/lab_pin.sym} 580 780 0 0 {name=l57 lab=nd}
 C {devices/lab_pin.sym} 620 810 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l59 lab=vss}
 T {takes I_th back out of envref} 640 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 780 0 0 {name=R1 L=26}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 780 0 0 {name=R1 L=27.5}
 C {devices/lab_pin.sym} 900 750 0 0 {name=l60 lab=thr}
 C {devices/lab_pin.sym} 900 810 0 0 {name=l61 lab=envref}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l62 lab=vss}
-T {R_th, 25 k, I_th R1 of 24.6 to 25.2 mV over the corners} 940 825 0 0 0.2 0.2 {}
+T {R_th, 26 k, I_th R1 of 25.9 to 26.4 mV over the corners} 940 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=M7 W=40 L=8 nf=1 model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l63 lab=tail}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l64 lab=env}
