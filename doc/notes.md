@@ -31,7 +31,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Wake still high after the settle release at ss_cold.** The Cz switches sat at the tail level, 0.64 to 0.82 V at ss_cold, where both of their devices have little gate drive, so they shorted Cz through about 50 kOhm (judging by the 0.5 us decay of the charge on Cz). The 0.3 V step at the mixer output when the LO starts left charge on Cz that took about a microsecond to leave, and with Cz shorted the chain ran at full DC gain and saturated. After the release `wake` stayed high for another 1.46 us, and the chain bench counted two edges from `cal_done` at ss_cold as the receiver did, once its stand-in stepped its mean at 0.1 us as the mixer does and its references came from the bias cell. The LO ripple at 401 MHz (17 mV at ss_cold from the mixer alone) made no difference. Each split stage now shorts its own outputs while `settle` is high, with a pfet between two nodes near vdd, so Cz stays free and settles behind the short to its pair's input offset, and the release leaves only switch charge. Shorting the split stages' inputs was tried first, but those pfets conducted on -20 dBm peaks, which charged the coupling by -0.18 V at ff_hot instead of -0.08 V. `wake` no longer rises after the release at any corner or in eight mismatch samples.
 - **LO start left 2 mV on Cz1 at ss_cold.** With W = 1 coupling switches part of the 0.3 V step at the mixer output reached the first pair and had not decayed by the release, which cut the quiet margin at ss_cold from 21 to 15 mV (with ideal references). The switches are now W = 4.
 - **Threshold followed the bias reference.** The threshold current came from the constant-gm line, which carries n U_T ln K / R, through R1 of the same poly, so I R1 rose with temperature, and the slicer's mirrors added to the spread: 16.8 mV at ss_cold, 23.4 mV at tt and 31.6 mV at ff_hot, while the detector's output noise is nearly the same at every corner (0.54 to 0.58 mV rms). With 3.6 to 3.9 mV of offset sigma the low 3-sigma end at ss_cold was 6.1 mV, and the model counted 2.9e6 false wakes an hour there and 95 at tt (commit 568a39f). The threshold current is now the sum of two shares. A CTAT share is V_GS of a wide low-Vt nfet in weak inversion (M15), copied by a follower (M17, with M16 as its level shift) onto R2 of the same poly as R1. A PTAT share is mirrored from the bias line (M6). Both meet in the diode M18, which feeds R1 (M19) and the return at envref (M20 to M22). The ratio of the shares was set from the threshold at the three corners, which is now 26.1, 25.7 and 25.8 mV at ss_cold, tt and ff_hot. With the offsets below, the model counts 0.02, 0.02 and 0.005 false wakes an hour at tt, ss_cold and ff_hot with the threshold at its low 3-sigma end (commit 739e552).
-- **Offset sigma of 3.8 mV from four equal shares.** We measured each group's share of the 32 copies at tt by taking its mismatch out (mult = 1e6 on its instances, which in the kit's models scales only the mismatch term) and comparing the sigma with the whole draw's. The detector's followers and replica gave 1.7 mV, its sinks M6 and M7 (W = 3, L = 2, moderate inversion) 2.0 mV, because a current mismatch between them moves env against envref through the followers' exponential law, the slicer's pair 2.0 mV and its load 0.7 mV, the threshold mirrors 2.2 mV, and the chain and bias together 0.4 mV. The pair is now W = 40, L = 8 (320 um2, since pfet_01v8_lvt has an A_VT of about 11 mV um), the sinks are L = 12 in strong inversion, the followers W = 6, and every threshold mirror is L = 8 or longer. That gave 1.33 mV at tt. With every other group's mismatch taken out, each group alone then gave (32 copies at tt, the chain and bias's 0.28 mV included): threshold mirrors and stack 0.98 mV, followers and replica 0.87 mV, pair 0.86 mV, load 0.45 mV and sinks 0.40 mV. Of the threshold's share, 0.88 mV was the low-Vt pfet mirror M18 to M20 (the rest of the group gave 0.43 mV with it taken out). It needs its low threshold to leave M17 and M6 their drain voltage at ss_cold, so it got 0.17 V of source degeneration instead (R3 to R5, 180 um each), which leaves M17 0.21 V at ss_cold. The model's 32 copies now give 1.22, 1.23 and 1.19 mV at tt, ss_cold and ff_hot.
+- **Offset sigma of 3.8 mV from four equal shares.** We measured each group's share of the 32 copies at tt by taking its mismatch out (mult = 1e6 on its instances, which in the kit's models scales only the mismatch term) and comparing the sigma with the whole draw's. The detector's followers and replica gave 1.7 mV, its sinks M6 and M7 (W = 3, L = 2, moderate inversion) 2.0 mV, because a current mismatch between them moves env against envref through the followers' exponential law, the slicer's pair 2.0 mV and its load 0.7 mV, the threshold mirrors 2.2 mV, and the chain and bias together 0.4 mV. The pair is now W = 40, L = 8 (320 um2, since pfet_01v8_lvt has an A_VT of about 11 mV um), the sinks are L = 12 in strong inversion, the followers W = 6, and every threshold mirror is L = 8 or longer. That gave 1.33 mV at tt. With every other group's mismatch taken out, each group alone then gave (32 copies at tt, the chain and bias's 0.28 mV included): threshold mirrors and stack 0.98 mV, followers and replica 0.87 mV, pair 0.86 mV, load 0.45 mV and sinks 0.40 mV. Of the threshold's share, 0.88 mV was the low-Vt pfet mirror M18 to M20 (the rest of the group gave 0.43 mV with it taken out). It keeps its low threshold, which leaves M17 and M6 their drain voltage at ss_cold, and was degenerated by 0.17 V instead (R3 to R5, 180 um each), which still leaves M17 0.21 V at ss_cold. The model's 32 copies now give 1.22, 1.23 and 1.19 mV at tt, ss_cold and ff_hot.
 - **Large pair slowed the slicer's fall.** With the 320 um2 pair and a 3 uA tail the slicer fell 2.18 us after a strong 1 at tt (model bench, commit ab4516c), against 2.15 us before, and the model's recovery run alone gave 2.14 us with the old W = 16, L = 5 pair and the new threshold. A 4 uA tail brings it to 2.12 us.
 - **Larger followers slowed the recovery.** Followers of W = 12 (24 um2) gave 1.22 mV of offset sigma at tt, but the slicer fell 2.16 us after a strong 1 at tt and 2.21 us at ss_cold, against 2.12 and 2.10 us with W = 3, most likely because the replica's gates sit behind the 1 MOhm filter. W = 6 gives 1.31 mV and 2.14 and 2.16 us.
 - **Followers in deeper weak inversion raised the detector's gain and noise.** At W = 6 the detector's gain for a tone (b a^2 / 4) rose from 0.89 to 1.08 per volt at tt and its output noise from 0.56 to 0.71 mV rms, with a tail e-fold of 0.76 mV instead of 0.59 mV. With the threshold near 25 mV the false wakes at ss_cold rose from 0.002 to 0.23 an hour (commit 6b7288c), inside the budget but with little margin, so R1 went from L = 26 to 27.5 um and the threshold to 26 mV.
