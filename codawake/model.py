@@ -478,8 +478,12 @@ class Chain:
         return solve_level(lambda dbm: self.ber(dbm, intermediate, "high"))
 
     def false_wakes(self, intermediate, threshold):
-        """Rising crossings of a threshold by the detector's output with noise alone, an hour."""
-        return 3600.0 * self.quiet(intermediate).rate(threshold)
+        """Rising crossings of a threshold by the detector's output with noise alone, an hour; infinite where the
+        threshold lies at or below the output's mean, which holds the slicer high."""
+        quiet = self.quiet(intermediate)
+        if threshold <= quiet.mean:
+            return math.inf
+        return 3600.0 * quiet.rate(threshold)
 
 
 # ENVELOPE AMPLITUDE

@@ -296,11 +296,14 @@ def test_chain_sensitivity_of_a_known_linear_chain():
     chain = model.Chain(front_end=2.0, conversion=1e-3, if_hz=if_hz, transimpedance=np.full_like(if_hz, 5e5),
                         if_density=np.where((if_hz > 0.5e6) & (if_hz < 7e6), 1.5e-13, 0.0), rf_hz=rf,
                         gate_density=np.full_like(rf, 1e-30), compression=model.Table([0, 10], [0, 10]),
-                        detector=detector, slicing=model.Slicing(0.02, 0.0), quiet_records=1)
+                        detector=detector, slicing=model.Slicing(0.02, 0.0), quiet_records=4)
     assert chain.sensitivity(2.5e6) == pytest.approx(expected, abs=0.2)
     # A higher threshold end needs more input, a lower one less
     spread = dataclasses.replace(chain, slicing=model.Slicing(0.02, 0.001))
     assert spread.sensitivity(2.5e6) > chain.sensitivity(2.5e6)
+    # False wakes: none to speak of at the threshold, and a slicer held high below the quiet output's mean
+    assert chain.false_wakes(2.5e6, 0.02) < 1e-6
+    assert chain.false_wakes(2.5e6, 0.0) == math.inf
 
 
 # ENVELOPE AMPLITUDE
