@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture plots test signoff wake check clean crossings extremes logic
+.PHONY: all netlists layout picture plots test signoff wake check clean crossings extremes falsewakes logic
 
 all: netlists
 
@@ -48,7 +48,8 @@ wake: netlists layout
 clean:
 	rm -rf build
 
-# CI's command: tests, the whole sign-off of both configurations, and the open items.
+# CI's command: tests, the whole sign-off of both configurations, the open items, and the false-wake budget on the
+# model's figures, which signoff's goals cannot read.
 # The drawn DCO's sign-off runs beside the receiver's, since it holds only three simulations.
 check: netlists layout
 	$(PYTHON) -m pytest -q tests
@@ -56,7 +57,8 @@ check: netlists layout
 	signoff run signoff/dco.toml >build/signoff-dco.log 2>&1 & drawn=$$!; \
 	signoff run signoff/codawake.toml; top=$$?; \
 	wait $$drawn; dco=$$?; cat build/signoff-dco.log; \
-	test $$dco -eq 0 -a $$top -eq 0
+	$(PYTHON) -m codawake.budget build/signoff/codawake; budget=$$?; \
+	test $$dco -eq 0 -a $$top -eq 0 -a $$budget -eq 0
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md)
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
@@ -67,6 +69,13 @@ crossings: netlists layout
 # The wake bench's eight mismatch samples at the two extreme corners, outside CI (README, quiet in mismatch)
 extremes: netlists layout
 	signoff sim signoff/codawake.toml wake --corner ss_cold,ff_hot --samples 8 -j $(JOBS) --out build/signoff/extremes
+
+# The model bench at one corner and the false-wake budget on its figures, the planted threshold fault's check.
+# The budget reads the figures, so a run that printed none fails there.
+FAULT_CORNER ?= tt
+falsewakes: netlists layout
+	-signoff sim signoff/codawake.toml model --corner $(FAULT_CORNER) --samples 0 -j 1 >build/falsewakes.log 2>&1
+	$(PYTHON) -m codawake.budget build/signoff/codawake.sim.model --corners $(FAULT_CORNER)
 
 # CALIBRATION LOGIC
 # The bench reads the logic's own registers, so Verilator keeps them public.

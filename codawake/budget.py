@@ -35,13 +35,14 @@ def figure(text, name=FIGURE):
 
 
 def read(run, corners=CORNERS, bench="model"):
-    """{corner: false wakes an hour} from each corner's command.log under RUN/spec/BENCH/CORNER."""
+    """{corner: false wakes an hour} from each corner's command.log under RUN/spec/BENCH/."""
     values = {}
     for corner in corners:
-        log = Path(run) / "spec" / bench / corner / "command.log"
-        if not log.is_file():
-            raise BudgetError(f"no {log}")
-        values[corner] = figure(log.read_text())
+        # A corner's nominal run has the shortest folder name of those that start with it
+        found = sorted((Path(run) / "spec" / bench).glob(f"{corner}*/command.log"), key=lambda path: len(str(path)))
+        if not found:
+            raise BudgetError(f"no command.log of the {bench} bench at {corner} under {run}")
+        values[corner] = figure(found[0].read_text())
     return values
 
 

@@ -92,7 +92,9 @@ def false_wakes(run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = columns(run_file(run, "model", corner, "tail.csv"))
-        counted = table["counted_per_hour"] > 0
+        # Counted points with ten crossings or more; a single crossing gives the smallest rate above zero
+        rates = table["counted_per_hour"]
+        counted = rates >= 10 * rates[rates > 0].min()
         axes.semilogy(table["level_mv"][counted], table["counted_per_hour"][counted], ".", ms=2,
                       color=COLOURS[corner])
         axes.semilogy(table["level_mv"], table["fitted_per_hour"], color=COLOURS[corner], label=corner)
