@@ -241,3 +241,83 @@ design or the benches; the figures come from the runs named in the README.
      - the ``ifchain`` bench's ``recovery_us`` and ``recovery_shift_us`` at three corners and at the crossings
        (run by ``signoff sim``, since no locked row uses that bench)
 
+
+Review after the specification was signed off
+---------------------------------------------
+
+The signed-off receiver was read again for what a user meets and no row sees: how often it wakes its host for
+nothing, whether a 0 reads right after a strong 1, and what CI costs. Rows W5, W8 and W9 (the LO's drift) belong
+to the regulated ring supply and the tracking mode, which come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - W1
+     - The model decided on the IF envelope, one look a bit, so its bit error floors (1.3e-6 to 4.2e-4 at
+       -55 dBm) were that statistic's false alarms, tens to thousands of false wakes a second, while seeded-noise
+       runs of the transistors showed a detector output of well under a millivolt rms with a heavy exponential
+       tail, and no figure gave the false-wake rate.
+     - serious
+     - The model decides on the detector's output. A max-follower of two weak-inversion followers onto one
+       capacitor is linear in exp(d/b), so d = b ln(LPF[cosh(a v)]): a and b are fitted on the transistor law run
+       (within 0.3 mV), the pole comes from a common-mode step, and seeded Gaussian records with the model's
+       spectrum give the output's exceedances and rising crossings. False wakes are the rising crossings of the
+       threshold's low 3-sigma end, counted to about 9 mV and extrapolated beyond on an exponential tail fitted
+       over three decades. The threshold was made flat over the corners (25.7 to 26.1 mV, a CTAT and a PTAT
+       share) and its offset sigma brought from 3.8 to 1.2 mV, which meets one false wake an hour at every corner
+       (0.016, 0.021 and 0.0045).
+     - ``model`` (false_wakes_per_hour, tail_slope_mv, tail_from_mv, tail_to_mv); ``codawake.budget`` in
+       ``make check``; the planted fault ``slicer_threshold_digit``; ``tests/test_model.py`` (closed-form
+       ln cosh tail, Rice crossing rate, synthetic exponential tail, short and garbled records)
+   * - W2
+     - The sensitivity row stood on the same statistic, and the offset sigma came from 8 copies.
+     - serious
+     - Bit errors from the detector's output with the tone and the noise together, the sensitivity at the
+       threshold's high 3-sigma end, the offset sigma from 32 fixed-seed copies, and the floor at -40 dBm printed.
+     - ``sensitivity`` (model), ``ber_floor``
+   * - W3
+     - The quiet margin at ss_cold was 11.5 mV against a 3-sigma offset of 9.4 mV, and the mismatch samples ran
+       at tt alone.
+     - serious
+     - The flat threshold gives 20.0 mV of quiet margin at ss_cold against a 3-sigma offset of 3.7 mV. The
+       wake bench's eight samples ran once at ss_cold and at ff_hot (``make extremes``). At ff_hot every sample wakes with no quiet edge and 20.3 to 27.8 mV of margin. At ss_cold samples 2 and 6
+       still hold ``wake`` high at ``cal_done`` for 0.10 to 0.12 us after the settle release, with the envelope
+       22 to 28 mV under the threshold, so the chain's and comparator's recovery from the release is the
+       remaining cause; it stays open.
+     - the README's record of the extremes; ``signoff/pending`` (quiet_extremes)
+   * - W4
+     - After a 10 us burst at -20 dBm ``wake`` stayed high for 4.6 us and rose again inside the next bit, because
+       the mixer's mean output falls by 0.5 V at that level while its quiet reference does not.
+     - serious
+     - Not fixed. The recovery bench now puts the mixer in the path. A rectifier replica of M1's kind on
+       ``rf`` cancelled most of the shift but raised the noise at the detector by 1.5 dB and the false wakes to
+       35 to 380 an hour, so it was not kept; a rectifier chopped by the LO as M1 is, is the next attempt.
+     - ``recovery`` and ``recovery_low`` (run by ``signoff sim``; no locked row uses them);
+       ``signoff/pending`` (mixer_mean_shift, if_overload_recovery)
+   * - W6
+     - A video filter of 150 to 300 kHz alone takes more than the 2 us recovery.
+     - serious
+     - No video filter was added: the detector's own pole (0.12 to 0.18 us) with the flat threshold and smaller
+       offsets meets the false-wake budget.
+     - ``model`` (detector_tau_us, recovery_us)
+   * - W7
+     - Crossings counted at one low threshold cannot vouch for one event an hour.
+     - serious
+     - The rate comes from the detector's law, counted over about 0.1 s of seeded noise and extrapolated on a
+       tail fitted over at least three decades, its range and slope printed. A seeded-noise transistor run of
+       0.2 ms at each corner checks the law: its input is within 3.5% of the model's rms, and the law counts 1.7 to
+       3.7 times the transistors' crossings at 2 and 3 sigma, so the extrapolation errs toward more false wakes.
+     - ``model`` (check_* and law_rate_* figures)
+   * - W10
+     - The plan's cost measures save about 15%, not the 34% that 240 CPU-minutes needs.
+     - serious against the CI aim
+     - Not met. The README holds a per-bench target table that sums under 240 CPU-minutes, and the design notes
+       ask for the locked rows of the wake, quiet, gain and agreement benches to move to one receiver run a
+       corner. The gain bench's interpolated edges and the model's law runs added to the cost.
+     - the README's CPU tables; ``signoff/pending`` (ci_time)

@@ -15,45 +15,68 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, in the `bash .ci/run` of commit 51f6b67 in a clean clone on 2026-12-21 (8 cores), read from its run folders, except where a row names another run. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner. The datasheet (`doc/datasheet.md`) holds the same table with the rows' names.
+The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, from the run that the last column names. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner. The runs are:
 
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Status |
+- CI 51f6b67: the clean-clone `bash .ci/run` of commit 51f6b67 (8 cores). The DCO, prescaler, bias, board and mixer are unchanged since, and so are the logic and its flow.
+- gain 6e691b0: `signoff sim signoff/codawake.toml gain --corner tt,ss_cold,ff_hot --samples 0` on commit 6e691b0, before the detector's larger followers (below), which lower the chain's low-pass corner by about 6%.
+- wake 739e552: `signoff sim signoff/codawake.toml wake --corner tt,ss_cold,ff_hot` with `--samples 0` and with `--samples 8` at tt, on commit 739e552, whose detector and slicer the final commit keeps.
+- model d616b8e: `signoff sim signoff/codawake.toml model` and `agreement` at the three corners on commit d616b8e.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Run, status |
 |---|---|---|---|---|---|---|---|
-| Supply power at 1.8 V, 27 C (uW) | at most 450 | 300.2 | 305.7 | 307.2 | | DCO drawn | met |
-| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 55.65 | 57.57 | 50.45 | | DCO drawn | met; ff_hot from the mended bench (Simulation cost), 0.45 dB over the limit at a low-edge IF of 0.65 MHz |
-| IF measured at the low edge, middle and high edge (MHz) | | 1.00, 2.55, 3.96 | 1.11, 2.49, 3.84 | 0.65, 2.58, 3.84 | | | printed |
-| S11 at 403.5 MHz (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | met |
-| DCO lowest frequency (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | 277.4 to 323.5 | extracted | met |
-| DCO highest frequency (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | 648.3 to 703.8 | extracted | met |
-| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.471 | 0.438 | 0.650 | 0.460 to 0.626 | extracted | met |
-| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | met |
-| Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | met |
-| Quiet margin, threshold minus envelope (mV) | | 23.1 | 11.5 | 29.9 | 20.8 to 34.7 | DCO drawn | printed |
-| Board loss at the gate against AC (dB) | | 0.0066 | 0.0066 | 0.0066 | 0.0066 | | printed |
-| Sensitivity, 1e-3 bit errors at 100 kb/s, worst IF (dBm) | at most -55 | -62.8 | -65.0 | -60.2 | | model | met |
-| IF of the carrier after calibration (MHz) | 1.5 to 3.5 | 2.55 | 2.02 | 2.56 | | model, DCO drawn | met |
-| Calibration time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model | met |
-| Model against transistors, detected envelope (dB) | at most 1.5 | 1.41 | 1.02 | 0.75 | | model, DCO drawn | met |
-| Bias settling after a 1 us supply ramp (us) | at most 50 | 1.64 | 1.92 | 1.38 | | schematic | met |
-| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic | met |
-| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic | met |
-| Logic bench: checks, failures | at least 10, 0 | 4776, 0 | | | | Verilator | met |
-| Unknown outputs after reset | 0 | 0 | | | | Icarus | met |
-| Routing violations; worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0; at least 0 | 0; 0.746, 0.090 | | | | OpenROAD | met |
-| Sensitivity, stretch (dBm) | at most -65 | -62.8 | -65.0 | -60.2 | | model | unmet, printed |
-| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn | unmet, printed |
+| Supply power at 1.8 V, 27 C (uW) | at most 450 | 300.2 | 305.7 | 307.2 | | DCO drawn | CI 51f6b67, met; the slicer draws about 3 uA more since |
+| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 57.36 | 58.09 | 56.61 | | DCO drawn | gain 6e691b0, met |
+| Gain at 1.5 MHz, middle, 3.5 MHz, each edge interpolated between codes on either side (dB) | | 58.19, 58.19, 57.36 | 60.46, 59.04, 58.09 | 56.79, 57.07, 56.61 | | DCO drawn | gain 6e691b0, printed |
+| S11 at 403.5 MHz (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | CI 51f6b67, met |
+| DCO lowest frequency (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | 277.4 to 323.5 | extracted | CI 51f6b67, met |
+| DCO highest frequency (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | 648.3 to 703.8 | extracted | CI 51f6b67, met |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.471 | 0.438 | 0.650 | 0.460 to 0.626 | extracted | CI 51f6b67, met |
+| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | wake 739e552, met |
+| Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | wake 739e552, met |
+| Quiet margin, threshold minus envelope (mV) | | 25.4 | 20.0 | 23.6 | 23.4 to 29.9 | DCO drawn | wake 739e552, printed |
+| Wake delay at -50 dBm (us) | at most 3 (plan) | 0.43 | 0.52 | 0.36 | 0.37 to 0.97 | DCO drawn | wake 739e552, met |
+| Board loss at the gate against AC (dB) | | 0.0066 | 0.0066 | 0.0066 | 0.0066 | | CI 51f6b67, printed |
+| Sensitivity, 1e-3 bit errors at 100 kb/s, worst IF, threshold at its high 3-sigma end (dBm) | at most -55 | -65.3 | -66.3 | -63.0 | | model | model d616b8e, met |
+| False wakes an hour, threshold at its low 3-sigma end | at most 1 (plan) | 0.016 | 0.021 | 0.0045 | | model | model d616b8e, met (an extrapolation, below) |
+| Bit error floor at -40 dBm, worse threshold end | | 5.2e-14 | 1.2e-13 | 6.7e-15 | | model | model d616b8e, printed |
+| IF of the carrier after calibration (MHz) | 1.5 to 3.5 | 2.53 | 2.02 | 2.56 | | model, DCO drawn | model d616b8e, met |
+| Calibration time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model | model d616b8e, met |
+| Model against transistors, detected envelope (dB) | at most 1.5 | 0.45 | 0.98 | 0.71 | | model, DCO drawn | model d616b8e, met |
+| Bias settling after a 1 us supply ramp (us) | at most 50 | 1.64 | 1.92 | 1.38 | | schematic | CI 51f6b67, met |
+| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic | CI 51f6b67, met |
+| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic | CI 51f6b67, met |
+| Logic bench: checks, failures | at least 10, 0 | 4776, 0 | | | | Verilator | CI 51f6b67, met |
+| Unknown outputs after reset | 0 | 0 | | | | Icarus | CI 51f6b67, met |
+| Routing violations; worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0; at least 0 | 0; 0.746, 0.090 | | | | OpenROAD | CI 51f6b67, met |
+| Sensitivity, stretch (dBm) | at most -65 | -65.3 | -66.3 | -63.0 | | model | model d616b8e, unmet at ff_hot, printed |
+| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn | CI 51f6b67, unmet, printed |
 
-The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in the same run) reads 0.471, 0.438 and 0.650 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.51, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz. In eight samples at ff_hot (`signoff sim signoff/dco.toml dco --corner ff_hot --samples 8` on commit 1b39573, Gear steps with KLU) its largest step is 0.51 to 0.67 MHz and its range runs from 301 to 353 MHz up to 698 to 771 MHz. At the five crossings of `doc/crossings.md` the final layout keeps every DCO row (largest step 0.37 to 0.77 MHz).
+The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in CI 51f6b67) reads 0.471, 0.438 and 0.650 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.51, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz. In eight samples at ff_hot (`signoff sim signoff/dco.toml dco --corner ff_hot --samples 8` on commit 1b39573, Gear steps with KLU) its largest step is 0.51 to 0.67 MHz and its range runs from 301 to 353 MHz up to 698 to 771 MHz. At the five crossings of `doc/crossings.md` the final layout keeps every DCO row (largest step 0.37 to 0.77 MHz).
 
-The model at tt gives 24.4 mV rms of noise at the detector's input (22.8 at ss_cold, 26.0 at ff_hot), most of it the mixer's M1 at a quarter of its power and the first IF stage, and a bit error rate of 1.3e-6 at -60 dBm. Its noise is an estimate from two `.noise` runs with the mixer's LO gate held on, as the design review describes.
+### The decision and its noise
 
-The ifchain bench (IF chain, detector and slicer from the bias cell, with a mixer stand-in) gives the recovery after a strong burst. No locked row uses it, so CI does not run it; the figures come from `signoff sim signoff/codawake.toml ifchain --corner tt,ss_cold,ff_hot --samples 0` with the IF chain, detector and slicer of commit 21e4fd4, which the CI run's commit keeps.
+The slicer decides on the detector's output, so the model does too. The detector is a max-follower, two followers in weak inversion onto one capacitor against a constant sink, whose equation is linear in exp(d/b): its output is d = b ln(LPF[cosh(a v)]) for a differential input v, with one pole. The model fits a and b on the transistor law run of the chain and detector (within 0.05 mV at tt, 0.3 mV at ss_cold), takes the pole from a common-mode step at the detector's inputs (0.15, 0.18 and 0.12 us), and feeds the law seeded Gaussian records shaped like its own noise spectrum at the detector's input (23.8, 22.3 and 25.3 mV rms at 2.5 MHz). Its noise is an estimate from two `.noise` runs with the mixer's LO gate held on, as the design review describes.
+
+- False wakes are the rising crossings of the threshold by the output with noise alone, with the threshold at the low 3-sigma end of its offsets (25.7, 26.1 and 25.8 mV less three times 1.22, 1.23 and 1.19 mV, the sigma of 32 fixed-seed copies of bias, chain, detector and slicer). About 0.1 s of seeded noise counts them down to about 9 mV above the quiet output. Beyond that they are an extrapolation of an exponential tail fitted over three decades of rate (3.9 to 9.3 mV at tt, one e-fold every 0.76, 0.79 and 0.73 mV at tt, ss_cold and ff_hot), which puts 0.016, 0.021 and 0.0045 false wakes an hour at the low end and 1.3e-4, 1.9e-4 and 3.4e-5 at the nominal threshold (`doc/false_wakes.png`). `make check` fails when the model's figure passes one an hour at any corner, because signoff's goals read only the figures of specification rows.
+- A seeded-noise transistor run of 0.2 ms at each corner checks the law: the chain, detector and slicer behind the mixer with its LO gate held on, driven by a seeded noise current at the mixer's output that gives the model's density at the detector. Its detector input reads 2.2 to 3.2% below the model's rms, its output 0.59, 0.60 and 0.55 mV rms against the law's 0.71, 0.73 and 0.68 mV, and the law counts 1.7 to 2.1 times the transistors' crossings at 2 sigma and 2.4 to 3.7 times at 3 sigma, so the extrapolation errs toward more false wakes.
+- Bit errors count a missed 1 (the output of the tone and noise below the threshold at an instant, which takes in the detector's IF ripple), a false 0 (the output of the noise above it) and a 0 after a 1 (the residual that the chain's recovery leaves half a bit later). The sensitivity is judged with the threshold at its high 3-sigma end, and the bit error curves (`doc/ber.png`) at the worse end.
+
+
+### Recovery from a strong burst
+
+The recovery bench runs the mixer cell, the IF chain, the detector and the slicer from the bias cell, with a bench LO at 401 MHz whose source is shaped to give the drawn buffer's edges at the mixer's LO gate (246 and 178 ps at tt, 285 and 184 ps at ss_cold, where the buffer's 5.1 kOhm pull-up cannot reach 244 ps) through the buffer's own resistance. The carrier reaches the gate at the level that the board's AC gain gives for each input. After the settle release come 10 us bursts at -50, -35 and -20 dBm with 100 ns edges, each followed by a 10 us zero bit. No locked row uses the bench, so CI does not run it. The figures come from `signoff sim signoff/codawake.toml recovery --corner tt,ss_cold,ff_hot --samples 0` on commit d616b8e (64 us simulated, about 840 s of CPU a corner).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Chain gain at 1.5 / 2.5 / 3.5 MHz (dB) | 40.5 / 40.6 / 40.2 | 40.3 / 40.2 / 39.6 | 40.1 / 40.5 / 40.3 |
-| High-pass / low-pass corner (MHz) | 0.57 / 7.4 | 0.47 / 6.2 | 0.72 / 9.0 |
-| Slicer fall after a -20 dBm burst at the mixer's IF level, 2 us budget (us) | 2.28 | 2.89 | 1.79 |
+| Slicer fall after -50 / -35 / -20 dBm, 2 us budget (us) | 1.06 / 2.03 / 4.19 | 1.27 / 2.74 / 5.38 | 0.89 / 1.54 / 2.98 |
+| Edges in the zero bit after the fall, -20 dBm | 2 | 2 | 2 |
+| Mean of ifo minus ifref, burst against quiet, -35 / -20 dBm (mV) | -27 / -595 | -44 / -575 | -22 / -522 |
+
+The mixer's mean shift is the larger part: M1 rectifies the carrier and its mean current rises, while the quiet reference does not, so the chain sees a step of about 0.6 V at both edges of a -20 dBm burst. A rectifier replica of M1's kind cancelled most of it but was not kept, because its noise broke the false-wake budget (design notes). Both budgets stay in `signoff/pending`.
+
+### Quiet in mismatch at the extremes
+
+`make extremes` runs the wake bench's eight mismatch samples at ss_cold and ff_hot, outside CI. At ff_hot (commit d616b8e) every sample wakes, with no quiet edge, 20.3 to 27.8 mV of quiet margin and 0.34 to 0.48 us of wake delay. At ss_cold (commit 739e552, whose detector and slicer the final commit keeps) every sample wakes with 20.1 to 28.2 mV of margin, but in samples 2 and 6 `wake` is still high at `cal_done` and falls 0.12 and 0.10 us later, two quiet edges each, from the chain's and comparator's recovery after the settle release; the same samples and sample 8 failed with the earlier threshold. It stays open in `signoff/pending`.
 
 Rows that are not met yet, budgets of the plan that are not met, and parts that are not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -65,34 +88,42 @@ Each receiver bench is one run of the whole receiver deck in the shared ngspice 
 
 ## Simulation cost
 
-The whole receiver, about 260 devices and the extracted DCO's 1.3 pF of wiring, runs at 150 to 200 s of CPU per simulated microsecond on one thread with the settings above when every core is busy, as in CI. The table gives each bench's CPU seconds as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs), from the CI run of commit 51f6b67; the plain decks (`startup`, `loop`, `s11`) take a few seconds each.
+The whole receiver, about 270 devices and the extracted DCO's 1.3 pF of wiring, runs at 150 to 200 s of CPU per simulated microsecond on one thread with the settings above when every core is busy, as in CI, and at about 45 s on an idle machine. The table gives each bench's CPU seconds as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs). The plain decks (`startup`, `loop`, `s11`) take a few seconds each.
 
-| Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt |
+| Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt | Run |
+|---|---|---|---|---|---|---|
+| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 962 | 1001 | 928 | 859 to 1000 each, 7240 in all | CI 51f6b67 |
+| `power` | one run: search, release, 0.4 us listening (about 3.7 us) | 806 | 797 | 811 | | CI 51f6b67, then 0.5 us shorter |
+| `gain` | one run: search, listening sweep, five codes, each behind its own settle pulse, fitted once three windows agree (17 to 19 us) | 891 | 824 | 776 | | gain 6e691b0, idle machine; about 2500 to 3400 under CI's load |
+| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 1079 | 1080 | 1082 | | CI 51f6b67 |
+| `drift` | the DCO alone for the search and at three conditions | about 250 each | | | | README of commit 5b5f57a |
+| `model` | the DCO alone for the search, the blocks at the corner, 32 offset copies, the detector's pole, a 0.2 ms seeded-noise run, the law's records | 250 | 257 | 260 | | model d616b8e, three at once |
+| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 603 | 850 | 672 | 516 to 617 each, 4543 in all | CI 51f6b67 |
+| `dco` (drawn DCO's configuration) | the same | 612 | 846 | 622 | | CI 51f6b67 |
+| `logic` | a DCO sweep at tt, then Verilator | 208 | | | | CI 51f6b67 |
+| `flow` | the OpenROAD flow on `cal_fsm` | 418 | | | | CI 51f6b67 |
+| `reset` | Icarus | under 1 | | | | CI 51f6b67 |
+| `recovery`, `recovery_low` (not in CI) | mixer, chain, detector and slicer with a bench LO, three 10 us bursts and zero bits (64 us) | 840 | 848 | 828 | | `recovery` on commit d616b8e, eight runs at once |
+
+The faults rerun their rows: the bias faults the start-up deck, the logic fault the logic bench, the mixer fault the model at three corners, and the threshold fault the model at tt twice (clean and planted).
+
+The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 600 CPU-minutes, and the landing CI of commit 5b5f57a 82 minutes. Three attempts toward 45 minutes are in the design notes ("CI at 91 minutes, three attempts toward 45"); the best, commit 2cccb82, took 64.6 minutes but failed the agreement row at ff_hot on 62.5 ps steps. The gain bench's interpolated edges cost about 1.7 times its old simulated time, and the model's law another 100 s a corner.
+
+### Targets
+
+A 2-core machine needs the whole run under 240 CPU-minutes. The targets below, at 150 s of CPU per simulated microsecond of the whole receiver, sum to 239 minutes. They need one receiver run a corner for wake, quiet, gain and agreement (the locked figures must move to one bench, requested in the design notes), the chain's recovery from the release within 16 `lo_div8` cycles, and the DCO's coarse settle back near 60 ns (the capacitor on vbp), which shortens every search from about 1.9 to 1.1 us.
+
+| Bench | Runs | Simulated us a run | CPU s a run | CPU s in all | Now, in all |
 |---|---|---|---|---|---|
-| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 962 | 1001 | 928 | 859 to 1000 each, 7240 in all |
-| `power` | one run: search, release, 0.9 us listening (about 4.1 us) | 806 | 797 | 811 | |
-| `gain` | one run: search, listening sweep, three segments (about 10 us) | 1899 | 1860 | 1792 (signoff sim, mended bench) | |
-| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 1079 | 1080 | 1082 | |
-| `drift` | one run for the search, then the DCO alone at three conditions | 575 | 573 | 550 | |
-| `model` | the DCO alone for the search, the blocks at the corner | 426 | 411 | 405 | |
-| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 603 | 850 | 672 | 516 to 617 each, 4543 in all |
-| `dco` (drawn DCO's configuration) | the same | 612 | 846 | 622 | |
-| `logic` | a DCO sweep at tt, then Verilator | 208 | | | |
-| `flow` | the OpenROAD flow on `cal_fsm` | 418 | | | |
-| `reset` | Icarus | under 1 | | | |
-
-The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 600 CPU-minutes, over the 45 minutes aimed at; on 2 cores it would not finish within 120 minutes. It ended in SIGNOFF FAIL on one item: the gain bench at ff_hot picked a low-edge code whose IF lay below 0.83 MHz and could not fit a whole cycle of it, because the bisection of the neighbouring coarse code read its first code 60 ns after a coarse change. The bisection now waits the coarse settle, and a low IF is fitted over 1.1 cycles; the gain figures at ff_hot come from `signoff sim signoff/codawake.toml gain --corner ff_hot --samples 0` on the mended bench (commit 5ec08c6). Every other row passed, and `signoff/dco.toml` ended in SIGNOFF PASS. Paused runs cut the simulated time of each receiver run by 40% (a wake run from 7.1 to 4.6 us), but the extracted DCO of the second layout, the longer settle waits after coarse changes, and the model, agreement, logic and flow benches with their faults took the saving back.
-
-Two more clean-clone CI runs followed in this session, each with `../shared` beside the clone (notes under "CI at 91 minutes, three attempts toward 45" in `doc/notes.md`):
-
-- Commit 2cccb82, with the KLU solver, receiver runs in fixed 62.5 ps steps, coarse trials decided from an early read, the drift bench's search on the DCO alone and the power bench's 0.4 us average: 64.6 minutes (spec 55.5, faults 8.9) and about 380 CPU-minutes. SIGNOFF FAIL on model_agreement at ff_hot (1.97 dB), because at 62.5 ps the IF at -80 dBm read 0.5 dB lower and wandered between fit windows. `signoff/dco.toml`: SIGNOFF PASS.
-- Commit 8055298, the same on 40 ps steps, with the agreement bench fitted over six IF cycles: it was stopped 77 minutes after its start, unfinished (the agreement, drift and flow benches and the faults were still running or to come). Of the rows run by then, quiet failed at ss_cold (two edges, `wake` high at `cal_done`, margin 3.5 mV), because the early reads ended the search 0.67 us sooner (design notes); the wake bench's eight samples all woke with no quiet edge (margins 20.6 to 34.8 mV), and its runs took 718 to 853 s of CPU against 859 to 1001 s in the run of 51f6b67.
-
-The committed benches keep KLU, the drift bench on the DCO alone and the power bench's 0.4 us average, and take their search timing, step and agreement fit from commit 6853d0b, whose landing CI passed; the CPU table above is that configuration's before KLU, which gave the same waveforms in 15% less time. No CI has run on the final commit in this session. Its wake bench at ss_cold (`signoff sim signoff/codawake.toml wake --corner ss_cold --samples 0` on commit 084b95d) reached the same code (56, 0), released `settle` at the same 1.9381 us and read the same 11.516 mV quiet margin as the CI run of commit 51f6b67, in 866 s of CPU against 1001 s. These steps are planned toward 45 and then 30 minutes:
-
-- Faster recovery of the chain from the release of `settle` (the chain takes about 1.1 us in the whole receiver at tt; with 16 `lo_div8` cycles instead of 64 `wake` stayed high for 0.8 us after `cal_done`), so that the logic and the benches can release 16 cycles before `div_en` falls: 1 us less in each of the 20 receiver runs.
-- The drawn DCO's coarse settling near its first layout's, with a smaller capacitor on vbp, so that the search waits 60 ns after a coarse change and the dco bench's band ends and fine sweeps need no long settles; with the chain held long enough before the release (the early-read search showed that it needs more than 1.3 us from the ring's start at ss_cold).
-- The receiver on KLU throughout (done) and no other step size: 62.5 ps costs the agreement row its accuracy.
+| `receiver` (wake, quiet, gain, agreement) | 3 corners | 9 (search 1.1, release 0.3, quiet 0.5, burst 1, five gain codes 1.2 each) | 1350 | 4050 | about 15,000 (wake, gain, agreement) |
+| `receiver` in mismatch (wake, quiet) | 8 samples | 2.8 | 420 | 3360 | 7240 |
+| `power` | 3 corners | 2.5 | 375 | 1125 | 2414 |
+| `dco`, both configurations | 14 runs | | 200 | 2800 | 8748 |
+| `drift` | 3 corners | | 200 | 600 | about 750 |
+| `model` | 3 corners | | 300 | 900 | about 1200 |
+| `logic`, `flow`, `reset` | 1 each | | | 627 | 627 |
+| faults | 6 | | | 900 | about 2300 |
+| Sum | | | | 14,362 (239 minutes) | about 38,000 |
 
 ## Tools
 
@@ -115,8 +146,11 @@ While designing:
 | `make layout` | Draws the DCO from `layout/dco.tcl` into `build/layout/dco.gds` |
 | `make picture` | Writes `doc/dco_layout.png` from the drawn DCO |
 | `make crossings` | Each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (`doc/crossings.md`) |
+| `make extremes` | The wake bench's eight mismatch samples at ss_cold and ff_hot, outside CI, in `build/signoff/extremes` |
+| `make falsewakes` | The model bench at one corner (`FAULT_CORNER`, tt by default) and the false-wake budget on its figures |
+| `signoff sim signoff/codawake.toml recovery --corner tt,ss_cold,ff_hot` | The mixer and chain after bursts at -50, -35 and -20 dBm (`recovery_low` at a 1.5 MHz IF), outside CI |
 | `make logic` | Builds the Verilator model of `cal_fsm` with the logic bench's harness |
-| `make plots` | Draws the datasheet's curves from the run folders of `signoff run signoff/codawake.toml` |
+| `make plots` | Draws the datasheet's curves from the run folders of `signoff run signoff/codawake.toml`; `python3 doc/plots.py RUN PLOT...` draws some of them from any run folder, such as a `signoff sim` one |
 
 ## Layout of the repository
 
@@ -127,7 +161,7 @@ While designing:
 | `layout/` | The Magic script that draws the DCO, and the script for its picture |
 | `board/` | The board model between the antenna port and `rf_in` |
 | `benches/` | ngspice decks and the Python command benches |
-| `codawake/` | Python: running ngspice in batch and as a paused session, waveform measurements, the calibration search, the DCO tuning sweeps, the chain's model, the logic bench's count checks and the flow's report reader |
+| `codawake/` | Python: running ngspice in batch and as a paused session, waveform measurements, the calibration search, the DCO tuning sweeps, the chain's model with the detector's output law, the false-wake budget check, the logic bench's count checks and the flow's report reader |
 | `rtl/` | The calibration logic `cal_fsm` in SystemVerilog |
 | `flow/` | The OpenROAD flow script for `cal_fsm` on sky130_fd_sc_hd, its constraints and hooks |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
