@@ -240,6 +240,24 @@ def _mean(t, v, start, stop):
 
 
 # IF CHAIN: TRANSIMPEDANCE AND IF-BAND NOISE
+def _held_chain(settle):
+    """The board, the mixer at half duty with its LO gate held on, the chain and the detector, with settle's lines."""
+    return [
+        mixer_variant("mixer_half", half_duty=True).rstrip(),
+        f'.include "{ROOT / "board/frontend.spice"}"',
+        f'.include "{ROOT / "spice/ifchain.spice"}"',
+        *bias_lines(),
+        "vlo lo 0 {vdd}",
+        "vemf emf 0 0",
+        "rsource emf ant 50",
+        "xboard ant rf_in 0 frontend",
+        "xmixer vdd 0 rf_in lo ifo ifref ib_mix mixer_half",
+        *settle,
+        "xchain vdd 0 ifo ifref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
+        "xdet vdd 0 ifp ifn env envref ib5 envdet",
+    ]
+
+
 def if_chain():
     """Detector input per IF current into the mixer output, and the IF-band noise there, at half duty.
 
@@ -247,19 +265,8 @@ def if_chain():
     """
     points = IF_PER_DECADE
     text = "\n".join(deck_head("IF chain transimpedance and IF-band noise, LO gate held on, M1 at half duty") + [
-        mixer_variant("mixer_half", half_duty=True).rstrip(),
-        f'.include "{ROOT / "board/frontend.spice"}"',
-        f'.include "{ROOT / "spice/ifchain.spice"}"',
-        *bias_lines(),
+        *_held_chain(["vsettle settle 0 0"]),
         *_diodes(("ib6",)),
-        "vlo lo 0 {vdd}",
-        "vemf emf 0 0",
-        "rsource emf ant 50",
-        "xboard ant rf_in 0 frontend",
-        "xmixer vdd 0 rf_in lo ifo ifref ib_mix mixer_half",
-        "vsettle settle 0 0",
-        "xchain vdd 0 ifo ifref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
-        "xdet vdd 0 ifp ifn env envref ib5 envdet",
         "iinject 0 ifo dc 0 ac 1",
         "* KLU breaks .noise",
         ".option sparse",
@@ -394,19 +401,8 @@ def seeded_noise(if_hz, current_density, step=10e-9, length=20000, seed=3, relea
     rows = ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
     stop = quiet + (length - 1) * step
     text = "\n".join(deck_head("seeded noise through the chain and detector, LO gate held on, M1 at half duty") + [
-        mixer_variant("mixer_half", half_duty=True).rstrip(),
-        f'.include "{ROOT / "board/frontend.spice"}"',
-        f'.include "{ROOT / "spice/ifchain.spice"}"',
-        *bias_lines(),
-        "vlo lo 0 {vdd}",
-        "vemf emf 0 0",
-        "rsource emf ant 50",
-        "xboard ant rf_in 0 frontend",
-        "xmixer vdd 0 rf_in lo ifo ifref ib_mix mixer_half",
-        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
-        f"rsettle settle_drive settle {DRIVE_OHMS}",
-        "xchain vdd 0 ifo ifref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
-        "xdet vdd 0 ifp ifn env envref ib5 envdet",
+        *_held_chain([f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
+                      f"rsettle settle_drive settle {DRIVE_OHMS}"]),
         "xslice vdd 0 env envref wake ib6 slicer",
         f"inoise 0 ifo pwl(0 0 {quiet - step:.9e} 0",
         *rows,
