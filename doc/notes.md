@@ -39,7 +39,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Larger followers slowed the recovery.** Followers of W = 12 (24 um2) gave 1.22 mV of offset sigma at tt, but the slicer fell 2.16 us after a strong 1 at tt and 2.21 us at ss_cold, against 2.12 and 2.10 us with W = 3, most likely because the replica's gates sit behind the 1 MOhm filter. W = 6 gives 1.31 mV and 2.14 and 2.16 us.
 - **Followers in deeper weak inversion raised the detector's gain and noise.** At W = 6 the detector's gain for a tone (b a^2 / 4) rose from 0.89 to 1.08 per volt at tt and its output noise from 0.56 to 0.71 mV rms, with a tail e-fold of 0.76 mV instead of 0.59 mV. With the threshold near 25 mV the false wakes at ss_cold rose from 0.002 to 0.23 an hour (commit 6b7288c), inside the budget but with little margin, so R1 went from L = 26 to 27.5 um and the threshold to 26 mV.
 - **Recovery at ff_hot is slower with the lower threshold.** The threshold at ff_hot fell from 31.6 to 25.8 mV, so the detector's fall after a strong 1 takes longer to cross it, and the slicer falls 1.84 us after the burst instead of 1.73 us. The slowest corner is now tt at 2.12 us, against ss_cold at 2.54 us before.
-- **Wake high at cal_done in two of eight samples at ss_cold.** The wake bench's eight mismatch samples at ss_cold (`signoff sim signoff/codawake.toml wake --corner ss_cold --samples 8`, commit 739e552) woke in every sample, but in samples 2 and 6 `wake` was still high at `cal_done` and fell 0.12 and 0.10 us later, which counts two quiet edges, although env already lay 27.5 and 22.4 mV below the threshold. The same run on commit 568a39f fails in the same two samples, with `wake` falling 0.21 and 0.18 us after `cal_done`, and in sample 8 as well, with margins of 11.9 to 22.8 mV, so the cause is the chain's and the comparator's recovery from the settle release, not the threshold, and the new threshold only shortens it. Not fixed here. The quiet margins of the other samples are 20.0 to 28.2 mV (11.5 mV at the nominal ss_cold before), and all eight samples at tt pass quiet with 23.4 to 29.9 mV.
+- **Wake high at cal_done in two of eight samples at ss_cold.** The wake bench's eight mismatch samples at ss_cold (`signoff sim signoff/codawake.toml wake --corner ss_cold --samples 8`, commit 739e552) woke in every sample, but in samples 2 and 6 `wake` was still high at `cal_done` and fell 0.12 and 0.10 us later, which counts two quiet edges, although env already lay 27.5 and 22.4 mV below the threshold. The same run on commit 568a39f fails in the same two samples, with `wake` falling 0.21 and 0.18 us after `cal_done`, and in sample 8 as well, with margins of 11.9 to 22.8 mV, so the cause is the chain's and the comparator's recovery from the settle release, not the threshold, and the new threshold only shortens it. Not fixed here. The quiet margins are 20.1 to 28.2 mV in the eight samples and 20.0 mV at the nominal ss_cold (11.5 mV before), and all eight samples at tt pass quiet with 23.4 to 29.9 mV.
 
 ## DCO and prescaler
 
