@@ -15,43 +15,39 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, from the run that the last column names. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner. The runs are:
+The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit fc4f38a on 2026-12-22 (8 cores, an empty HOME and `../shared` beside the clone; 40.6 minutes, SIGNOFF OPEN with only the regulator's two rows open, SIGNOFF PASS for the drawn DCO, every fault caught), read from its run folders, except where a section names another run. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner.
 
-- CI 51f6b67: the clean-clone `bash .ci/run` of commit 51f6b67 (8 cores). The DCO, prescaler, bias, board and mixer are unchanged since, and so are the logic and its flow.
-- gain 6e691b0: `signoff sim signoff/codawake.toml gain --corner tt,ss_cold,ff_hot --samples 0` on commit 6e691b0, before the detector's larger followers (below), which lower the chain's low-pass corner by about 6%.
-- wake 739e552: `signoff sim signoff/codawake.toml wake --corner tt,ss_cold,ff_hot` with `--samples 0` and with `--samples 8` at tt, on commit 739e552, whose detector and slicer the final commit keeps.
-- model d616b8e: `signoff sim signoff/codawake.toml model` and `agreement` at the three corners on commit d616b8e.
-
-| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Run, status |
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at 1.8 V, 27 C (uW) | at most 450 | 300.2 | 305.7 | 307.2 | | DCO drawn | CI 51f6b67, met; the slicer draws about 3 uA more since |
-| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 57.36 | 58.09 | 56.61 | | DCO drawn | gain 6e691b0, met |
-| Gain at 1.5 MHz, middle, 3.5 MHz, each edge interpolated between codes on either side (dB) | | 58.19, 58.19, 57.36 | 60.46, 59.04, 58.09 | 56.79, 57.07, 56.61 | | DCO drawn | gain 6e691b0, printed |
-| S11 at 403.5 MHz (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | CI 51f6b67, met |
-| DCO lowest frequency (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | 277.4 to 323.5 | extracted | CI 51f6b67, met |
-| DCO highest frequency (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | 648.3 to 703.8 | extracted | CI 51f6b67, met |
-| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.471 | 0.438 | 0.650 | 0.460 to 0.626 | extracted | CI 51f6b67, met |
-| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | wake 739e552, met |
-| Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | wake 739e552, met |
-| Quiet margin, threshold minus envelope (mV) | | 25.4 | 20.0 | 23.6 | 23.4 to 29.9 | DCO drawn | wake 739e552, printed |
-| Wake delay at -50 dBm (us) | at most 3 (plan) | 0.43 | 0.52 | 0.36 | 0.37 to 0.97 | DCO drawn | wake 739e552, met |
-| Board loss at the gate against AC (dB) | | 0.0066 | 0.0066 | 0.0066 | 0.0066 | | CI 51f6b67, printed |
-| Sensitivity, 1e-3 bit errors at 100 kb/s, worst IF, threshold at its high 3-sigma end (dBm) | at most -55 | -65.3 | -66.3 | -63.0 | | model | model d616b8e, met |
-| False wakes an hour, threshold at its low 3-sigma end | at most 1 (plan) | 0.016 | 0.021 | 0.0045 | | model | model d616b8e, met (an extrapolation, below) |
-| Bit error floor at -40 dBm, worse threshold end | | 5.2e-14 | 1.2e-13 | 6.7e-15 | | model | model d616b8e, printed |
-| IF of the carrier after calibration (MHz) | 1.5 to 3.5 | 2.53 | 2.02 | 2.56 | | model, DCO drawn | model d616b8e, met |
-| Calibration time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model | model d616b8e, met |
-| Model against transistors, detected envelope (dB) | at most 1.5 | 0.45 | 0.98 | 0.71 | | model, DCO drawn | model d616b8e, met |
-| Bias settling after a 1 us supply ramp (us) | at most 50 | 1.64 | 1.92 | 1.38 | | schematic | CI 51f6b67, met |
-| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic | CI 51f6b67, met |
-| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic | CI 51f6b67, met |
-| Logic bench: checks, failures | at least 10, 0 | 4776, 0 | | | | Verilator | CI 51f6b67, met |
-| Unknown outputs after reset | 0 | 0 | | | | Icarus | CI 51f6b67, met |
-| Routing violations; worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0; at least 0 | 0; 0.746, 0.090 | | | | OpenROAD | CI 51f6b67, met |
-| Sensitivity, stretch (dBm) | at most -65 | -65.3 | -66.3 | -63.0 | | model | model d616b8e, unmet at ff_hot, printed |
-| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn | CI 51f6b67, unmet, printed |
+| Supply power at 1.8 V, 27 C (uW) | at most 450 | 305.7 | 311.3 | 313.5 | | DCO drawn | met |
+| Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 57.26 | 58.08 | 56.46 | | DCO drawn | met |
+| Gain at 1.5 MHz, middle, 3.5 MHz, each edge interpolated between codes on either side (dB) | | 57.81, 58.06, 57.26 | 60.08, 59.10, 58.08 | 56.82, 56.93, 56.46 | | DCO drawn | printed |
+| S11 at 403.5 MHz (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | met |
+| DCO lowest frequency (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | 277.4 to 323.5 | extracted | met |
+| DCO highest frequency (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | 648.3 to 703.8 | extracted | met |
+| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.513 | 0.438 | 0.608 | 0.478 to 0.572 | extracted | met |
+| Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | met |
+| Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | met |
+| Quiet margin, threshold minus envelope (mV) | | 25.4 | 20.0 | 23.6 | 23.4 to 29.9 | DCO drawn | printed |
+| Wake delay at -50 dBm (us) | at most 3 (plan) | 0.43 | 0.52 | 0.36 | 0.37 to 0.97 | DCO drawn | met |
+| Board loss at the gate against AC (dB) | | -0.0008 | -0.0008 | -0.0008 | -0.0008 | | printed |
+| Sensitivity, 1e-3 bit errors at 100 kb/s, worst IF, threshold at its high 3-sigma end (dBm) | at most -55 | -65.3 | -66.3 | -63.0 | | model | met |
+| False wakes an hour, threshold at its low 3-sigma end | at most 1 (plan) | 0.016 | 0.021 | 0.0045 | | model | met, an extrapolation (below); judged by `make check` |
+| Bit error floor at -40 dBm, worse threshold end | | 5.2e-14 | 1.2e-13 | 6.7e-15 | | model | printed |
+| IF of the carrier after calibration (MHz) | 1.5 to 3.5 | 2.53 | 2.02 | 2.56 | | model, DCO drawn | met |
+| Calibration time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model | met |
+| Model against transistors, detected envelope (dB) | at most 1.5 | 0.45 | 0.98 | 0.71 | | model, DCO drawn | met |
+| Bias settling after a 1 us supply ramp (us) | at most 50 | 1.64 | 1.92 | 1.38 | | schematic | met |
+| Bias current against its operating point (%) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic | met |
+| Bias loop gain | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic | met |
+| Logic bench: checks, failures | at least 10, 0 | 4776, 0 | | | | Verilator | met |
+| Unknown outputs after reset | 0 | 0 | | | | Icarus | met |
+| Routing violations; worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0; at least 0 | 0; 0.746, 0.090 | | | | OpenROAD | met |
+| Regulator loop phase margin; start-up (reg_loop, reg_startup) | at least 45 deg; at most 50 us | | | | | | not built yet (open) |
+| Sensitivity, stretch (dBm) | at most -65 | -65.3 | -66.3 | -63.0 | | model | unmet at ff_hot, printed |
+| IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.32 | 13.26 | 7.08 | | DCO drawn | unmet, printed |
 
-The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in CI 51f6b67) reads 0.471, 0.438 and 0.650 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.51, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz. In eight samples at ff_hot (`signoff sim signoff/dco.toml dco --corner ff_hot --samples 8` on commit 1b39573, Gear steps with KLU) its largest step is 0.51 to 0.67 MHz and its range runs from 301 to 353 MHz up to 698 to 771 MHz. At the five crossings of `doc/crossings.md` the final layout keeps every DCO row (largest step 0.37 to 0.77 MHz).
+The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in the same run) reads 0.513, 0.438 and 0.608 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.50, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz. In eight samples at ff_hot (`signoff sim signoff/dco.toml dco --corner ff_hot --samples 8` on commit 1b39573, Gear steps with KLU) its largest step is 0.51 to 0.67 MHz and its range runs from 301 to 353 MHz up to 698 to 771 MHz. At the five crossings of `doc/crossings.md` the final layout keeps every DCO row (largest step 0.37 to 0.77 MHz).
 
 ### The decision and its noise
 
@@ -88,32 +84,30 @@ Each receiver bench is one run of the whole receiver deck in the shared ngspice 
 
 ## Simulation cost
 
-The whole receiver, about 270 devices and the extracted DCO's 1.3 pF of wiring, runs at 150 to 200 s of CPU per simulated microsecond on one thread with the settings above when every core is busy, as in CI, and at about 45 s on an idle machine. The table gives each bench's CPU seconds as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs). The plain decks (`startup`, `loop`, `s11`) take a few seconds each.
+The whole receiver, about 270 devices and the extracted DCO's 1.3 pF of wiring, ran at about 50 s of CPU per simulated microsecond on one thread with the settings above in the CI run of commit fc4f38a, with every core busy; the CI runs of earlier sessions, on other machines, took 150 to 200 s. The table gives each bench's CPU seconds in that run as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs). The plain decks (`startup`, `loop`, `s11`) take a few seconds each.
 
-| Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt | Run |
-|---|---|---|---|---|---|---|
-| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 962 | 1001 | 928 | 859 to 1000 each, 7240 in all | CI 51f6b67 |
-| `power` | one run: search, release, 0.4 us listening (about 3.7 us) | 806 | 797 | 811 | | CI 51f6b67, then 0.5 us shorter |
-| `gain` | one run: search, listening sweep, five codes, each behind its own settle pulse, fitted once three windows agree (17 to 19 us) | 891 | 824 | 776 | | gain 6e691b0, idle machine; about 2500 to 3400 under CI's load |
-| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 1079 | 1080 | 1082 | | CI 51f6b67 |
-| `drift` | the DCO alone for the search and at three conditions | about 250 each | | | | README of commit 5b5f57a |
-| `model` | the DCO alone for the search, the blocks at the corner, 32 offset copies, the detector's pole, a 0.2 ms seeded-noise run, the law's records | 250 | 257 | 260 | | model d616b8e, three at once |
-| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 603 | 850 | 672 | 516 to 617 each, 4543 in all | CI 51f6b67 |
-| `dco` (drawn DCO's configuration) | the same | 612 | 846 | 622 | | CI 51f6b67 |
-| `logic` | a DCO sweep at tt, then Verilator | 208 | | | | CI 51f6b67 |
-| `flow` | the OpenROAD flow on `cal_fsm` | 418 | | | | CI 51f6b67 |
-| `reset` | Icarus | under 1 | | | | CI 51f6b67 |
-| `recovery`, `recovery_low` (not in CI) | mixer, chain, detector and slicer with a bench LO, three 10 us bursts and zero bits (64 us) | 840 | 848 | 828 | | `recovery` on commit d616b8e, eight runs at once |
+| Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt |
+|---|---|---|---|---|---|
+| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 235 | 235 | 224 | 237 to 273 each, 2066 in all |
+| `power` | one run: search, release, 0.4 us listening (about 3.7 us) | 222 | 226 | 222 | |
+| `gain` | one run: search, listening sweep, five codes, each behind its own settle pulse, fitted once three windows agree (17 to 19 us) | 950 | 890 | 792 | |
+| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 296 | 292 | 289 | |
+| `drift` | the DCO alone for the search and at three conditions | 104 | 97 | 99 | |
+| `model` | the DCO alone for the search, the blocks at the corner, 32 offset copies, the detector's pole, a 0.2 ms seeded-noise run, the law's records | 269 | 286 | 294 | |
+| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 201 | 283 | 186 | 176 to 214 each, 1576 in all |
+| `dco` (drawn DCO's configuration) | the same | 198 | 288 | 203 | |
+| `logic` | a DCO sweep at tt, then Verilator | 79 | | | |
+| `flow` | the OpenROAD flow on `cal_fsm` | 183 | | | |
+| `reset` | Icarus | under 1 | | | |
+| `recovery`, `recovery_low` (not in CI) | mixer, chain, detector and slicer with a bench LO, three 10 us bursts and zero bits (64 us) | 840 | 848 | 828 | |
 
-The faults rerun their rows: the bias faults the start-up deck, the logic fault the logic bench, the mixer fault the model at three corners, and the threshold fault the model at tt twice (clean and planted).
-
-The clean-clone CI run of commit 51f6b67 took 91.2 minutes on 8 cores and about 600 CPU-minutes, and the landing CI of commit 5b5f57a 82 minutes. Three attempts toward 45 minutes are in the design notes ("CI at 91 minutes, three attempts toward 45"); the best, commit 2cccb82, took 64.6 minutes but failed the agreement row at ff_hot on 62.5 ps steps. The gain bench's interpolated edges cost about 1.7 times its old simulated time, and the model's law another 100 s a corner.
+The specification's benches took 10,598 s of CPU in all, the drawn DCO's configuration 689 s, and the faults about 1,500 s (the mixer fault reruns the model at three corners, 907 s, and the threshold fault runs it at tt twice, clean and planted), about 213 CPU-minutes in all. The whole run took 40.6 minutes on 8 cores (spec 25 minutes, faults 15), against 91.2 minutes for commit 51f6b67 and 82 minutes at the landing of commit 5b5f57a on the earlier machines. The 30-minute aim is not met, and a slower machine would need the targets below. The gain bench's interpolated edges cost about 1.7 times its old simulated time, and it is now the largest bench.
 
 ### Targets
 
-A 2-core machine needs the whole run under 240 CPU-minutes. The targets below, at 150 s of CPU per simulated microsecond of the whole receiver, sum to 239 minutes. They need one receiver run a corner for wake, quiet, gain and agreement (the locked figures must move to one bench, requested in the design notes), the chain's recovery from the release within 16 `lo_div8` cycles, and the DCO's coarse settle back near 60 ns (the capacitor on vbp), which shortens every search from about 1.9 to 1.1 us.
+A 2-core machine needs the whole run under 240 CPU-minutes. On this session's machine the run took about 213, but the machines of the earlier sessions ran the whole receiver three to four times slower. The targets below hold at their 150 s of CPU per simulated microsecond and sum to 239 minutes. They need one receiver run a corner for wake, quiet, gain and agreement (the locked figures must move to one bench, requested in the design notes), the chain's recovery from the release within 16 `lo_div8` cycles, and the DCO's coarse settle back near 60 ns (the capacitor on vbp), which shortens every search from about 1.9 to 1.1 us.
 
-| Bench | Runs | Simulated us a run | CPU s a run | CPU s in all | Now, in all |
+| Bench | Runs | Simulated us a run | CPU s a run | CPU s in all | CI 51f6b67 (and the gain bench now), in all |
 |---|---|---|---|---|---|
 | `receiver` (wake, quiet, gain, agreement) | 3 corners | 9 (search 1.1, release 0.3, quiet 0.5, burst 1, five gain codes 1.2 each) | 1350 | 4050 | about 15,000 (wake, gain, agreement) |
 | `receiver` in mismatch (wake, quiet) | 8 samples | 2.8 | 420 | 3360 | 7240 |

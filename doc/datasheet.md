@@ -55,55 +55,55 @@ At power-up the calibration logic `cal_fsm` counts the prescaled LO (`lo_div8`) 
 
 ## Results
 
-Every figure comes from ngspice with the SKY130 models through `signoff`, from the run that the last column names (the README lists them: CI 51f6b67 is a clean-clone `bash .ci/run`, the others `signoff sim` runs of one bench at the three corners). "Extracted" is the drawn DCO alone, "DCO drawn" the whole receiver with the extracted DCO and every other block as its schematic, and "model" the chain's model (`codawake/model.py`) with its parameters from block runs at the same corner. Mismatch runs eight fixed-seed samples at tt.
+Every figure comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit fc4f38a (8 cores), except the quiet margins in mismatch at the extremes, which come from `make extremes` runs named in the README. "Extracted" is the drawn DCO alone, "DCO drawn" the whole receiver with the extracted DCO and every other block as its schematic, and "model" the chain's model (`codawake/model.py`) with its parameters from block runs at the same corner. Mismatch runs eight fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | 8 samples at tt | From |
 |---|---|---|---|---|---|---|
-| power (uW, at 1.8 V and 27 C) | at most 450 | 300.2 | 305.7 | 307.2 | | DCO drawn, CI 51f6b67 (the slicer draws about 3 uA more since) |
-| conversion_gain (dB, IF 1.5 to 3.5 MHz, edges interpolated) | at least 50 | 57.36 | 58.09 | 56.61 | | DCO drawn, gain 6e691b0 |
-| s11 (dB, 403.5 MHz) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic, CI 51f6b67 |
-| dco_low (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | | extracted, CI 51f6b67 |
-| dco_high (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | | extracted, CI 51f6b67 |
-| dco_step (MHz, 396 to 408 MHz) | at most 1.0 | 0.471 | 0.438 | 0.650 | | extracted, CI 51f6b67 |
-| dco_step_mismatch (MHz) | at most 1.0 | | | | 0.460 to 0.626 | extracted, CI 51f6b67 |
-| dco_step_drawn (MHz, the drawn DCO's own configuration) | at most 1.0 | 0.471 | 0.438 | 0.650 | | extracted, CI 51f6b67 |
-| wake, wake_typical (edges in a 4 us burst at -50 dBm) | at least 1 | 1 | 1 | 1 | | DCO drawn, wake 739e552 |
-| wake_mismatch (edges) | at least 1 | | | | 1 in every sample | DCO drawn, wake 739e552 |
-| quiet (edges with no input, from cal_done) | 0 | 0 | 0 | 0 | | DCO drawn, wake 739e552 |
-| quiet_mismatch (edges) | 0 | | | | 0 in every sample | DCO drawn, wake 739e552 |
-| sensitivity (dBm, 1e-3 bit errors at 100 kb/s, worst IF, threshold at its high 3-sigma end) | at most -55 | -65.3 | -66.3 | -63.0 | | model d616b8e |
-| calibration_if (MHz) | 1.5 to 3.5 | 2.53 | 2.02 | 2.56 | | model on the DCO drawn, d616b8e |
-| calibration_time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model, logic's schedule, d616b8e |
-| model_agreement (dB, detected envelope at -80 dBm) | at most 1.5 | 0.45 | 0.98 | 0.71 | | model against DCO drawn, d616b8e |
-| bias_startup (us, after a 1 us and a 1 ms ramp) | at most 50 | 1.64, 0 | 1.92, 0 | 1.38, 0 | | schematic, CI 51f6b67 |
-| bias_level (% against the operating point) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic, CI 51f6b67 |
-| bias_loop (loop gain) | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic, CI 51f6b67 |
-| logic_failures, logic_checks | 0, at least 10 | 0, 4776 | | | | Verilator, CI 51f6b67 |
-| reset_unknowns | 0 | 0 | | | | Icarus, CI 51f6b67 |
-| route_violations | 0 | 0 | | | | OpenROAD, CI 51f6b67 |
-| setup_slack, hold_slack (ns, slow and fast Liberty, 5% derate) | at least 0 | 0.746, 0.090 | | | | OpenROAD, CI 51f6b67 |
+| power (uW, at 1.8 V and 27 C) | at most 450 | 305.7 | 311.3 | 313.5 | | DCO drawn |
+| conversion_gain (dB, IF 1.5 to 3.5 MHz, edges interpolated) | at least 50 | 57.26 | 58.08 | 56.46 | | DCO drawn |
+| s11 (dB, 403.5 MHz) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic |
+| dco_low (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | | extracted |
+| dco_high (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | | extracted |
+| dco_step (MHz, 396 to 408 MHz) | at most 1.0 | 0.513 | 0.438 | 0.608 | | extracted |
+| dco_step_mismatch (MHz) | at most 1.0 | | | | 0.478 to 0.572 | extracted |
+| dco_step_drawn (MHz, the drawn DCO's own configuration) | at most 1.0 | 0.513 | 0.438 | 0.608 | | extracted |
+| wake, wake_typical (edges in a 4 us burst at -50 dBm) | at least 1 | 1 | 1 | 1 | | DCO drawn |
+| wake_mismatch (edges) | at least 1 | | | | 1 in every sample | DCO drawn |
+| quiet (edges with no input, from cal_done) | 0 | 0 | 0 | 0 | | DCO drawn |
+| quiet_mismatch (edges) | 0 | | | | 0 in every sample | DCO drawn |
+| sensitivity (dBm, 1e-3 bit errors at 100 kb/s, worst IF, threshold at its high 3-sigma end) | at most -55 | -65.3 | -66.3 | -63.0 | | model |
+| calibration_if (MHz) | 1.5 to 3.5 | 2.53 | 2.02 | 2.56 | | model on the DCO drawn |
+| calibration_time (ms) | at most 1.0 | 0.488 | 0.488 | 0.488 | | model, logic's schedule |
+| model_agreement (dB, detected envelope at -80 dBm) | at most 1.5 | 0.45 | 0.98 | 0.71 | | model against DCO drawn |
+| bias_startup (us, after a 1 us and a 1 ms ramp) | at most 50 | 1.64, 0 | 1.92, 0 | 1.38, 0 | | schematic |
+| bias_level (% against the operating point) | at most 2 | 0.0004 | 0.00001 | 0.0003 | | schematic |
+| bias_loop (loop gain) | at most 0.8 | 0.365 | 0.368 | 0.365 | | schematic |
+| logic_failures, logic_checks | 0, at least 10 | 0, 4776 | | | | Verilator |
+| reset_unknowns | 0 | 0 | | | | Icarus |
+| route_violations | 0 | 0 | | | | OpenROAD |
+| setup_slack, hold_slack (ns, slow and fast Liberty, 5% derate) | at least 0 | 0.746, 0.090 | | | | OpenROAD |
 | reg_loop, reg_startup (the ring's regulator) | | | | | | not built yet |
-| if_drift (MHz over 10 C), stretch | at most 1.5 | 2.31 | 13.25 | 7.08 | | DCO drawn, CI 51f6b67, unmet |
-| sensitivity_stretch (dBm), stretch | at most -65 | -65.3 | -66.3 | -63.0 | | model d616b8e, unmet at ff_hot |
+| if_drift (MHz over 10 C), stretch | at most 1.5 | 2.32 | 13.26 | 7.08 | | DCO drawn, unmet |
+| sensitivity_stretch (dBm), stretch | at most -65 | -65.3 | -66.3 | -63.0 | | model, unmet at ff_hot |
 
 Other figures:
 
 | Figure | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|
-| False wakes an hour, threshold at its low 3-sigma end (budget 1); at the nominal threshold | 0.016; 1.3e-4 | 0.021; 1.9e-4 | 0.0045; 3.4e-5 | model d616b8e, an extrapolation |
-| Bit error floor at -40 dBm | 5.2e-14 | 1.2e-13 | 6.7e-15 | model d616b8e |
-| Noise at the detector's input at 2.5 MHz (mV rms, estimate); at its output (mV rms) | 23.8; 0.71 | 22.3; 0.73 | 25.3; 0.68 | model d616b8e |
-| Slicing threshold above the replica (mV); offset sigma of 32 copies (mV) | 25.7; 1.22 | 26.1; 1.23 | 25.8; 1.19 | model d616b8e |
-| Quiet margin (mV), samples 23.4 to 29.9 at tt | 25.4 | 20.0 | 23.6 | wake 739e552 |
-| Wake delay at -50 dBm (us), samples 0.37 to 0.97 at tt | 0.43 | 0.52 | 0.36 | wake 739e552 |
-| Fine LSB near 401 MHz, from the fine curves (MHz) | 0.51 | 0.57 | 0.57 | CI 51f6b67 |
-| DCO pushing after calibration (MHz/V, MHz/K) | 228, -0.23 | 747, 1.32 | 115, -0.71 | CI 51f6b67 |
+| False wakes an hour, threshold at its low 3-sigma end (budget 1); at the nominal threshold | 0.016; 1.3e-4 | 0.021; 1.9e-4 | 0.0045; 3.4e-5 | model, an extrapolation |
+| Bit error floor at -40 dBm | 5.2e-14 | 1.2e-13 | 6.7e-15 | model |
+| Noise at the detector's input at 2.5 MHz (mV rms, estimate); at its output (mV rms) | 23.8; 0.71 | 22.3; 0.73 | 25.3; 0.68 | model |
+| Slicing threshold above the replica (mV); offset sigma of 32 copies (mV) | 25.7; 1.22 | 26.1; 1.23 | 25.8; 1.19 | model |
+| Quiet margin (mV), samples 23.4 to 29.9 at tt; 20.3 to 27.8 at ff_hot (make extremes) | 25.4 | 20.0 | 23.6 | DCO drawn |
+| Wake delay at -50 dBm (us), samples 0.37 to 0.97 at tt | 0.43 | 0.52 | 0.36 | DCO drawn |
+| Fine LSB near 401 MHz, from the fine curves (MHz) | 0.50 | 0.57 | 0.57 | extracted |
+| DCO pushing after calibration (MHz/V, MHz/K) | 229, -0.23 | 748, 1.33 | 115, -0.71 | DCO drawn |
 
 The false-wake figures are an extrapolation: seeded noise through the detector's law counts rising crossings down to about 9 mV above the quiet output, and an exponential tail fitted over three decades of rate carries them to the threshold. A seeded-noise transistor run at each corner counts 1.7 to 3.7 times fewer crossings than the law at 2 and 3 sigma, so the figure errs high. The stretch rows are unmet where shown: the DCO is not regulated, so the IF drifts with temperature and supply after calibration and the host must recalibrate by reset, and the detector's gain is lowest at ff_hot. A strong burst leaves the chain saturated for longer than the plan's 2 us, mostly from the mixer's own mean shift at -20 dBm (README, recovery). The open items are listed in `signoff/pending`.
 
 ## Curves
 
-The script `doc/plots.py` draws these from the run folders of a `signoff run` (`python3 doc/plots.py build/signoff/codawake`). The bit error and false-wake curves come from the model runs of commit d616b8e (`python3 doc/plots.py build/signoff/codawake.sim.model bit_errors false_wakes`), the others from CI 51f6b67.
+The script `doc/plots.py` draws these from the run folders of a `signoff run` (`python3 doc/plots.py build/signoff/codawake`); the ones shown come from the CI run of commit fc4f38a.
 
 | Curve | File |
 |---|---|
