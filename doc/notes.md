@@ -119,7 +119,7 @@ Each design failure met while building Codawake, with its cause and its fix.
 - **Mixer gain read off by the LO at the gate.** The model's mixer run fitted the gate's 403.5 MHz phasor over 1.2 IF cycles, and the 401 MHz LO that reaches the gate through M1's capacitances, one IF away, moved the result between 7.6 and 8.9 dB from window to window. Whole beat cycles reject it: three IF cycles give 8.2 dB in every window. The fit also waits 0.35 us for the output's mean.
 - **Bit errors from the wrong statistic.** The model took the slicer's input to be the IF envelope, one look a bit, with a Rayleigh tail for a 0, so its bit error floors at -55 dBm (1.3e-6 to 4.2e-4) were that statistic's false alarms and meant tens to thousands of false wakes a second, while the detector's output carries well under a millivolt rms. The model now decides on the detector's output. The max-follower's equation is linear in exp(d/b), so the law d = b ln(LPF[cosh(a v)]) holds for noise and tone alike; a and b are fitted on the law run, the pole comes from a common-mode step, and seeded records with the model's spectrum give the counts. On the detector of commit 568a39f it gave 95, 2.9e6 and 4e-5 false wakes an hour at tt, ss_cold and ff_hot at the threshold's low 3-sigma end, which the slicer's new threshold then brought under one (IF chain section).
 - **The law's pole from a step, not from the fit.** Fitting the pole as well as a and b on the law run would have let a wrong law match its own table. The pole comes from a small common-mode step at the detector's inputs behind two sources, so the chain is undisturbed, and the common-mode gain that run measures (0.85) checks the fitted law's own 2ab (0.78 to 0.83).
-- **A seeded-noise check needs the model's own density at the transistors.** White noise through a stand-in would not test the model's spectrum. The check run injects a seeded current at the mixer's output, shaped by the model's density at the detector over the IF run's transimpedance where the chain passes it, so the transistors' detector input reads within 3.5% of the model's rms. The law's output still reads 15 to 24% above the transistors' rms, more than the 2 to 3% lower input explains, and the law counts 1.7 to 3.7 times the transistors' crossings at 2 and 3 sigma, so its false wakes err high. The cause was not isolated; the fit of a and b over tones up to three thresholds, the chain's compression of noise peaks and the followers' moderate inversion are the candidates.
+- **A seeded-noise check needs the model's own density at the transistors.** White noise through a stand-in would not test the model's spectrum. The check run injects a seeded current at the mixer's output, shaped by the model's density at the detector over the IF run's transimpedance where the chain passes it, so the transistors' detector input reads within 3.5% of the model's rms. The law's output still reads 20 to 23% above the transistors' rms, more than the 2 to 3% lower input explains, and the law counts 1.7 to 3.7 times the transistors' crossings at 2 and 3 sigma, so its false wakes err high. The cause was not isolated; the fit of a and b over tones up to three thresholds, the chain's compression of noise peaks and the followers' moderate inversion are the candidates.
 - **The drawn buffer's LO moved the agreement past its limit.** Driving the model's mixer run with the drawn buffer's edges and resistance (the mixer bench's LO source) read the mixer 0.34 dB lower at ss_cold (8.91 against 9.24 dB), and the agreement row there rose from 0.98 to 1.51 dB against 1.5. The receiver's own envelope at ss_cold still fell by 2.9 mV between two fit windows 3.2 us after the release, so its reading sits high. The model keeps its 100 ps LO through 1 kOhm until the agreement window is moved later (open item model_lo_edges), and the mean shift it prints is now ifo against ifref.
 
 ## Simulation cost
