@@ -394,7 +394,8 @@ def detector_pole(release=0.2e-6, quiet=2.0e-6, common=4e-3, span=1.5e-6):
 # SEEDED NOISE THROUGH THE CHAIN AND DETECTOR
 def seeded_noise(if_hz, current_density, step=10e-9, length=20000, seed=3, release=0.2e-6, quiet=2.0e-6):
     """The chain, detector and slicer behind the mixer with its LO gate held on, driven by a seeded noise current
-    into the mixer's output from quiet on. Returns the waveform's columns after the noise starts."""
+    into the mixer's output from quiet on. Returns the run's columns and the quiet level of env - envref before the
+    noise."""
     rng = np.random.default_rng(seed)
     noise = model.gaussian_record(if_hz, current_density, step, length, rng)
     pairs = [f"{quiet + k * step:.9e} {value:.6e}" for k, value in enumerate(noise)]

@@ -11,7 +11,7 @@ RAMP = 20e-6  # slicer input ramp of the offset runs, 5 mV/us
 IF_POINTS = (1.5e6, 2.0e6, 2.5e6, 3.0e6, 3.5e6)
 BER_POINTS = (-75, -70, -65, -60, -55)
 FLOOR_DBM = -40
-NOISE_SETTLE = 5e-6  # the detector's output settles into the noise
+NOISE_SETTLE = 5e-6  # from the run's start: the quiet chain to 2 us, then 3 us for the detector to settle into the noise
 LAW_SPAN = 3.0  # the law is fitted on tones whose detected step reaches this many thresholds
 
 # CALIBRATION ON THE CORNER'S TRANSISTOR DCO
