@@ -230,11 +230,12 @@ def mixer(lo_hz, small=1e-3, large=None):
         found["if_large"], _ = measure.phasor(t, output, f_if, *late)
         # The chain sees the shift of ifo against its quiet reference
         difference = output - wave["v(ifref)"]
-        found["shift"] = float(_mean(t, difference, *late) - _mean(t, difference, *window))
+        found["shift"] = float(mean(t, difference, *late) - mean(t, difference, *window))
     return found
 
 
-def _mean(t, v, start, stop):
+def mean(t, v, start, stop):
+    """Time average of v from start to stop."""
     inside = (t >= start) & (t <= stop)
     return np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
@@ -311,12 +312,19 @@ M1_CHANNEL = 0.5  # on the half-width M1's own noise: a quarter at the IF agains
 
 
 # DETECTOR LAW AND THE CHAIN'S COMPRESSION
+def settle_lines(release):
+    """settle held high from a logic output, and released at release."""
+    return [
+        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
+        f"rsettle settle_drive settle {DRIVE_OHMS}",
+    ]
+
+
 def chain_behind_mixer(release, signal):
     """The chain, detector and slicer driven through the mixer's output impedance by the mixer's mean level plus
     signal (an expression in volts), with a reference of the same impedance, and settle released at release."""
     return [
-        f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
-        f"rsettle settle_drive settle {DRIVE_OHMS}",
+        *settle_lines(release),
         f"bif source 0 v = {{vdd - 0.3}} + {signal}",
         f"rsource source in {MIXER_OHMS}",
         f"csource in 0 {MIXER_FARADS}",
@@ -402,8 +410,7 @@ def seeded_noise(if_hz, current_density, step=10e-9, length=20000, seed=3, relea
     rows = ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
     stop = quiet + (length - 1) * step
     text = "\n".join(deck_head("seeded noise through the chain and detector, LO gate held on, M1 at half duty") + [
-        *_held_chain([f"vsettle settle_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 2e-9:.4e} 0)",
-                      f"rsettle settle_drive settle {DRIVE_OHMS}"]),
+        *_held_chain(settle_lines(release)),
         "xslice vdd 0 env envref wake ib6 slicer",
         f"inoise 0 ifo pwl(0 0 {quiet - step:.9e} 0",
         *rows,

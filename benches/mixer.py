@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 import blocks
 import mixer_drive
 from blocks import db, emf, spice
@@ -54,8 +52,7 @@ def main():
     t, gate, ifo, ifref = wave["time"], wave["v(rf_in)"], wave["v(ifo)"], wave["v(ifref)"]
 
     def mean(v, window):
-        inside = (t >= window[0]) & (t <= window[1])
-        return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        return float(blocks.mean(t, v, *window))
 
     windows = [(start + LEAD, start + segment) for start in starts]
     print(f"r_up_ohm = {r_up:.1f}")

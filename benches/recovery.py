@@ -46,8 +46,7 @@ def main():
         *mixer_drive.lo_lines(r_up, r_down, rise, fall, lo_hz),
         f"benvelope envelope 0 v = {' + '.join(terms)}",
         *mixer_drive.rf_lines("v(envelope)", drive),
-        f"vsettle settle_drive 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 2e-9:.4e} 0)",
-        f"rsettle settle_drive settle {blocks.DRIVE_OHMS}",
+        *blocks.settle_lines(RELEASE),
         "xmixer vdd 0 rf_in lo ifo ifref ib_mix mixer",
         "xchain vdd 0 ifo ifref ifp ifn settle ib1 ib2 ib3 ib4 ifchain",
         "xdet vdd 0 ifp ifn env envref ib5 envdet",
@@ -63,10 +62,6 @@ def main():
     wave = spice.read_table(folder / "recovery.txt")
     t, wake = wave["time"], wave["v(wake)"]
     difference = wave["v(ifo)"] - wave["v(ifref)"]
-
-    def mean(v, start, end):
-        inside = (t >= start) & (t <= end)
-        return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
     print(f"if_mhz = {intermediate / 1e6:.3f}")
     print(f"r_up_ohm = {r_up:.1f}")
@@ -86,7 +81,8 @@ def main():
         name = f"{-dbm}"
         zero_end = end + ZERO
         gate, _ = measure.phasor(t, wave["v(rf_in)"], blocks.RF_HZ, end - SHIFT_WINDOW, end - RAMP)
-        shift = mean(difference, end - SHIFT_WINDOW, end - RAMP) - mean(difference, start - SHIFT_WINDOW / 2, start)
+        shift = (blocks.mean(t, difference, end - SHIFT_WINDOW, end - RAMP)
+                 - blocks.mean(t, difference, start - SHIFT_WINDOW / 2, start))
         rises = measure.crossings(t, wake, level, "rise", start, end)
         falls = measure.crossings(t, wake, level, "fall", end, zero_end)
         high_at_end = wake[np.searchsorted(t, end)] > level

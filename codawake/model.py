@@ -310,24 +310,29 @@ class Quiet:
     seconds: float
     mean: float
     rms: float
+    _tails: dict = dataclasses.field(default_factory=dict, repr=False)
 
     def probability(self, level):
         """Chance that the output lies above level at one instant, counted where it can be, else the tail's."""
-        return self._read(self.above, self.samples, level)
+        return self._read("probability", level)
 
     def rate(self, level):
         """Rising crossings of level a second, counted where it can be, else the tail's."""
-        return self._read(self.rises, self.seconds, level)
+        return self._read("rate", level)
 
     def tail(self, kind="rate"):
-        counts, per = (self.rises, self.seconds) if kind == "rate" else (self.above, self.samples)
-        return fit_tail(self.levels, counts, per)
+        """The fitted tail of the crossings ("rate") or of the exceedances, fitted once."""
+        if kind not in self._tails:
+            counts, per = (self.rises, self.seconds) if kind == "rate" else (self.above, self.samples)
+            self._tails[kind] = fit_tail(self.levels, counts, per)
+        return self._tails[kind]
 
-    def _read(self, counts, per, level, least=10):
+    def _read(self, kind, level, least=10):
+        counts, per = (self.rises, self.seconds) if kind == "rate" else (self.above, self.samples)
         index = int(np.searchsorted(self.levels, level))
         if index < len(self.levels) and counts[index] >= least:
             return float(np.interp(level, self.levels, counts) / per)
-        return fit_tail(self.levels, counts, per).at(level)
+        return self.tail(kind).at(level)
 
 
 def quiet_output(detector, frequency, density, step=10e-9, length=2**20, records=10, seed=1, levels=2001):
