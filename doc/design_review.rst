@@ -317,7 +317,7 @@ to the regulated ring supply and the tracking mode, which come next.
    * - W10
      - The plan's cost measures save about 15%, not the 34% that 240 CPU-minutes needs.
      - serious against the CI aim
-     - Partly met. The clean-clone CI of commit fc4f38a took 40.6 minutes on 8 cores and about 213
+     - Partly met. The clean-clone CI of commit 964eb4c took 39.0 minutes on 8 cores and about 201
        CPU-minutes on this session's machine, which runs the whole receiver three to four times faster than the
        earlier ones; the 30-minute aim is not met. The README holds a per-bench target table for the slower
        machines that sums under 240 CPU-minutes, and the design notes ask for the locked rows of the wake, quiet,

@@ -15,7 +15,7 @@ The receiver uses an uncertain IF. A free-running current-starved ring DCO drive
 
 ## Results
 
-The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit fc4f38a on 2026-12-22 (8 cores, an empty HOME and `../shared` beside the clone; 40.6 minutes, SIGNOFF OPEN with only the regulator's two rows open, SIGNOFF PASS for the drawn DCO, every fault caught), read from its run folders, except where a section names another run. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner.
+The DCO is drawn in Magic and every bench runs its capacitance-only extraction; the other blocks are schematics with the kit's junction areas. Every figure below comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit 964eb4c on 2026-12-22 (8 cores, an empty HOME and `../shared` beside the clone; 39.0 minutes, SIGNOFF OPEN with only the regulator's two rows open, SIGNOFF PASS for the drawn DCO, every fault caught), read from its run folders, except where a section names another run. Receiver figures (power, gain, wake, quiet) come from the whole receiver behind the board model, each at the DCO code that the calibration search reached on that corner's or sample's own receiver; "DCO drawn" marks them. Model figures come from `codawake/model.py` with every parameter from block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch, 8 samples at tt | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,28 +84,28 @@ Each receiver bench is one run of the whole receiver deck in the shared ngspice 
 
 ## Simulation cost
 
-The whole receiver, about 270 devices and the extracted DCO's 1.3 pF of wiring, ran at about 50 s of CPU per simulated microsecond on one thread with the settings above in the CI run of commit fc4f38a, with every core busy; the CI runs of earlier sessions, on other machines, took 150 to 200 s. The table gives each bench's CPU seconds in that run as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs). The plain decks (`startup`, `loop`, `s11`) take a few seconds each.
+The whole receiver, about 270 devices and the extracted DCO's 1.3 pF of wiring, ran at about 50 s of CPU per simulated microsecond on one thread with the settings above in the CI run of commit 964eb4c, with every core busy; the CI runs of earlier sessions, on other machines, took 150 to 200 s. The table gives each bench's CPU seconds in that run as the command benches print them (`cpu_s`, the CPU of the bench's own process, in which a paused run simulates, and of its ngspice runs). The plain decks (`startup`, `loop`, `s11`) take a few seconds each.
 
 | Bench | Simulations | tt | ss_cold | ff_hot | 8 samples at tt |
 |---|---|---|---|---|---|
-| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 235 | 235 | 224 | 237 to 273 each, 2066 in all |
-| `power` | one run: search, release, 0.4 us listening (about 3.7 us) | 222 | 226 | 222 | |
-| `gain` | one run: search, listening sweep, five codes, each behind its own settle pulse, fitted once three windows agree (17 to 19 us) | 950 | 890 | 792 | |
-| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 296 | 292 | 289 | |
-| `drift` | the DCO alone for the search and at three conditions | 104 | 97 | 99 | |
-| `model` | the DCO alone for the search, the blocks at the corner, 32 offset copies, the detector's pole, a 0.2 ms seeded-noise run, the law's records | 269 | 286 | 294 | |
-| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 201 | 283 | 186 | 176 to 214 each, 1576 in all |
-| `dco` (drawn DCO's configuration) | the same | 198 | 288 | 203 | |
-| `logic` | a DCO sweep at tt, then Verilator | 79 | | | |
-| `flow` | the OpenROAD flow on `cal_fsm` | 183 | | | |
+| `wake` | one run: search, release, 1 us quiet, burst to the first edge (about 4.6 us) | 234 | 231 | 212 | 218 to 258 each, 1877 in all |
+| `power` | one run: search, release, 0.4 us listening (about 3.7 us) | 210 | 208 | 206 | |
+| `gain` | one run: search, listening sweep, five codes, each behind its own settle pulse, fitted once three windows agree (17 to 19 us) | 885 | 873 | 750 | |
+| `agreement` | the model's block runs, then one run: search, release, 3.2 us at -80 dBm | 290 | 286 | 278 | |
+| `drift` | the DCO alone for the search and at three conditions | 101 | 97 | 97 | |
+| `model` | the DCO alone for the search, the blocks at the corner, 32 offset copies, the detector's pole, a 0.2 ms seeded-noise run, the law's records | 268 | 286 | 280 | |
+| `dco` (receiver configuration) | the DCO alone in one run, the codes its rows use | 190 | 256 | 175 | 159 to 185 each, 1399 in all |
+| `dco` (drawn DCO's configuration) | the same | 190 | 255 | 195 | |
+| `logic` | a DCO sweep at tt, then Verilator | 68 | | | |
+| `flow` | the OpenROAD flow on `cal_fsm` | 169 | | | |
 | `reset` | Icarus | under 1 | | | |
 | `recovery`, `recovery_low` (not in CI) | mixer, chain, detector and slicer with a bench LO, three 10 us bursts and zero bits (64 us) | 840 | 848 | 828 | |
 
-The specification's benches took 10,598 s of CPU in all, the drawn DCO's configuration 689 s, and the faults about 1,500 s (the mixer fault reruns the model at three corners, 907 s, and the threshold fault runs it at tt twice, clean and planted), about 213 CPU-minutes in all. The whole run took 40.6 minutes on 8 cores (spec 25 minutes, faults 15), against 91.2 minutes for commit 51f6b67 and 82 minutes at the landing of commit 5b5f57a on the earlier machines. The 30-minute aim is not met, and a slower machine would need the targets below. The gain bench's interpolated edges cost about 1.7 times its old simulated time, and it is now the largest bench.
+The specification's benches took 9,925 s of CPU in all, the drawn DCO's configuration 640 s, and the faults about 1,500 s (the mixer fault reruns the model at three corners, 900 s, and the threshold fault runs it at tt twice, clean and planted), about 201 CPU-minutes in all. The whole run took 39.0 minutes on 8 cores (spec 24 minutes, faults 15), against 91.2 minutes for commit 51f6b67 and 82 minutes at the landing of commit 5b5f57a on the earlier machines. The 30-minute aim is not met, and a slower machine would need the targets below. The gain bench's interpolated edges cost about 1.7 times its old simulated time, and it is now the largest bench.
 
 ### Targets
 
-A 2-core machine needs the whole run under 240 CPU-minutes. On this session's machine the run took about 213, but the machines of the earlier sessions ran the whole receiver three to four times slower. The targets below hold at their 150 s of CPU per simulated microsecond and sum to 239 minutes. They need one receiver run a corner for wake, quiet, gain and agreement (the locked figures must move to one bench, requested in the design notes), the chain's recovery from the release within 16 `lo_div8` cycles, and the DCO's coarse settle back near 60 ns (the capacitor on vbp), which shortens every search from about 1.9 to 1.1 us.
+A 2-core machine needs the whole run under 240 CPU-minutes. On this session's machine the run took about 201, but the machines of the earlier sessions ran the whole receiver three to four times slower. The targets below hold at their 150 s of CPU per simulated microsecond and sum to 239 minutes. They need one receiver run a corner for wake, quiet, gain and agreement (the locked figures must move to one bench, requested in the design notes), the chain's recovery from the release within 16 `lo_div8` cycles, and the DCO's coarse settle back near 60 ns (the capacitor on vbp), which shortens every search from about 1.9 to 1.1 us.
 
 | Bench | Runs | Simulated us a run | CPU s a run | CPU s in all | CI 51f6b67 (and the gain bench now), in all |
 |---|---|---|---|---|---|

@@ -55,7 +55,7 @@ At power-up the calibration logic `cal_fsm` counts the prescaled LO (`lo_div8`) 
 
 ## Results
 
-Every figure comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit fc4f38a (8 cores), except the quiet margins in mismatch at the extremes, which come from `make extremes` runs named in the README. "Extracted" is the drawn DCO alone, "DCO drawn" the whole receiver with the extracted DCO and every other block as its schematic, and "model" the chain's model (`codawake/model.py`) with its parameters from block runs at the same corner. Mismatch runs eight fixed-seed samples at tt.
+Every figure comes from ngspice with the SKY130 models through `signoff`, in the clean-clone `bash .ci/run` of commit 964eb4c (8 cores), except the quiet margins in mismatch at the extremes, which come from `make extremes` runs named in the README. "Extracted" is the drawn DCO alone, "DCO drawn" the whole receiver with the extracted DCO and every other block as its schematic, and "model" the chain's model (`codawake/model.py`) with its parameters from block runs at the same corner. Mismatch runs eight fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | 8 samples at tt | From |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The false-wake figures are an extrapolation: seeded noise through the detector's
 
 ## Curves
 
-The script `doc/plots.py` draws these from the run folders of a `signoff run` (`python3 doc/plots.py build/signoff/codawake`); the ones shown come from the CI run of commit fc4f38a.
+The script `doc/plots.py` draws these from the run folders of a `signoff run` (`python3 doc/plots.py build/signoff/codawake`); the ones shown come from the CI run of commit fc4f38a, whose figures the run of 964eb4c repeats exactly.
 
 | Curve | File |
 |---|---|
