@@ -22,10 +22,10 @@ The DCO is drawn in Magic and every bench runs its capacitance-only extraction; 
 | Supply power at 1.8 V, 27 C (uW) | at most 450 | 305.7 | 311.3 | 313.5 | | DCO drawn | met |
 | Conversion gain, IF 1.5 to 3.5 MHz (dB) | at least 50 | 57.26 | 58.08 | 56.46 | | DCO drawn | met |
 | Gain at 1.5 MHz, middle, 3.5 MHz, each edge interpolated between codes on either side (dB) | | 57.81, 58.06, 57.26 | 60.08, 59.10, 58.08 | 56.82, 56.93, 56.46 | | DCO drawn | printed |
-| S11 at 403.5 MHz (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | met |
+| S11 at 403.5 MHz, AC with the mixer's LO gate held high and held low, the worse (dB) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic | met |
 | DCO lowest frequency (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | 277.4 to 323.5 | extracted | met |
 | DCO highest frequency (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | 648.3 to 703.8 | extracted | met |
-| Largest step, 396 to 408 MHz (MHz) | at most 1.0 | 0.513 | 0.438 | 0.608 | 0.478 to 0.572 | extracted | met |
+| Largest gap between reachable frequencies, 396 to 408 MHz (MHz) | at most 1.0 | 0.513 | 0.438 | 0.608 | 0.478 to 0.572 | extracted | met |
 | Wake edges in a 4 us burst at -50 dBm | at least 1 | 1 | 1 | 1 | 1 in every sample | DCO drawn | met |
 | Wake edges with no input, from cal_done | 0 | 0 | 0 | 0 | 0 in every sample | DCO drawn | met |
 | Quiet margin, threshold minus envelope (mV) | | 25.4 | 20.0 | 23.6 | 23.4 to 29.9 | DCO drawn | printed |
@@ -46,6 +46,8 @@ The DCO is drawn in Magic and every bench runs its capacitance-only extraction; 
 | Regulator loop phase margin; start-up (reg_loop, reg_startup) | at least 45 deg; at most 50 us | | | | | | not built yet (open) |
 | Sensitivity, stretch (dBm) | at most -65 | -65.3 | -66.3 | -63.0 | | model | unmet at ff_hot, printed |
 | IF drift over a 10 C step (MHz), stretch | at most 1.5 | 2.32 | 13.26 | 7.08 | | DCO drawn | unmet, printed |
+
+S11 with the LO switching is not measured by the project.
 
 The drawn DCO alone (`signoff/dco.toml`, row dco_step_drawn, SIGNOFF PASS in the same run) reads 0.513, 0.438 and 0.608 MHz at tt, ss_cold and ff_hot, and passes DRC in Magic and KLayout and LVS in netgen, with 1326 fF of extracted wiring on a cell of 24,907 um2 (`doc/dco_layout.png`). Its base leg carries the current that lets ss_cold reach 431 MHz, so every coarse carry is one unit, and its fine LSB near 401 MHz, from the fine curves, is 0.50, 0.57 and 0.57 MHz at the three corners. In eight mismatch samples at ss_cold (`signoff sim signoff/dco.toml dco --corner ss_cold --samples 8` on the same layout) it tops out at 415 to 450 MHz. In eight samples at ff_hot (`signoff sim signoff/dco.toml dco --corner ff_hot --samples 8` on commit 1b39573, Gear steps with KLU) its largest step is 0.51 to 0.67 MHz and its range runs from 301 to 353 MHz up to 698 to 771 MHz. At the five crossings of `doc/crossings.md` the final layout keeps every DCO row (largest step 0.37 to 0.77 MHz).
 

@@ -19,7 +19,7 @@ These figures come from `signoff sim crossings/crossings.toml startup loop s11 i
 | Bias settling after a 1 us ramp (us) | at most 50 | 1.84 | 1.70 | 1.56 | 1.66 | 1.64 |
 | Bias current against its operating point (%) | at most 2 | 0.000004 | 0.00006 | 0.0001 | 0.0003 | 0.00003 |
 | Bias loop gain | at most 0.8 | 0.362 | 0.363 | 0.369 | 0.378 | 0.355 |
-| S11 at 403.5 MHz (dB) | at most -8 | -10.8 | -10.5 | -9.3 | -8.6 | -11.2 |
+| S11 at 403.5 MHz, AC with the mixer's LO gate held high and held low, the worse (dB) | at most -8 | -10.8 | -10.5 | -9.3 | -8.6 | -11.2 |
 | EMF to gate, LO gate high (dB) | | 10.1 | 10.0 | 9.4 | 9.0 | 10.3 |
 | IF chain gain at 2.5 MHz (dB) | | 40.5 | 42.2 | 38.9 | 39.2 | 41.4 |
 | Chain high-pass corner (MHz) | plan: at most 0.8 | 0.46 | 0.49 | 0.70 | 0.77 | 0.43 |

@@ -61,10 +61,10 @@ Every figure comes from ngspice with the SKY130 models through `signoff`, in the
 |---|---|---|---|---|---|---|
 | power (uW, at 1.8 V and 27 C) | at most 450 | 305.7 | 311.3 | 313.5 | | DCO drawn |
 | conversion_gain (dB, IF 1.5 to 3.5 MHz, edges interpolated) | at least 50 | 57.26 | 58.08 | 56.46 | | DCO drawn |
-| s11 (dB, 403.5 MHz) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic |
+| s11 (dB, 403.5 MHz, AC with the mixer's LO gate held high and held low, the worse) | at most -8 | -9.92 | -10.47 | -9.26 | | schematic |
 | dco_low (MHz) | at most 396 | 303.7 | 180.5 | 331.6 | | extracted |
 | dco_high (MHz) | at least 408 | 675.9 | 431.3 | 740.0 | | extracted |
-| dco_step (MHz, 396 to 408 MHz) | at most 1.0 | 0.513 | 0.438 | 0.608 | | extracted |
+| dco_step (MHz, largest gap between reachable frequencies, 396 to 408 MHz) | at most 1.0 | 0.513 | 0.438 | 0.608 | | extracted |
 | dco_step_mismatch (MHz) | at most 1.0 | | | | 0.478 to 0.572 | extracted |
 | dco_step_drawn (MHz, the drawn DCO's own configuration) | at most 1.0 | 0.513 | 0.438 | 0.608 | | extracted |
 | wake, wake_typical (edges in a 4 us burst at -50 dBm) | at least 1 | 1 | 1 | 1 | | DCO drawn |
